@@ -1,0 +1,26 @@
+* groca offset: INP at VREF, then a 1 mV check step
+
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../build/xschem/groca_bias.spice
+.include ../build/xschem/groca_core.spice
+.include ../build/xschem/groca_stage2.spice
+.include ../build/xschem/groca_feedback.spice
+.include ../build/xschem/groca_divider.spice
+.include ../build/xschem/groca_inmux.spice
+.include harness.spice
+
+vinp inp_ideal vref_ideal pwl(0 0 400u 0 400.002u 1m)
+vpd pd_ideal 0 pwl(0 {dvdd} 5u {dvdd} 5.002u 0)
+vtm1 tm1_ideal 0 0
+vtm0 tm0_ideal 0 0
+
+.tran 20n 650u
+.control
+run
+let sig = v(inp_ideal) - v(vref_ideal)
+let iavdd = -i(vavdd)
+set wr_singlescale
+set wr_vecnames
+wrdata waves.txt v(out) v(vref) sig v(pd) v(ready) v(dvdd) iavdd
+.endc
+.end

@@ -1,0 +1,27 @@
+* groca wake: PD high from the start, falling with 1 mV at INP
+
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../build/xschem/groca_bias.spice
+.include ../build/xschem/groca_core.spice
+.include ../build/xschem/groca_stage2.spice
+.include ../build/xschem/groca_feedback.spice
+.include ../build/xschem/groca_divider.spice
+.include ../build/xschem/groca_inmux.spice
+.include harness.spice
+
+
+vinp inp_ideal vref_ideal 1m
+vpd pd_ideal 0 pwl(0 {dvdd} 20u {dvdd} 20.002u 0)
+vtm1 tm1_ideal 0 0
+vtm0 tm0_ideal 0 0
+
+.tran 20n 370u
+.control
+run
+let sig = v(inp_ideal) - v(vref_ideal)
+let iavdd = -i(vavdd)
+set wr_singlescale
+set wr_vecnames
+wrdata waves.txt v(out) v(vref) sig v(pd) v(ready) v(dvdd) iavdd
+.endc
+.end

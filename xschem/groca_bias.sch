@@ -1,0 +1,262 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -400 -200 0 0 {name=p1 lab=AVDD}
+C {iopin.sym} -400 -170 0 0 {name=p2 lab=VSS}
+C {ipin.sym} -400 -140 0 0 {name=p3 lab=PD}
+C {opin.sym} -400 -110 0 0 {name=p4 lab=vbn}
+C {opin.sym} -400 -80 0 0 {name=p5 lab=vbp}
+C {opin.sym} -400 -50 0 0 {name=p6 lab=vcasp}
+C {opin.sym} -400 -20 0 0 {name=p7 lab=vcasn}
+C {opin.sym} -400 10 0 0 {name=p8 lab=bias_ok}
+T {beta multiplier} -60 -120 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MN1 L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} -20 0 2 0 {name=l2 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=VSS}
+T {unit diode, the vbn reference} -40 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 160 0 0 0 {name=MN2a L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 180 -30 0 1 {name=l5 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 140 0 2 0 {name=l6 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 180 30 0 1 {name=l7 sig_type=std_logic lab=nr}
+C {lab_pin.sym} 180 0 0 1 {name=l8 sig_type=std_logic lab=VSS}
+T {K = 4 units, I = n UT ln K / R in weak inversion} 120 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 320 0 0 0 {name=MN2b L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 340 -30 0 1 {name=l9 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 300 0 2 0 {name=l10 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 340 30 0 1 {name=l11 sig_type=std_logic lab=nr}
+C {lab_pin.sym} 340 0 0 1 {name=l12 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 480 0 0 0 {name=MN2c L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 500 -30 0 1 {name=l13 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 460 0 2 0 {name=l14 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 500 30 0 1 {name=l15 sig_type=std_logic lab=nr}
+C {lab_pin.sym} 500 0 0 1 {name=l16 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 0 160 0 0 {name=MN2d L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 130 0 1 {name=l17 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} -20 160 2 0 {name=l18 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 20 190 0 1 {name=l19 sig_type=std_logic lab=nr}
+C {lab_pin.sym} 20 160 0 1 {name=l20 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 160 160 0 0 {name=MP1 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 180 190 0 1 {name=l21 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 140 160 2 0 {name=l22 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 180 130 0 1 {name=l23 sig_type=std_logic lab=AVDD}
+C {lab_pin.sym} 180 160 0 1 {name=l24 sig_type=std_logic lab=AVDD}
+T {unit} 120 205 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 320 160 0 0 {name=MP2 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 340 190 0 1 {name=l25 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 300 160 2 0 {name=l26 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 340 130 0 1 {name=l27 sig_type=std_logic lab=AVDD}
+C {lab_pin.sym} 340 160 0 1 {name=l28 sig_type=std_logic lab=AVDD}
+T {unit diode, the vbp reference} 280 205 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 480 160 0 0 {name=R1 L=70 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {lab_pin.sym} 480 130 0 1 {name=l29 sig_type=std_logic lab=nr}
+C {lab_pin.sym} 480 190 0 1 {name=l30 sig_type=std_logic lab=nrm}
+C {lab_pin.sym} 460 160 0 1 {name=l31 sig_type=std_logic lab=VSS}
+T {2 x 35 kOhm, 1 uA at tt} 440 205 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 0 320 0 0 {name=R2 L=70 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {lab_pin.sym} 0 290 0 1 {name=l32 sig_type=std_logic lab=nrm}
+C {lab_pin.sym} 0 350 0 1 {name=l33 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -20 320 0 1 {name=l34 sig_type=std_logic lab=VSS}
+C {capa.sym} 160 320 0 0 {name=cw_vbn m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 160 290 0 1 {name=l35 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 160 350 0 1 {name=l36 sig_type=std_logic lab=VSS}
+C {capa.sym} 320 320 0 0 {name=cw_vbp m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 320 290 0 1 {name=l37 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 320 350 0 1 {name=l38 sig_type=std_logic lab=VSS}
+C {capa.sym} 480 320 0 0 {name=cw_nr m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 480 290 0 1 {name=l39 sig_type=std_logic lab=nr}
+C {lab_pin.sym} 480 350 0 1 {name=l40 sig_type=std_logic lab=VSS}
+T {start-up} 640 -120 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 0 0 0 {name=MS1 L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 720 -30 0 1 {name=l41 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 680 0 2 0 {name=l42 sig_type=std_logic lab=st}
+C {lab_pin.sym} 720 30 0 1 {name=l43 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 720 0 0 1 {name=l44 sig_type=std_logic lab=VSS}
+T {kick, pulls vbp down} 660 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 860 0 0 0 {name=MS2 L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 880 -30 0 1 {name=l45 sig_type=std_logic lab=st}
+C {lab_pin.sym} 840 0 2 0 {name=l46 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 880 30 0 1 {name=l47 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 880 0 0 1 {name=l48 sig_type=std_logic lab=VSS}
+T {unit sink, pulls st low once vbn is up} 820 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1020 0 0 0 {name=MS3a L=10 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1040 30 0 1 {name=l49 sig_type=std_logic lab=stm}
+C {lab_pin.sym} 1000 0 2 0 {name=l50 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 1040 -30 0 1 {name=l51 sig_type=std_logic lab=AVDD}
+C {lab_pin.sym} 1040 0 0 1 {name=l52 sig_type=std_logic lab=AVDD}
+T {weak pull-up, 80 nA once vbn is up} 980 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1180 0 0 0 {name=MS3b L=10 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1200 30 0 1 {name=l53 sig_type=std_logic lab=st}
+C {lab_pin.sym} 1160 0 2 0 {name=l54 sig_type=std_logic lab=PD}
+C {lab_pin.sym} 1200 -30 0 1 {name=l55 sig_type=std_logic lab=stm}
+C {lab_pin.sym} 1200 0 0 1 {name=l56 sig_type=std_logic lab=AVDD}
+T {off in PD} 1140 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 160 0 0 {name=MS4 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 720 130 0 1 {name=l57 sig_type=std_logic lab=st}
+C {lab_pin.sym} 680 160 2 0 {name=l58 sig_type=std_logic lab=PD}
+C {lab_pin.sym} 720 190 0 1 {name=l59 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 720 160 0 1 {name=l60 sig_type=std_logic lab=VSS}
+T {st held low in PD} 660 205 0 0 0.2 0.2 {}
+C {capa.sym} 860 160 0 0 {name=cw_st m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 860 130 0 1 {name=l61 sig_type=std_logic lab=st}
+C {lab_pin.sym} 860 190 0 1 {name=l62 sig_type=std_logic lab=VSS}
+T {power-down} 1340 -120 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 0 0 0 {name=MI1 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1420 30 0 1 {name=l63 sig_type=std_logic lab=pdb}
+C {lab_pin.sym} 1380 0 2 0 {name=l64 sig_type=std_logic lab=PD}
+C {lab_pin.sym} 1420 -30 0 1 {name=l65 sig_type=std_logic lab=AVDD}
+C {lab_pin.sym} 1420 0 0 1 {name=l66 sig_type=std_logic lab=AVDD}
+T {local PD inverter} 1360 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 0 0 0 {name=MI2 L=0.5 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1580 -30 0 1 {name=l67 sig_type=std_logic lab=pdb}
+C {lab_pin.sym} 1540 0 2 0 {name=l68 sig_type=std_logic lab=PD}
+C {lab_pin.sym} 1580 30 0 1 {name=l69 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1580 0 0 1 {name=l70 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1720 0 0 0 {name=MC1 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1740 30 0 1 {name=l71 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 1700 0 2 0 {name=l72 sig_type=std_logic lab=pdb}
+C {lab_pin.sym} 1740 -30 0 1 {name=l73 sig_type=std_logic lab=AVDD}
+C {lab_pin.sym} 1740 0 0 1 {name=l74 sig_type=std_logic lab=AVDD}
+T {PD clamps, standard Vt for leakage} 1680 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1880 0 0 0 {name=MC2 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1900 30 0 1 {name=l75 sig_type=std_logic lab=vcasp}
+C {lab_pin.sym} 1860 0 2 0 {name=l76 sig_type=std_logic lab=pdb}
+C {lab_pin.sym} 1900 -30 0 1 {name=l77 sig_type=std_logic lab=AVDD}
+C {lab_pin.sym} 1900 0 0 1 {name=l78 sig_type=std_logic lab=AVDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 160 0 0 {name=MC3 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1420 130 0 1 {name=l79 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 1380 160 2 0 {name=l80 sig_type=std_logic lab=PD}
+C {lab_pin.sym} 1420 190 0 1 {name=l81 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1420 160 0 1 {name=l82 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 160 0 0 {name=MC4 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1580 130 0 1 {name=l83 sig_type=std_logic lab=vcasn}
+C {lab_pin.sym} 1540 160 2 0 {name=l84 sig_type=std_logic lab=PD}
+C {lab_pin.sym} 1580 190 0 1 {name=l85 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1580 160 0 1 {name=l86 sig_type=std_logic lab=VSS}
+T {cascode gates} 2040 -120 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 0 0 0 {name=MA1 L=8 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 -30 0 1 {name=l87 sig_type=std_logic lab=vcasp}
+C {lab_pin.sym} 2080 0 2 0 {name=l88 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 2120 30 0 1 {name=l89 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2120 0 0 1 {name=l90 sig_type=std_logic lab=VSS}
+T {quarter-unit feed} 2060 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2260 0 0 0 {name=MA2a L=10 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2280 30 0 1 {name=l91 sig_type=std_logic lab=casp}
+C {lab_pin.sym} 2240 0 2 0 {name=l92 sig_type=std_logic lab=vcasp}
+C {lab_pin.sym} 2280 -30 0 1 {name=l93 sig_type=std_logic lab=AVDD}
+C {lab_pin.sym} 2280 0 0 1 {name=l94 sig_type=std_logic lab=AVDD}
+T {W/L 1/48 diode in two halves, 0.3 V top headroom at tt} 2220 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2420 0 0 0 {name=MA2b L=10 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2440 30 0 1 {name=l95 sig_type=std_logic lab=vcasp}
+C {lab_pin.sym} 2400 0 2 0 {name=l96 sig_type=std_logic lab=vcasp}
+C {lab_pin.sym} 2440 -30 0 1 {name=l97 sig_type=std_logic lab=casp}
+C {lab_pin.sym} 2440 0 0 1 {name=l98 sig_type=std_logic lab=AVDD}
+C {sky130_fd_pr/pfet_01v8.sym} 2580 0 0 0 {name=MA3 L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2600 30 0 1 {name=l99 sig_type=std_logic lab=vcasn}
+C {lab_pin.sym} 2560 0 2 0 {name=l100 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 2600 -30 0 1 {name=l101 sig_type=std_logic lab=AVDD}
+C {lab_pin.sym} 2600 0 0 1 {name=l102 sig_type=std_logic lab=AVDD}
+T {quarter-unit feed} 2540 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 160 0 0 {name=MA4a L=8 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 130 0 1 {name=l103 sig_type=std_logic lab=vcasn}
+C {lab_pin.sym} 2080 160 2 0 {name=l104 sig_type=std_logic lab=vcasn}
+C {lab_pin.sym} 2120 190 0 1 {name=l105 sig_type=std_logic lab=casm}
+C {lab_pin.sym} 2120 160 0 1 {name=l106 sig_type=std_logic lab=VSS}
+T {W/L 1/32 diode in two halves} 2060 205 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2260 160 0 0 {name=MA4b L=8 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2280 130 0 1 {name=l107 sig_type=std_logic lab=casm}
+C {lab_pin.sym} 2240 160 2 0 {name=l108 sig_type=std_logic lab=vcasn}
+C {lab_pin.sym} 2280 190 0 1 {name=l109 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2280 160 0 1 {name=l110 sig_type=std_logic lab=VSS}
+C {capa.sym} 2420 160 0 0 {name=cw_vcasp m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 2420 130 0 1 {name=l111 sig_type=std_logic lab=vcasp}
+C {lab_pin.sym} 2420 190 0 1 {name=l112 sig_type=std_logic lab=VSS}
+C {capa.sym} 2580 160 0 0 {name=cw_vcasn m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 2580 130 0 1 {name=l113 sig_type=std_logic lab=vcasn}
+C {lab_pin.sym} 2580 190 0 1 {name=l114 sig_type=std_logic lab=VSS}
+T {bias_ok timer and Schmitt buffer} -60 480 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MT0 L=8 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 570 0 1 {name=l115 sig_type=std_logic lab=tm}
+C {lab_pin.sym} -20 600 2 0 {name=l116 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 20 630 0 1 {name=l117 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 600 0 1 {name=l118 sig_type=std_logic lab=VSS}
+T {0.1 uA timer feed from vbn, which the kick does not overdrive} -40 645 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 160 600 0 0 {name=MT1 L=2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 180 630 0 1 {name=l119 sig_type=std_logic lab=tm}
+C {lab_pin.sym} 140 600 2 0 {name=l120 sig_type=std_logic lab=tm}
+C {lab_pin.sym} 180 570 0 1 {name=l121 sig_type=std_logic lab=AVDD}
+C {lab_pin.sym} 180 600 0 1 {name=l122 sig_type=std_logic lab=AVDD}
+C {sky130_fd_pr/pfet_01v8.sym} 320 600 0 0 {name=MT2 L=2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 340 630 0 1 {name=l123 sig_type=std_logic lab=tc}
+C {lab_pin.sym} 300 600 2 0 {name=l124 sig_type=std_logic lab=tm}
+C {lab_pin.sym} 340 570 0 1 {name=l125 sig_type=std_logic lab=AVDD}
+C {lab_pin.sym} 340 600 0 1 {name=l126 sig_type=std_logic lab=AVDD}
+T {charges CT1 to the Schmitt threshold, 5 us at tt} 280 645 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 480 600 0 0 {name=MT3 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 500 630 0 1 {name=l127 sig_type=std_logic lab=tm}
+C {lab_pin.sym} 460 600 2 0 {name=l128 sig_type=std_logic lab=pdb}
+C {lab_pin.sym} 500 570 0 1 {name=l129 sig_type=std_logic lab=AVDD}
+C {lab_pin.sym} 500 600 0 1 {name=l130 sig_type=std_logic lab=AVDD}
+T {off in PD} 440 645 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 760 0 0 {name=MT4 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 730 0 1 {name=l131 sig_type=std_logic lab=tc}
+C {lab_pin.sym} -20 760 2 0 {name=l132 sig_type=std_logic lab=PD}
+C {lab_pin.sym} 20 790 0 1 {name=l133 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 760 0 1 {name=l134 sig_type=std_logic lab=VSS}
+T {timer reset in PD} -40 805 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 160 760 0 0 {name=CT1 model=cap_mim_m3_1 W=18 L=18 MF=1 spiceprefix=X}
+C {lab_pin.sym} 160 730 0 1 {name=l135 sig_type=std_logic lab=tc}
+C {lab_pin.sym} 160 790 0 1 {name=l136 sig_type=std_logic lab=VSS}
+T {0.65 pF} 120 805 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 320 760 0 0 {name=MH1 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 340 790 0 1 {name=l137 sig_type=std_logic lab=hp}
+C {lab_pin.sym} 300 760 2 0 {name=l138 sig_type=std_logic lab=tc}
+C {lab_pin.sym} 340 730 0 1 {name=l139 sig_type=std_logic lab=AVDD}
+C {lab_pin.sym} 340 760 0 1 {name=l140 sig_type=std_logic lab=AVDD}
+T {6T Schmitt, one clean edge on a slow ramp} 280 805 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 480 760 0 0 {name=MH2 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 500 790 0 1 {name=l141 sig_type=std_logic lab=sb}
+C {lab_pin.sym} 460 760 2 0 {name=l142 sig_type=std_logic lab=tc}
+C {lab_pin.sym} 500 730 0 1 {name=l143 sig_type=std_logic lab=hp}
+C {lab_pin.sym} 500 760 0 1 {name=l144 sig_type=std_logic lab=AVDD}
+C {sky130_fd_pr/pfet_01v8.sym} 0 920 0 0 {name=MH3 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 950 0 1 {name=l145 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -20 920 2 0 {name=l146 sig_type=std_logic lab=sb}
+C {lab_pin.sym} 20 890 0 1 {name=l147 sig_type=std_logic lab=hp}
+C {lab_pin.sym} 20 920 0 1 {name=l148 sig_type=std_logic lab=AVDD}
+C {sky130_fd_pr/nfet_01v8.sym} 160 920 0 0 {name=MH4 L=0.5 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 180 890 0 1 {name=l149 sig_type=std_logic lab=sb}
+C {lab_pin.sym} 140 920 2 0 {name=l150 sig_type=std_logic lab=tc}
+C {lab_pin.sym} 180 950 0 1 {name=l151 sig_type=std_logic lab=hn}
+C {lab_pin.sym} 180 920 0 1 {name=l152 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 320 920 0 0 {name=MH5 L=0.5 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 340 890 0 1 {name=l153 sig_type=std_logic lab=hn}
+C {lab_pin.sym} 300 920 2 0 {name=l154 sig_type=std_logic lab=tc}
+C {lab_pin.sym} 340 950 0 1 {name=l155 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 340 920 0 1 {name=l156 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 480 920 0 0 {name=MH6 L=0.5 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 500 890 0 1 {name=l157 sig_type=std_logic lab=AVDD}
+C {lab_pin.sym} 460 920 2 0 {name=l158 sig_type=std_logic lab=sb}
+C {lab_pin.sym} 500 950 0 1 {name=l159 sig_type=std_logic lab=hn}
+C {lab_pin.sym} 500 920 0 1 {name=l160 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1080 0 0 {name=MO1 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1110 0 1 {name=l161 sig_type=std_logic lab=bias_ok}
+C {lab_pin.sym} -20 1080 2 0 {name=l162 sig_type=std_logic lab=sb}
+C {lab_pin.sym} 20 1050 0 1 {name=l163 sig_type=std_logic lab=AVDD}
+C {lab_pin.sym} 20 1080 0 1 {name=l164 sig_type=std_logic lab=AVDD}
+T {output inverter} -40 1125 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 160 1080 0 0 {name=MO2 L=0.5 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 180 1050 0 1 {name=l165 sig_type=std_logic lab=bias_ok}
+C {lab_pin.sym} 140 1080 2 0 {name=l166 sig_type=std_logic lab=sb}
+C {lab_pin.sym} 180 1110 0 1 {name=l167 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 180 1080 0 1 {name=l168 sig_type=std_logic lab=VSS}
+C {capa.sym} 320 1080 0 0 {name=cw_tc m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 320 1050 0 1 {name=l169 sig_type=std_logic lab=tc}
+C {lab_pin.sym} 320 1110 0 1 {name=l170 sig_type=std_logic lab=VSS}
+C {capa.sym} 480 1080 0 0 {name=cw_tm m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 480 1050 0 1 {name=l171 sig_type=std_logic lab=tm}
+C {lab_pin.sym} 480 1110 0 1 {name=l172 sig_type=std_logic lab=VSS}
