@@ -57,6 +57,23 @@ def test_read_round_trip(tmp_path):
     assert np.allclose(read["time"], thin["time"])
 
 
+def test_read_repeated_time_point(tmp_path):
+    run = step_run(0.0, 1e-3)
+    thin = {name: np.insert(values[::100], 5, values[400]) for name, values in run.items()}
+    write_table(tmp_path / "waves.txt", thin)
+    read = measure.read_waves(str(tmp_path / "waves.txt"))
+    assert np.all(np.diff(read["time"]) > 0)
+
+
+def test_read_time_backwards(tmp_path):
+    run = step_run(0.0, 1e-3)
+    thin = {name: values[::100] for name, values in run.items()}
+    thin["time"][7] = thin["time"][3]
+    write_table(tmp_path / "waves.txt", thin)
+    with pytest.raises(measure.BadWaves):
+        measure.read_waves(str(tmp_path / "waves.txt"))
+
+
 def test_read_missing_file(tmp_path):
     with pytest.raises(measure.BadWaves):
         measure.read_waves(str(tmp_path / "waves.txt"))
