@@ -33,12 +33,12 @@ C {sky130_fd_pr/res_high_po_0p69.sym} 400 0 0 0 {name=R1 L=10 model=res_high_po_
 C {lab_pin.sym} 400 -30 0 0 {name=l13 lab=out1}
 C {lab_pin.sym} 400 30 0 0 {name=l14 lab=zero}
 C {lab_pin.sym} 380 0 0 0 {name=l15 lab=VSS}
-T {Miller Cc about 32 pF: both MIM layers stacked, 9 + 9 units of 30 x 30 um.} 440 180 0 0 0.2 0.2 {}
+T {Miller Cc about 22 pF: both MIM layers stacked, 6 + 6 units of 30 x 30 um. f_u near 850 kHz at tt keeps wake at ss, -20 C inside READY} 440 180 0 0 0.2 0.2 {}
 T {Metal 3 and 5 (the plates nearer the substrate and the top) go to OUT, the shared metal 4 to the zero resistor.} 440 200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 150 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=9 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 150 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=6 spiceprefix=X}
 C {lab_pin.sym} 400 120 0 0 {name=l16 lab=zero}
 C {lab_pin.sym} 400 180 0 0 {name=l17 lab=OUT}
-C {sky130_fd_pr/cap_mim_m3_2.sym} 500 150 0 0 {name=C2 model=cap_mim_m3_2 W=30 L=30 MF=9 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_2.sym} 500 150 0 0 {name=C2 model=cap_mim_m3_2 W=30 L=30 MF=6 spiceprefix=X}
 C {lab_pin.sym} 500 120 0 0 {name=l18 lab=OUT}
 C {lab_pin.sym} 500 180 0 0 {name=l19 lab=zero}
 C {capa.sym} 600 150 0 0 {name=cw_out1 m=1 value=30f}

@@ -9,7 +9,7 @@ The amplifier is a non-inverting stage around a two-stage chopped op-amp. The fi
  INP --------| sel_inp           |           | groca_bias --> vbn vbp vcasp vcasn, bias_ok   |
  VREF -10k---| sel_vref   amp_in +---------->| groca_core: CH1 > lvt pair > CH2 > cascodes   |
  tap --8k----| sel_tap           |      fb ->|             CH3 on the mirror, NOR drivers    +--> OUT (2 pF)
-             +-------------------+           | groca_stage2: NMOS CS, Miller Cc 33 pF + Rz   |
+             +-------------------+           | groca_stage2: NMOS CS, Miller Cc 22 pF + Rz   |
  groca_divider: VREF -2k- tap -1.8M- switch  | groca_feedback: 1.98 MOhm / 20 kOhm           |
                                              +-----------------------------------------------+
  groca_ctrl (SystemVerilog): CLK/2 -> chop, TM decode -> mux and divider, READY count
