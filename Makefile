@@ -39,8 +39,8 @@ sim-%: netlists rtl venv
 	@rm -rf build/sim/$* && mkdir -p build/sim/$*/benches build/sim/$*/spice build/sim/$*/build
 	@for file in benches/*.sp benches/*.spice spice/*.spice; do sed 's|\$$ROOT|$(CURDIR)|g' $$file > build/sim/$*/$$file; done
 	@ln -s $(CURDIR)/build/xschem build/sim/$*/build/xschem
-	@printf 'set num_threads=1\n' > build/sim/$*/.spiceinit
-	cd build/sim/$* && ngspice -b benches/$*.sp > run.log 2>&1 || { tail -20 build/sim/$*/run.log; exit 1; }
+	@printf 'set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n' > build/sim/$*/.spiceinit
+	(cd build/sim/$* && ngspice -b benches/$*.sp > run.log 2>&1) || { tail -20 build/sim/$*/run.log; exit 1; }
 	@grep -E '^[a-z_]+ += +[-0-9.e+]+' build/sim/$*/run.log || true
 	@if grep -q '"python3 benches/measure.py $*"' signoff/groca.toml; then SIGNOFF_DIR=build/sim/$* python3 benches/measure.py $*; fi
 

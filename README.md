@@ -30,7 +30,33 @@ The amplifier is a non-inverting stage around a two-stage chopped op-amp. The fi
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic netlists (no block is drawn yet), from runs of `signoff sim signoff/groca.toml BENCH --corner CORNER` on this design, one bench at one corner. `make test` runs them all again through `signoff run`. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, resistors and MIM high) and ff_hot (ff, 1.98 V, 85 C, resistors and MIM low). Rows with 10 samples are the fixed-seed mismatch run, given as the worst sample or the range. The noise figure is an estimate from .noise, since ngspice has no periodic noise analysis.
+
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| noise: input noise, 0.5 to 250 Hz (estimate) | at most 1.0 uVrms | 0.555 | 0.604 | 0.549 |
+| noise_stretch | at most 0.6 uVrms (stretch) | 0.555 | 0.604, missed | 0.549 |
+| offset: residual input offset, 10 samples | within +/-100 uV | -34.7 to 11.7 | | |
+| ripple: chopper ripple at OUT | at most 80 mVpp | 2.4 | 2.9 | 2.2 |
+| ripple_mismatch, 10 samples | at most 80 mVpp | 29.9 | | |
+| ripple_stretch, 10 samples | at most 30 mVpp (stretch) | 29.9 | | |
+| gain: external 1 mV step | 39.8 to 40.2 dB | 39.991 | 39.988 | 39.986 |
+| gain_testmode: TM=10 step | 39.8 to 40.2 dB | 39.994 | 39.996 | 39.987 |
+| wake: PD falling to OUT within 1 % | at most 250 us | 114.1 | 155.5 | 88.5 |
+| ready: READY after PD falling | at most 250 us | 213.3 | 217.5 | 209.2 |
+| ready_after_settle: READY after OUT settled | at least 0 us | 99.2 | 62.0 | 120.6 |
+| supply_current: AVDD, running | at most 60 uA at tt | 28.1 | (21.0) | (39.4) |
+| powerdown_current: AVDD, PD high | at most 0.5 uA | 0.0011 | 0.0001 | 0.202 |
+| function_tt: gain over +/-4 mV, controller acting | 39.8 to 40.2 dB at tt | 39.991 | | |
+| function: the same at every corner | 39.8 to 40.2 dB | 39.991 | 39.989 | 39.985 |
+| range_high: OUT highest, +4 mV | at most 1.4 V | 1.300 | 1.300 | 1.298 |
+| range_low: OUT lowest, -4 mV | at least 0.4 V | 0.498 | 0.497 | 0.497 |
+| stability: phase margin, either chopper phase | at least 60 deg | 89.3 | 89.3 | 89.2 |
+| startup: bias within 5 % after PD falling or a supply ramp | at most 25 us | 7.8 | 8.4 | 7.5 |
+| ready_tm_change: READY falling after a TM change (own row) | at most 100 ns | 1.4 | 1.7 | 1.3 |
+| model_wake, logic_bench, logic_reset, flow_route, flow_setup, flow_hold | | not built | | |
+
+The rows that are not built yet, and the stretch goals that are missed, are listed in `signoff/pending` with their reasons. Exploratory runs of the 10-sample mismatch set at the other two corners gave a residual offset of -55 to 33 uV (ss_cold) and -41 to -7 uV (ff_hot), and a worst ripple of 23.3 mVpp (ss_cold) and 38.9 mVpp (ff_hot).
 
 ## Building and checking
 
