@@ -2,7 +2,7 @@
 
 groca is a chopper-stabilized ECG amplifier, delivered as a hard macro on SKY130 to a wearable sensor SoC. It amplifies the signal electrode at INP by 40 dB about the reference electrode at VREF (0.9 V), with about 1 uVrms of input noise from 0.5 to 250 Hz, into a 2 pF sampling load. It wakes from power-down in under 250 us, so firmware can power it only around each sample burst, and a test mode lets the production tester read its offset and gain.
 
-The amplifier is a non-inverting stage around a two-stage chopped op-amp. The first stage chops its input (CH1), its folding nodes (CH2) and its lower mirror (CH3) at 120 kHz, so the offset and flicker noise of every device that sets the stage's accuracy are moved out of the band. A common-source stage with Miller compensation drives OUT, and two res_high_po unit arrays set the gain to exactly 1 + 99.
+The amplifier is a non-inverting stage around a two-stage chopped op-amp. The first stage chops its input (CH1), its folding nodes (CH2) and its lower mirror (CH3) at 120 kHz, so the offset and flicker noise of the input pair, its top current sources and the lower mirror are moved out of the band. The PMOS cascodes stay unchopped and are sized for their share of the residual offset. A common-source stage with Miller compensation drives OUT, and two res_high_po unit arrays set the gain to exactly 1 + 99.
 
 ```
              +--- groca_inmux ---+           +------------------ groca_amp ------------------+
@@ -30,7 +30,7 @@ The amplifier is a non-inverting stage around a two-stage chopped op-amp. The fi
 
 ## Results
 
-Every figure below comes from the schematic netlists (no block is drawn yet), from runs of `signoff sim signoff/groca.toml BENCH --corner CORNER` on this design, one bench at one corner. `make test` runs them all again through `signoff run`. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, resistors and MIM high) and ff_hot (ff, 1.98 V, 85 C, resistors and MIM low). Rows with 10 samples are the fixed-seed mismatch run, given as the worst sample or the range. The noise figure is an estimate from .noise, since ngspice has no periodic noise analysis.
+Every figure below comes from the schematic netlists (no block is drawn yet), from one `signoff run signoff/groca.toml` made by `.ci/run` on a clean clone of this design. Its verdict was SIGNOFF OPEN: every binding row that has a bench is met, and the rows whose benches are not built yet stand in `signoff/pending`. The same figures came out of the single-bench runs (`signoff sim signoff/groca.toml BENCH --corner CORNER`) made while designing. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, resistors and MIM high) and ff_hot (ff, 1.98 V, 85 C, resistors and MIM low). Rows with 10 samples are the fixed-seed mismatch run, given as the worst sample or the range. The noise figure is an estimate from .noise, since ngspice has no periodic noise analysis.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
