@@ -33,7 +33,8 @@ $(VENV)/.done:
 	touch $@
 
 # One bench at tt, outside the sign-off tool: the decks and their includes are copied with
-# $$ROOT filled in, since only the sign-off tool replaces it.
+# $$ROOT filled in, since only the sign-off tool replaces it. A deck that writes waves.txt
+# is a whole-circuit bench, and measure.py reads its figures.
 sim: sim-function
 sim-%: netlists rtl venv
 	@rm -rf build/sim/$* && mkdir -p build/sim/$*/benches build/sim/$*/spice build/sim/$*/build
@@ -42,7 +43,7 @@ sim-%: netlists rtl venv
 	@printf 'set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n' > build/sim/$*/.spiceinit
 	(cd build/sim/$* && ngspice -b benches/$*.sp > run.log 2>&1) || { tail -20 build/sim/$*/run.log; exit 1; }
 	@grep -E '^[a-z_]+ += +[-0-9.e+]+' build/sim/$*/run.log || true
-	@if grep -q '"python3 benches/measure.py $*"' signoff/groca.toml; then SIGNOFF_DIR=build/sim/$* python3 benches/measure.py $*; fi
+	@if [ -f build/sim/$*/waves.txt ]; then SIGNOFF_DIR=build/sim/$* python3 benches/measure.py $*; fi
 
 test: pytest signoff pending
 

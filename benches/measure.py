@@ -53,11 +53,11 @@ def read_waves(path):
     if not np.all(np.isfinite(table)):
         raise BadWaves(f"{path}: a value is not finite")
     waves = {name: table[:, names.index(name)] for name in COLUMNS}
-    steps = np.diff(waves["time"])
-    if np.any(steps < 0):
+    intervals = np.diff(waves["time"])
+    if np.any(intervals < 0):
         raise BadWaves(f"{path}: time runs backwards")
     # ngspice writes a breakpoint twice; keep the later point of each pair
-    keep = np.concatenate((steps > 0, [True]))
+    keep = np.concatenate((intervals > 0, [True]))
     return {name: values[keep] for name, values in waves.items()}
 
 
