@@ -1,6 +1,6 @@
 * groca gain: settled response to an external 1 mV step
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../build/xschem/groca_bias.spice
 .include ../build/xschem/groca_core.spice
 .include ../build/xschem/groca_stage2.spice

@@ -1,6 +1,6 @@
 * groca offset: INP at VREF, then a 1 mV check step
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../build/xschem/groca_bias.spice
 .include ../build/xschem/groca_core.spice
 .include ../build/xschem/groca_stage2.spice

@@ -1,6 +1,6 @@
 * groca powerdown: PD high, analog supply current
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../build/xschem/groca_bias.spice
 .include ../build/xschem/groca_core.spice
 .include ../build/xschem/groca_stage2.spice

@@ -1,5 +1,5 @@
 * groca_bias start-up: PD falling and AVDD ramp
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../build/xschem/groca_bias.spice
 .param vdd=1.8
 * trapezoidal integration rings on the 0 V meter currents, so use gear
