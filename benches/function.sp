@@ -1,4 +1,4 @@
-* groca function: +4 mV, then -4 mV, with the controller acting
+* groca function: +4 mV, then -4 mV, with the controller acting, then PD rising
 
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../build/xschem/groca_bias.spice
@@ -11,11 +11,11 @@
 
 
 vinp inp_ideal vref_ideal pwl(0 4m 400u 4m 400.002u -4m)
-vpd pd_ideal 0 pwl(0 {dvdd} 5u {dvdd} 5.002u 0)
+vpd pd_ideal 0 pwl(0 {dvdd} 5u {dvdd} 5.002u 0 650u 0 650.002u {dvdd})
 vtm1 tm1_ideal 0 0
 vtm0 tm0_ideal 0 0
 
-.tran 20n 650u
+.tran 20n 665u
 .control
 run
 let sig = v(inp_ideal) - v(vref_ideal)

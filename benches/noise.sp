@@ -23,7 +23,7 @@ vin_high inp_high VREF dc 0 ac 1
 xmux_high AVDD 0 inp_high VREF VREF amp_high tie_high tie_low tie_low groca_inmux
 xbias_high AVDD 0 tie_low vbn_high vbp_high vcasp_high vcasn_high ok_high groca_bias
 xcore_high AVDD 0 amp_high fb_high out1_high tie_high vbn_high vbp_high vcasp_high vcasn_high groca_core
-xstage2_high AVDD 0 out1_high out_high tie_low vbp_high groca_stage2
+xstage2_high AVDD 0 out1_high out_high VREF tie_low tie_low vbp_high groca_stage2
 cload_high out_high 0 2p
 lhold_high out_high fb_high 1e6
 chold_high fb_high VREF 1
@@ -32,7 +32,7 @@ vin_low inp_low VREF dc 0 ac 1
 xmux_low AVDD 0 inp_low VREF VREF amp_low tie_high tie_low tie_low groca_inmux
 xbias_low AVDD 0 tie_low vbn_low vbp_low vcasp_low vcasn_low ok_low groca_bias
 xcore_low AVDD 0 amp_low fb_low out1_low tie_low vbn_low vbp_low vcasp_low vcasn_low groca_core
-xstage2_low AVDD 0 out1_low out_low tie_low vbp_low groca_stage2
+xstage2_low AVDD 0 out1_low out_low VREF tie_low tie_low vbp_low groca_stage2
 cload_low out_low 0 2p
 lhold_low out_low fb_low 1e6
 chold_low fb_low VREF 1

@@ -18,7 +18,7 @@ xtie 0 0 AVDD AVDD chop_high chop_low sky130_fd_sc_hd__conb_1
 xbias_high AVDD 0 chop_low vbn_high vbp_high vcasp_high vcasn_high ok_high groca_bias
 rsource_high VREF in_high 10k
 xcore_high AVDD 0 in_high fbcore_high out1_high chop_high vbn_high vbp_high vcasp_high vcasn_high groca_core
-xstage2_high AVDD 0 out1_high out_high chop_low vbp_high groca_stage2
+xstage2_high AVDD 0 out1_high out_high VREF chop_low chop_low vbp_high groca_stage2
 xfeedback_high out_high fbnet_high VREF 0 groca_feedback
 vbreak_high fbcore_high fbnet_high dc 0 ac 1
 cload_high out_high 0 2p
@@ -26,7 +26,7 @@ cload_high out_high 0 2p
 xbias_low AVDD 0 chop_low vbn_low vbp_low vcasp_low vcasn_low ok_low groca_bias
 rsource_low VREF in_low 10k
 xcore_low AVDD 0 in_low fbcore_low out1_low chop_low vbn_low vbp_low vcasp_low vcasn_low groca_core
-xstage2_low AVDD 0 out1_low out_low chop_low vbp_low groca_stage2
+xstage2_low AVDD 0 out1_low out_low VREF chop_low chop_low vbp_low groca_stage2
 xfeedback_low out_low fbnet_low VREF 0 groca_feedback
 vbreak_low fbcore_low fbnet_low dc 0 ac 1
 cload_low out_low 0 2p

@@ -21,7 +21,7 @@ rtm0 tm0_ideal TM0 100
 vtm1 tm1_ideal 0 0
 rtm1 tm1_ideal TM1 100
 
-xctrl DVDD 0 CLK PD bias_ok TM1 TM0 chop sel_inp sel_vref sel_tap div_en READY groca_ctrl_cosim
+xctrl DVDD 0 CLK PD bias_ok TM1 TM0 chop sel_inp sel_vref sel_tap div_en amp_hold READY groca_ctrl_cosim
 cready READY 0 50f
 cchop chop 0 200f
 

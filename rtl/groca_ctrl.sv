@@ -2,7 +2,8 @@
 
 // groca controller. While PD is high it parks the chopper, opens the input
 // mux and holds READY low. Once PD falls the mux follows the TM pins, and the
-// controller releases two CLK edges after the bias is good (bias_ok). Once
+// controller releases two CLK edges after the bias is good (bias_ok), and
+// holds stage 2 at its operating point (amp_hold) until then. Once
 // released it chops at CLK / 2, drives the
 // input mux from the TM pins (in TM=10 alternating VREF and the divider tap
 // every 128 CLK cycles with a one-cycle break) and raises READY 48 CLK cycles
@@ -17,6 +18,7 @@ module groca_ctrl (
     output logic       sel_vref,
     output logic       sel_tap,
     output logic       div_en,
+    output logic       amp_hold,
     output logic       ready
 );
 
@@ -115,6 +117,7 @@ module groca_ctrl (
   // Outputs are also gated by the reset request, so they are low from time
   // zero, before the first edge of hold or clk reaches the flops.
   assign chop     = chop_q && !hold;
+  assign amp_hold = hold || !run;
   assign sel_tap  = sel_tap_q && !hold;
   assign div_en   = div_en_q && !hold;
 

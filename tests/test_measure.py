@@ -26,7 +26,7 @@ def waves(time, out, sig, pd=None, ready=None, current=30e-6):
 
 
 def settling(time, start, size, tau):
-    return np.where(time < start, 0.0, size * (1 - np.exp(-(time - start) / tau)))
+    return np.where(time < start, 0.0, size * (1 - np.exp(-np.maximum(time - start, 0.0) / tau)))
 
 
 def step_run(before, after, gain=100.0, offset=0.0, ripple=0.02, step_at=400e-6, end=650e-6, tau=20e-6, dead=False):
@@ -172,6 +172,39 @@ def test_function_extremes_in_both_orders(first, second):
     assert figures["out_min_v"] == pytest.approx(VREF - 0.4 - 0.015, abs=1e-3)
 
 
+def entry_run(dip=0.0, bump=0.0, tail=15e-6):
+    run = step_run(4e-3, -4e-3, ripple=0.03, end=650e-6 + tail)
+    time = run["time"]
+    entry = 650e-6
+    run["pd"] = np.where((time < 5e-6) | (time > entry), 1.8, 0.0)
+    # After PD rises OUT heads for VREF, with a dip and then a bump on the way
+    after = time > entry
+    run["out"] = np.where(after, VREF + (run["out"][np.searchsorted(time, entry)] - VREF) * np.exp(-(time - entry) / 2e-6), run["out"])
+    run["out"] = run["out"] - dip * np.exp(-((time - entry - 1e-6) / 0.2e-6) ** 2) + bump * np.exp(-((time - entry - 5e-6) / 0.2e-6) ** 2)
+    return run
+
+
+def test_function_without_power_down_has_no_entry_figures():
+    assert "entry_min_v" not in measure.function(step_run(4e-3, -4e-3))
+
+
+@pytest.mark.parametrize("dip, bump", [(0.2, 0.0), (0.0, 0.6), (0.1, 0.3)])
+def test_function_power_down_entry_range(dip, bump):
+    run = entry_run(dip=dip, bump=bump)
+    figures = measure.function(run)
+    entry = np.searchsorted(run["time"], 650e-6)
+    start = run["out"][entry]
+    assert figures["gain_db"] == pytest.approx(40.0, abs=0.01)
+    assert figures["out_min_v"] == pytest.approx(VREF - 0.4 - 0.015, abs=1e-3)
+    assert figures["entry_min_v"] == pytest.approx(min(start, VREF - (VREF - start) * math.exp(-0.5) - dip), abs=2e-3)
+    assert figures["entry_max_v"] == pytest.approx(max(VREF, VREF - (VREF - start) * math.exp(-2.5) + bump), abs=2e-3)
+
+
+def test_function_run_cut_at_power_down_fails():
+    with pytest.raises(measure.BadWaves):
+        measure.function(entry_run(tail=0.2e-6))
+
+
 def test_function_dead_circuit_fails():
     with pytest.raises(measure.DeadCircuit):
         measure.function(step_run(4e-3, -4e-3, dead=True))
@@ -179,14 +212,17 @@ def test_function_dead_circuit_fails():
 
 # Wake
 
-def wake_run(tau=20e-6, delay=10e-6, ready_at=220e-6, ready_rising=True, dead=False, ripple=0.02, end=370e-6):
-    time = np.linspace(0, end, 74001)
+def wake_run(tau=20e-6, delay=10e-6, ready_at=220e-6, ready_rising=True, dead=False, ripple=0.02, end=560e-6, kick=0.0,
+             offset=0.0, gain=100.0, check_at=340e-6):
+    time = np.linspace(0, end, 112001)
     fall = 20e-6
     pd = np.where(time < fall, 1.8, 0.0)
-    sig = np.full_like(time, 1e-3)
+    sig = np.where(time < check_at, 1e-3, 0.0)
     out = VREF + triangle(time, ripple) * (time > fall)
     if not dead:
-        out = out + settling(time, fall + delay, 0.1, tau)
+        out = out + settling(time, fall + delay, gain * (1e-3 + offset), tau) - settling(time, check_at, gain * 1e-3, tau)
+    # a short kick 0.5 us after PD falls, up or down
+    out = out + kick * np.exp(-((time - fall - 0.5e-6) / 0.1e-6) ** 2)
     high = time >= fall + ready_at
     ready = np.where(high if ready_rising else ~high, 1.8, 0.0)
     return waves(time, out, sig, pd=pd, ready=ready)
@@ -201,6 +237,30 @@ def test_wake_time_and_ready():
     assert figures["wake_us"] == pytest.approx(expected * 1e6, abs=1.5)
     assert figures["ready_us"] == pytest.approx(220.0, abs=0.1)
     assert figures["ready_margin_us"] == pytest.approx(220.0 - expected * 1e6, abs=1.5)
+
+
+@pytest.mark.parametrize("kick", [0.6, -0.45])
+def test_wake_output_range_catches_a_kick_either_way(kick):
+    figures = measure.wake(wake_run(kick=kick))
+    at_kick = VREF + kick + triangle(np.array(20.5e-6), 0.02)
+    assert figures["out_max_v"] == pytest.approx(max(at_kick, VREF + 0.1 + 0.01), abs=2e-3)
+    assert figures["out_min_v"] == pytest.approx(min(at_kick, VREF - 0.01), abs=2e-3)
+
+
+@pytest.mark.parametrize("offset_v", [60e-6, -60e-6])
+def test_wake_offset_within_the_specification_is_alive(offset_v):
+    figures = measure.wake(wake_run(offset=offset_v))
+    assert figures["wake_us"] == pytest.approx(measure.wake(wake_run())["wake_us"], abs=3.0)
+
+
+def test_wake_check_step_at_half_gain_fails():
+    with pytest.raises(measure.DeadCircuit):
+        measure.wake(wake_run(gain=50.0))
+
+
+def test_wake_without_check_step_fails():
+    with pytest.raises(measure.BadWaves):
+        measure.wake(wake_run(check_at=1.0))
 
 
 def test_wake_slower_circuit_reads_longer():
