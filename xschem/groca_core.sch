@@ -315,7 +315,8 @@ C {lab_pin.sym} 3620 -440 0 1 {name=l229 sig_type=std_logic lab=VSS}
 T {nonoverlap drivers} 0 180 0 0 0.3 0.3 {}
 T {Each feedback path is a slow L = 9 inverter and a fast one,} 0 210 0 0 0.2 0.2 {}
 T {for a gap of 9.3 ns at tt, 16 ns at ss cold, 5.9 ns at ff hot} 0 230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 280 0 0 {name=MDP1 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {Driver pfets at L = 0.25, since at L = 0.15 an off pfet leaks 57 nA/um at ff, 85 C} 0 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 280 0 0 {name=MDP1 L=0.25 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 250 0 1 {name=l230 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} -20 280 0 0 {name=l231 sig_type=std_logic lab=chop}
 C {lab_pin.sym} 20 310 0 1 {name=l232 sig_type=std_logic lab=chopb}
@@ -335,7 +336,7 @@ C {lab_pin.sym} 220 370 0 1 {name=l242 sig_type=std_logic lab=s1}
 C {lab_pin.sym} 180 400 0 0 {name=l243 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 220 430 0 1 {name=l244 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 220 400 0 1 {name=l245 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 400 280 0 0 {name=MDP3 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 280 0 0 {name=MDP3 L=0.25 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 250 0 1 {name=l246 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 380 280 0 0 {name=l247 sig_type=std_logic lab=s1}
 C {lab_pin.sym} 420 310 0 1 {name=l248 sig_type=std_logic lab=d1}
@@ -355,7 +356,7 @@ C {lab_pin.sym} 620 370 0 1 {name=l258 sig_type=std_logic lab=s2}
 C {lab_pin.sym} 580 400 0 0 {name=l259 sig_type=std_logic lab=n2}
 C {lab_pin.sym} 620 430 0 1 {name=l260 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 620 400 0 1 {name=l261 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 800 280 0 0 {name=MDP5 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 280 0 0 {name=MDP5 L=0.25 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 250 0 1 {name=l262 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 780 280 0 0 {name=l263 sig_type=std_logic lab=s2}
 C {lab_pin.sym} 820 310 0 1 {name=l264 sig_type=std_logic lab=d2}
@@ -365,7 +366,7 @@ C {lab_pin.sym} 820 370 0 1 {name=l266 sig_type=std_logic lab=d2}
 C {lab_pin.sym} 780 400 0 0 {name=l267 sig_type=std_logic lab=s2}
 C {lab_pin.sym} 820 430 0 1 {name=l268 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 820 400 0 1 {name=l269 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 280 0 0 {name=MDP6 L=0.15 W=1.68 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 280 0 0 {name=MDP6 L=0.25 W=1.68 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 250 0 1 {name=l270 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 980 280 0 0 {name=l271 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 1020 310 0 1 {name=l272 sig_type=std_logic lab=phi1b}
@@ -375,7 +376,7 @@ C {lab_pin.sym} 1020 370 0 1 {name=l274 sig_type=std_logic lab=phi1b}
 C {lab_pin.sym} 980 400 0 0 {name=l275 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 1020 430 0 1 {name=l276 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1020 400 0 1 {name=l277 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 280 0 0 {name=MDP7 L=0.15 W=1.68 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 280 0 0 {name=MDP7 L=0.25 W=1.68 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 250 0 1 {name=l278 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 1180 280 0 0 {name=l279 sig_type=std_logic lab=phi1b}
 C {lab_pin.sym} 1220 310 0 1 {name=l280 sig_type=std_logic lab=phi1}
@@ -385,7 +386,7 @@ C {lab_pin.sym} 1220 370 0 1 {name=l282 sig_type=std_logic lab=phi1}
 C {lab_pin.sym} 1180 400 0 0 {name=l283 sig_type=std_logic lab=phi1b}
 C {lab_pin.sym} 1220 430 0 1 {name=l284 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1220 400 0 1 {name=l285 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 280 0 0 {name=MDP8 L=0.15 W=1.68 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 280 0 0 {name=MDP8 L=0.25 W=1.68 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 250 0 1 {name=l286 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 1380 280 0 0 {name=l287 sig_type=std_logic lab=n2}
 C {lab_pin.sym} 1420 310 0 1 {name=l288 sig_type=std_logic lab=phi2b}
@@ -395,7 +396,7 @@ C {lab_pin.sym} 1420 370 0 1 {name=l290 sig_type=std_logic lab=phi2b}
 C {lab_pin.sym} 1380 400 0 0 {name=l291 sig_type=std_logic lab=n2}
 C {lab_pin.sym} 1420 430 0 1 {name=l292 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1420 400 0 1 {name=l293 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 280 0 0 {name=MDP9 L=0.15 W=1.68 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 280 0 0 {name=MDP9 L=0.25 W=1.68 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 250 0 1 {name=l294 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 1580 280 0 0 {name=l295 sig_type=std_logic lab=phi2b}
 C {lab_pin.sym} 1620 310 0 1 {name=l296 sig_type=std_logic lab=phi2}
@@ -405,12 +406,12 @@ C {lab_pin.sym} 1620 370 0 1 {name=l298 sig_type=std_logic lab=phi2}
 C {lab_pin.sym} 1580 400 0 0 {name=l299 sig_type=std_logic lab=phi2b}
 C {lab_pin.sym} 1620 430 0 1 {name=l300 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1620 400 0 1 {name=l301 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 280 0 0 {name=MNORP1 L=0.15 W=1.68 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 280 0 0 {name=MNORP1 L=0.25 W=1.68 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 250 0 1 {name=l302 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 1780 280 0 0 {name=l303 sig_type=std_logic lab=chopb}
 C {lab_pin.sym} 1820 310 0 1 {name=l304 sig_type=std_logic lab=nm1}
 C {lab_pin.sym} 1820 280 0 1 {name=l305 sig_type=std_logic lab=AVDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 400 0 0 {name=MNORP2 L=0.15 W=1.68 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 400 0 0 {name=MNORP2 L=0.25 W=1.68 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 370 0 1 {name=l306 sig_type=std_logic lab=nm1}
 C {lab_pin.sym} 1780 400 0 0 {name=l307 sig_type=std_logic lab=d2}
 C {lab_pin.sym} 1820 430 0 1 {name=l308 sig_type=std_logic lab=n1}
@@ -425,12 +426,12 @@ C {lab_pin.sym} 2020 370 0 1 {name=l314 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 1980 400 0 0 {name=l315 sig_type=std_logic lab=d2}
 C {lab_pin.sym} 2020 430 0 1 {name=l316 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2020 400 0 1 {name=l317 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2200 280 0 0 {name=MNORP3 L=0.15 W=1.68 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 280 0 0 {name=MNORP3 L=0.25 W=1.68 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2220 250 0 1 {name=l318 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 2180 280 0 0 {name=l319 sig_type=std_logic lab=chop}
 C {lab_pin.sym} 2220 310 0 1 {name=l320 sig_type=std_logic lab=nm2}
 C {lab_pin.sym} 2220 280 0 1 {name=l321 sig_type=std_logic lab=AVDD}
-C {sky130_fd_pr/pfet_01v8.sym} 2200 400 0 0 {name=MNORP4 L=0.15 W=1.68 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 400 0 0 {name=MNORP4 L=0.25 W=1.68 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2220 370 0 1 {name=l322 sig_type=std_logic lab=nm2}
 C {lab_pin.sym} 2180 400 0 0 {name=l323 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 2220 430 0 1 {name=l324 sig_type=std_logic lab=n2}
@@ -445,52 +446,3 @@ C {lab_pin.sym} 2420 370 0 1 {name=l330 sig_type=std_logic lab=n2}
 C {lab_pin.sym} 2380 400 0 0 {name=l331 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 2420 430 0 1 {name=l332 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2420 400 0 1 {name=l333 sig_type=std_logic lab=VSS}
-T {estimated wire loads} 0 660 0 0 0.3 0.3 {}
-C {capa.sym} 0 760 0 0 {name=cw_inp m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 0 730 0 1 {name=l334 sig_type=std_logic lab=inp}
-C {lab_pin.sym} 0 790 0 1 {name=l335 sig_type=std_logic lab=VSS}
-C {capa.sym} 120 760 0 0 {name=cw_inn m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 120 730 0 1 {name=l336 sig_type=std_logic lab=inn}
-C {lab_pin.sym} 120 790 0 1 {name=l337 sig_type=std_logic lab=VSS}
-C {capa.sym} 240 760 0 0 {name=cw_tail m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 240 730 0 1 {name=l338 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 240 790 0 1 {name=l339 sig_type=std_logic lab=VSS}
-C {capa.sym} 360 760 0 0 {name=cw_xa m=1 value=8f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 360 730 0 1 {name=l340 sig_type=std_logic lab=xa}
-C {lab_pin.sym} 360 790 0 1 {name=l341 sig_type=std_logic lab=VSS}
-C {capa.sym} 480 760 0 0 {name=cw_xb m=1 value=8f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 480 730 0 1 {name=l342 sig_type=std_logic lab=xb}
-C {lab_pin.sym} 480 790 0 1 {name=l343 sig_type=std_logic lab=VSS}
-C {capa.sym} 600 760 0 0 {name=cw_ca m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 600 730 0 1 {name=l344 sig_type=std_logic lab=ca}
-C {lab_pin.sym} 600 790 0 1 {name=l345 sig_type=std_logic lab=VSS}
-C {capa.sym} 720 760 0 0 {name=cw_cb m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 720 730 0 1 {name=l346 sig_type=std_logic lab=cb}
-C {lab_pin.sym} 720 790 0 1 {name=l347 sig_type=std_logic lab=VSS}
-C {capa.sym} 840 760 0 0 {name=cw_ng m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 840 730 0 1 {name=l348 sig_type=std_logic lab=ng}
-C {lab_pin.sym} 840 790 0 1 {name=l349 sig_type=std_logic lab=VSS}
-C {capa.sym} 960 760 0 0 {name=cw_out1 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 960 730 0 1 {name=l350 sig_type=std_logic lab=out1}
-C {lab_pin.sym} 960 790 0 1 {name=l351 sig_type=std_logic lab=VSS}
-C {capa.sym} 1080 760 0 0 {name=cw_na m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1080 730 0 1 {name=l352 sig_type=std_logic lab=na}
-C {lab_pin.sym} 1080 790 0 1 {name=l353 sig_type=std_logic lab=VSS}
-C {capa.sym} 1200 760 0 0 {name=cw_nb m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1200 730 0 1 {name=l354 sig_type=std_logic lab=nb}
-C {lab_pin.sym} 1200 790 0 1 {name=l355 sig_type=std_logic lab=VSS}
-C {capa.sym} 1320 760 0 0 {name=cw_nd m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1320 730 0 1 {name=l356 sig_type=std_logic lab=nd}
-C {lab_pin.sym} 1320 790 0 1 {name=l357 sig_type=std_logic lab=VSS}
-C {capa.sym} 1440 760 0 0 {name=cw_phi1 m=1 value=15f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1440 730 0 1 {name=l358 sig_type=std_logic lab=phi1}
-C {lab_pin.sym} 1440 790 0 1 {name=l359 sig_type=std_logic lab=VSS}
-C {capa.sym} 1560 760 0 0 {name=cw_phi1b m=1 value=15f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1560 730 0 1 {name=l360 sig_type=std_logic lab=phi1b}
-C {lab_pin.sym} 1560 790 0 1 {name=l361 sig_type=std_logic lab=VSS}
-C {capa.sym} 1680 760 0 0 {name=cw_phi2 m=1 value=15f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1680 730 0 1 {name=l362 sig_type=std_logic lab=phi2}
-C {lab_pin.sym} 1680 790 0 1 {name=l363 sig_type=std_logic lab=VSS}
-C {capa.sym} 1800 760 0 0 {name=cw_phi2b m=1 value=15f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1800 730 0 1 {name=l364 sig_type=std_logic lab=phi2b}
-C {lab_pin.sym} 1800 790 0 1 {name=l365 sig_type=std_logic lab=VSS}
