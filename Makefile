@@ -9,7 +9,7 @@ VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists sim test pytest signoff pending venv clean
+.PHONY: all netlists sim test pytest signoff pending venv clean crossings mismatch layout ramp
 all: netlists rtl sim
 
 netlists: $(NETLISTS)
@@ -50,8 +50,63 @@ test: pytest signoff pending
 pytest: venv
 	python3 -m pytest -q tests
 
-signoff: netlists rtl venv
+signoff: netlists rtl venv build/layout/groca_core.gds
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+# Drawn core: Magic runs the script, which places the kit's device generators and writes
+# the GDS; KLayout draws the picture for the docs. Magic falls back to its prompt on an
+# error in the script, so the log must end with the script's own last line.
+PYTHON_EXE ?= /opt/eda/bin/python3
+layout: build/layout/groca_core.gds doc/groca_core_layout.png
+
+build/layout/groca_core.gds: layout/groca_core.tcl
+	@rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && { magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+	  ../../layout/groca_core.tcl < /dev/null > magic.log 2>&1; \
+	  grep '^groca_core drawn' magic.log || { tail -20 magic.log; exit 1; }; }
+
+doc/groca_core_layout.png: build/layout/groca_core.gds layout/render.py
+	$(PYTHON_EXE) layout/render.py $< $@
+
+# Records too long for CI, from benches/records.toml outside signoff/. A trial can write its
+# tables elsewhere (RECORDS_DOC=build/records) with fewer samples (SAMPLES=2, the least).
+RECORDS := build/records
+RECORDS_DOC ?= doc
+SAMPLES ?= 30
+JOBS ?= 3
+CROSSING_BENCHES := startup noise stability wake powerdown gain testmode
+CROSSING_CORNERS := ss_cold_rc_low ff_hot_low_vdd ff_hot_rc_high
+
+# One run a bench and crossing, so each verdict is signoff's own for that crossing. The list is
+# reversed to start the long whole-circuit benches first.
+crossings: netlists rtl venv build/layout/groca_core.gds
+	@rm -rf $(RECORDS)/crossings && mkdir -p $(RECORDS)/crossings
+	@for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do echo $$bench $$corner; done; done | tac | \
+	  xargs -P $(JOBS) -n 2 bash -c 'out=$(RECORDS)/crossings/$$0.$$1; \
+	    signoff sim benches/records.toml $$0 --corner $$1 --samples 0 -j 1 --out $$out > $$out.log 2>&1; echo "$$out: exit $$?"'
+	python3 benches/records.py crossings $(RECORDS)/crossings $(RECORDS_DOC)/crossings.md --command "make crossings" \
+	  --benches "$(CROSSING_BENCHES)" --corners "$(CROSSING_CORNERS)"
+
+mismatch: netlists rtl venv build/layout/groca_core.gds
+	@rm -rf $(RECORDS)/mismatch && mkdir -p $(RECORDS)/mismatch
+	@run() { out=$(RECORDS)/mismatch/$$1; shift; \
+	  signoff sim benches/records.toml "$$@" --samples $(SAMPLES) -j $(JOBS) --out $$out > $$out.log 2>&1; echo "$$out: exit $$?"; }; \
+	run gain.tt gain testmode --corner tt; \
+	run offset.tt offset offset_tm01 --corner tt; \
+	run offset.ss_cold offset --corner ss_cold; \
+	run offset.ff_hot offset --corner ff_hot
+	python3 benches/records.py mismatch $(RECORDS)/mismatch $(RECORDS_DOC)/mismatch.md --samples $(SAMPLES) \
+	  --order "gain.tt offset.tt offset.ss_cold offset.ff_hot" --command "make mismatch SAMPLES=$(SAMPLES)"
+
+# 1 ms ramp of AVDD and DVDD, whole macro with the controller acting. A failed or missed
+# corner still gets its row, so the run's exit status is only echoed.
+RAMP_CORNERS := tt ss_cold ff_hot
+
+ramp: netlists rtl venv build/layout/groca_core.gds
+	@rm -rf $(RECORDS)/ramp && mkdir -p $(RECORDS)
+	@signoff sim benches/records.toml ramp --corner $$(echo $(RAMP_CORNERS) | tr ' ' ,) -j $(JOBS) \
+	  --out $(RECORDS)/ramp > $(RECORDS)/ramp.log 2>&1; echo "$(RECORDS)/ramp: exit $$?"
+	python3 benches/ramp_table.py $(RECORDS)/ramp $(RECORDS_DOC)/ramp.md --corners "$(RAMP_CORNERS)" --command "make ramp"
 
 pending:
 	@echo "signoff/pending:"; cat signoff/pending

@@ -147,12 +147,12 @@ def check_alive(moved, size):
         raise DeadCircuit(f"the output moved {moved * 1e3:.3f} mV for a {size * 1e3:.3f} mV step")
 
 
-def one_step(waves):
+def one_step(waves, end=None):
     jumps = steps(waves)
     if len(jumps) != 1:
         raise BadWaves(f"expected one input step, found {len(jumps)}")
     when, before, after = jumps[0]
-    end = float(waves["time"][-1])
+    end = float(waves["time"][-1]) if end is None else end
     first = settled(waves, "out", when) - settled(waves, "vref", when)
     second = settled(waves, "out", end) - settled(waves, "vref", end)
     return when, end, first, second, after - before
@@ -173,36 +173,58 @@ def gain(waves):
     return {"gain_db": 20 * math.log10((second - first) / size)}
 
 
+def power_down_rise(waves):
+    """PD's first rising edge, or None where the run never powers down from running."""
+    rises = crossings(waves["time"], waves["pd"] - waves["dvdd"] / 2, 0.0, rising=True)
+    return rises[0] if rises else None
+
+
 def function(waves):
-    when, end, first, second, size = one_step(waves)
+    """Gain over the two inputs, and where the run ends with PD rising, OUT's range from that edge on."""
+    time = waves["time"]
+    entry = power_down_rise(waves)
+    when, end, first, second, size = one_step(waves, end=entry)
     check_alive(second - first, size)
     window = SETTLED_PERIODS * CHOP_PERIOD
-    high_low, high_high = extremes(waves["time"], waves["out"], when - window, when)
-    low_low, low_high = extremes(waves["time"], waves["out"], end - window, end)
-    return {"gain_db": 20 * math.log10((second - first) / size),
-            "out_max_v": max(high_high, low_high), "out_min_v": min(high_low, low_low)}
+    high_low, high_high = extremes(time, waves["out"], when - window, when)
+    low_low, low_high = extremes(time, waves["out"], end - window, end)
+    figures = {"gain_db": 20 * math.log10((second - first) / size),
+               "out_max_v": max(high_high, low_high), "out_min_v": min(high_low, low_low)}
+    if entry is not None:
+        if time[-1] - entry < 1e-6:
+            raise BadWaves(f"the run ends {(time[-1] - entry) * 1e9:.0f} ns after PD rises")
+        figures["entry_min_v"], figures["entry_max_v"] = extremes(time, waves["out"], entry, float(time[-1]))
+    return figures
 
 
 def wake(waves):
+    """Wake-up from PD falling with a constant input, then a check step of the input back to zero.
+
+    The check step gives the gain free of the offset, which in a live circuit can move the
+    wake's own final value by as much as the specification's offset allows."""
     time, out = waves["time"], waves["out"]
     start, end = power_down_fall(waves), float(time[-1])
-    signal = settled(waves, "sig", end)
-    initial = average(time, out, time[0], start)
-    final = settled(waves, "out", end, WAKE_FINAL_PERIODS)
-    check_step(final - initial, NOMINAL_GAIN * signal, "wake")
+    jumps = [jump for jump in steps(waves) if jump[0] > start]
+    if len(jumps) != 1:
+        raise BadWaves(f"expected one check step after PD falls, found {len(jumps)}")
+    check, signal, after = jumps[0]
+    final = settled(waves, "out", check, WAKE_FINAL_PERIODS)
+    rest = settled(waves, "out", end, WAKE_FINAL_PERIODS)
+    check_step(final - rest, NOMINAL_GAIN * (signal - after), "wake check step")
     band = WAKE_BAND * NOMINAL_GAIN * abs(signal)
     when, mean = sliding_average(time, out, CHOP_PERIOD)
-    outside = np.nonzero((np.abs(mean - final) > band) & (when >= start))[0]
+    outside = np.nonzero((np.abs(mean - final) > band) & (when >= start) & (when <= check))[0]
     if len(outside) == 0:
         raise DeadCircuit("OUT was in its final band already when PD fell")
     settle = float(when[outside[-1]])
-    if end - settle < WAKE_FINAL_PERIODS * CHOP_PERIOD:
-        raise DeadCircuit(f"OUT left its band {(end - settle) * 1e6:.1f} us before the end of the run")
+    if check - settle < WAKE_FINAL_PERIODS * CHOP_PERIOD:
+        raise DeadCircuit(f"OUT left its band {(check - settle) * 1e6:.1f} us before the check step")
     rises = [t for t in crossings(time, waves["ready"] - waves["dvdd"] / 2, 0.0, rising=True) if t > start]
     if not rises:
         raise DeadCircuit("READY never rose")
+    lowest, highest = extremes(time, out, start, end)
     return {"wake_us": (settle - start) * 1e6, "ready_us": (rises[0] - start) * 1e6,
-            "ready_margin_us": (rises[0] - settle) * 1e6}
+            "ready_margin_us": (rises[0] - settle) * 1e6, "out_max_v": highest, "out_min_v": lowest}
 
 
 def testmode(waves):
@@ -223,7 +245,140 @@ def testmode(waves):
     return {"gain_db": 20 * math.log10((first - second) / step)}
 
 
-BENCHES = {"offset": offset, "gain": gain, "function": function, "wake": wake, "testmode": testmode}
+def offset_tm01(waves):
+    """The offset bench in TM=00, then the offset read in TM=01 once READY has risen again.
+
+    READY falls at the TM change and rises when the new mode has settled. The tester's reading
+    is the average over the chopper periods that start at that rise, divided by the gain of the
+    TM=00 check step, as the tester divides by its measured gain."""
+    time = waves["time"]
+    start = power_down_fall(waves)
+    level = waves["ready"] - waves["dvdd"] / 2
+    rises = [t for t in crossings(time, level, 0.0, rising=True) if t > start]
+    falls = [t for t in crossings(time, level, 0.0, rising=False) if t > start]
+    if len(rises) < 2 or not falls or not rises[0] < falls[0] < rises[1]:
+        raise DeadCircuit(f"READY rose {len(rises)} and fell {len(falls)} times, it must rise, fall at the TM change and rise again")
+    change, ready = falls[0], rises[1]
+    jumps = steps(waves)
+    if len(jumps) != 1 or jumps[0][0] > change:
+        raise BadWaves(f"expected one input step before the TM change, found {len(jumps)}")
+    when, before, after = jumps[0]
+    size = after - before
+    first = settled(waves, "out", when) - settled(waves, "vref", when)
+    second = settled(waves, "out", change) - settled(waves, "vref", change)
+    check_step(second - first, NOMINAL_GAIN * size, "check step")
+    gain = (second - first) / size
+
+    read = ready + SETTLED_PERIODS * CHOP_PERIOD
+    if read > time[-1]:
+        raise BadWaves(f"the run ends {(time[-1] - ready) * 1e6:.1f} us after READY rose in TM=01, a reading takes {SETTLED_PERIODS * CHOP_PERIOD * 1e6:.0f} us")
+    tested = settled(waves, "out", read) - settled(waves, "vref", read)
+    if abs(tested) > abs(NOMINAL_GAIN * size) / 2:
+        raise DeadCircuit(f"OUT still follows INP in TM=01, {tested * 1e3:.3f} mV from VREF")
+    return {"vos_uv": tested / gain * 1e6, "vos_normal_uv": first / gain * 1e6}
+
+
+# Supply ramp
+
+RAMP_COLUMNS = ("avdd", "bias_ok", "chop", "amp_hold", "itop", "itail", "iload")
+# as benches/ramp.sp drives the supplies
+RAMP_START = 2.5e-6
+RAMP_END = RAMP_START + 1e-3
+RAMP_SUPPLY_LOW = 1.62
+BIAS_CURRENTS = ("itop", "itail", "iload")
+BIAS_BAND = 0.05
+
+
+def read_ramp_waves(path):
+    """The common columns through read_waves, then the ramp deck's own columns from the same file."""
+    waves = read_waves(path)
+    with open(path) as handle:
+        names = [name.lower().removeprefix("v(").removesuffix(")") for name in handle.readline().split()]
+    if absent := [name for name in RAMP_COLUMNS if name not in names]:
+        raise BadWaves(f"{path}: no column {', '.join(absent)}")
+    table = np.loadtxt(path, skiprows=1, ndmin=2)
+    keep = np.concatenate((np.diff(table[:, names.index("time")]) > 0, [True]))
+    return waves | {name: table[keep, names.index(name)] for name in RAMP_COLUMNS}
+
+
+def ramp_figures(waves):
+    """Event times from the start of the ramp, OUT's settling from its end, OUT's range from 1.62 V on.
+
+    Digital levels are read at half the final DVDD, as the controller's input bridge does, since
+    half the rising supply would find edges in the noise of the first few hundred millivolts."""
+    time, avdd = waves["time"], waves["avdd"]
+    end = float(time[-1])
+    if end < RAMP_END + 2 * WAKE_FINAL_PERIODS * CHOP_PERIOD:
+        raise BadWaves(f"the run ends {(end - RAMP_END) * 1e6:.1f} us after the ramp")
+    level = float(avdd[-1])
+    if np.interp(RAMP_START, time, avdd) > 0.01 * level or abs(np.interp(RAMP_END, time, avdd) / level - 1) > 0.01:
+        raise BadWaves("AVDD does not ramp from 0 V at the start of the ramp to its final level at its end")
+    threshold = waves["dvdd"][-1] / 2
+
+    def edges(name, rising):
+        return crossings(time, waves[name], threshold, rising)
+
+    ok_rises = edges("bias_ok", True)
+    if not ok_rises or waves["bias_ok"][-1] < threshold:
+        raise DeadCircuit("bias_ok is not high at the end of the run")
+    hold_falls = edges("amp_hold", False)
+    if not hold_falls or waves["amp_hold"][-1] > threshold:
+        raise DeadCircuit("amp_hold is still high at the end, the controller never released")
+    release = hold_falls[-1]
+    chop_rises = [t for t in edges("chop", True) if t > release]
+    if not chop_rises:
+        raise DeadCircuit("chop never rose after the release")
+
+    # Bias: each unit current within 5 % of its final value. The one-period average drops the
+    # spikes that each chopper edge puts on the sensors through their gate capacitance.
+    settles = []
+    for name in BIAS_CURRENTS:
+        final = settled(waves, name, end, WAKE_FINAL_PERIODS)
+        if not final > 0:
+            raise DeadCircuit(f"{name} ends at {final * 1e6:.4f} uA")
+        when, mean = sliding_average(time, waves[name], CHOP_PERIOD)
+        outside = np.nonzero(np.abs(mean - final) > BIAS_BAND * final)[0]
+        settles.append(float(when[outside[-1]]) if len(outside) else float(when[0]))
+    bias_settle = max(settles)
+    if end - bias_settle < WAKE_FINAL_PERIODS * CHOP_PERIOD:
+        raise DeadCircuit(f"the bias left its band {(end - bias_settle) * 1e6:.1f} us before the end of the run")
+
+    # OUT: one-period average within 1 % of the settled step, as in the wake bench
+    signal = settled(waves, "sig", end)
+    final = settled(waves, "out", end, WAKE_FINAL_PERIODS)
+    check_step(final - settled(waves, "vref", end), NOMINAL_GAIN * signal, "ramp")
+    band = WAKE_BAND * NOMINAL_GAIN * abs(signal)
+    when, mean = sliding_average(time, waves["out"], CHOP_PERIOD)
+    outside = np.nonzero(np.abs(mean - final) > band)[0]
+    if len(outside) == 0:
+        raise DeadCircuit("OUT was in its final band from the start of the run")
+    settle = float(when[outside[-1]])
+    if end - settle < WAKE_FINAL_PERIODS * CHOP_PERIOD:
+        raise DeadCircuit(f"OUT left its band {(end - settle) * 1e6:.1f} us before the end of the run")
+
+    ready_rises = edges("ready", True)
+    if not ready_rises:
+        raise DeadCircuit("READY never rose")
+
+    # the ss_cold level is 1.62 V itself, so look for it 1 mV short
+    reached = crossings(time, avdd, RAMP_SUPPLY_LOW - 1e-3, rising=True)
+    if not reached:
+        raise BadWaves(f"AVDD never reaches {RAMP_SUPPLY_LOW} V")
+    lowest, highest = extremes(time, waves["out"], reached[0], end)
+    return {"bias_settle_us": (bias_settle - RAMP_START) * 1e6, "bias_ok_us": (ok_rises[0] - RAMP_START) * 1e6,
+            "release_us": (release - RAMP_START) * 1e6, "chop_us": (chop_rises[0] - RAMP_START) * 1e6,
+            "out_settle_us": (settle - RAMP_END) * 1e6, "ready_us": (ready_rises[0] - RAMP_START) * 1e6,
+            "ready_margin_us": (ready_rises[0] - settle) * 1e6, "ready_rises": len(ready_rises),
+            "out_max_v": highest, "out_min_v": lowest}
+
+
+def ramp(waves):
+    """main hands every bench the common columns only, so the ramp reads its file again for its own."""
+    return ramp_figures(read_ramp_waves(os.path.join(os.environ.get("SIGNOFF_DIR", "."), "waves.txt")))
+
+
+BENCHES = {"offset": offset, "gain": gain, "function": function, "wake": wake, "testmode": testmode,
+           "offset_tm01": offset_tm01, "ramp": ramp}
 
 
 def main(argv):

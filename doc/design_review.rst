@@ -93,3 +93,117 @@ covering test is not built yet, its part stands in ``signoff/pending``.
      - READY is gated by the equality of the raw TM pins and the mode in use, so it falls within
        gate delays of any TM change and stays low until the new count ends.
      - tmchange bench (row ready_tm_change); controller logic bench (pending)
+
+Whole-circuit design
+--------------------
+
+These cases were read from the waveforms of a sign-off run of the whole macro on the schematic
+(``signoff run signoff/groca.toml`` on a clean clone), each with the run that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 16
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-13
+     - OUT leaves its range at every wake. Within 0.2 us of PD falling OUT jumps to 1.64 V (tt),
+       1.58 V (ss_cold) and 1.68 V (ff_hot) and stays above 1.4 V for 3.2, 7.2 and 1.5 us,
+       because Cc holds the 0.9 V between OUT at VREF and out1 clamped to VSS, and out1 then
+       climbs to about 0.6 V. The same kick set most of the wake time. The wake deck run here at
+       tt before the fix gave 1.640 V, above 1.4 V for 3.17 us.
+     - serious
+     - Stage 2 now starts from its operating point. Until the controller releases (amp_hold), OUT
+       is held at VREF by a transmission gate and out1 at a replica of the common-source device,
+       so Cc already holds its running voltage. See DR-18 to DR-22 for the review of this change.
+     - wake bench at every corner, rows wake_out_high and wake_out_low (own rows)
+   * - DR-14
+     - The start-up bench loaded groca_bias with replica devices and an ideal source (EMID) in
+       place of the core and stage 2, and ramped the supply over 10 us only.
+     - minor
+     - The start-up bench loads the bias with the macro's own core, stage 2 and gain network.
+       The 1 ms ramp of AVDD and DVDD together with PD low, whole macro with the controller, is a
+       recorded make target.
+     - startup bench at every corner (row startup); ``make ramp``, recorded in ``doc/ramp.md``
+   * - DR-15
+     - Every deck called the kit by an absolute path in its ``.lib`` line, so ``make sim-BENCH``
+       failed on a machine whose kit is elsewhere.
+     - minor
+     - The decks name the kit through ``$PDK_ROOT``, which ngspice expands and signoff replaces.
+     - ``PDK_ROOT=`` another path ``make sim-startup``
+   * - DR-16
+     - The power-down current at ff_hot was 0.20 uA, twice the plan's 0.1 uA, with no breakdown.
+       Nearly all of it (0.20 uA) was three driver inverters of the core whose off
+       pfet_01v8 at L = 0.15 um leaks 57 nA/um at ff, 85 C, 1.98 V.
+     - minor
+     - The driver pfets are drawn at L = 0.25 um (2 pA/um there). The power-down current at
+       ff_hot is now 0.5 nA.
+     - powerdown bench at every corner (row powerdown_current)
+   * - DR-17
+     - The noise stretch goal was missed at ss_cold (0.604 uVrms against 0.6), and the ripple
+       stretch goal was met at tt by 0.1 mVpp. The breakdown at 120 kHz showed the bias block's
+       noise reaching OUT through stage 2's load, whose gate takes vbp directly, at about
+       16 nV/rtHz referred to the input.
+     - minor
+     - Stage 2's load gate sees vbp through 500 kOhm and 5 pF (about 50 kHz), bypassed while
+       holding so that the load starts with the bias.
+     - noise bench at every corner (rows noise and noise_stretch); offset bench (row
+       ripple_stretch)
+
+Changed power-down state
+------------------------
+
+The hold state of DR-13 changes the architecture, so before it was built the changed plan was
+given, with the specification only, to one reviewer who had no part in it. Its findings are
+hand calculations, each checked against the circuit as built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 16
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-18
+     - PD rising while running at -4 mV (OUT at 0.5 V): a hard out1 clamp gated by PD pulls out1
+       to VSS in nanoseconds, and through Cc it drags OUT below 0.4 V before amp_hold, which
+       comes through the controller, closes the OUT gate.
+     - serious
+     - The hold is decoded in stage 2 from PD or amp_hold, so PD closes the OUT gate at once,
+       and the out1 clamp is weak (W = 0.42 um, L = 8 um), so out1 takes microseconds to fall.
+     - function bench, which ends with PD rising at -4 mV: rows entry_out_low and entry_out_high
+       (own rows)
+   * - DR-19
+     - The plan gave Cc as 22 pF in one place and 32 pF in another. With 22 pF and a 3 sigma
+       offset before chopping of 2.4 mV at ff_hot, the hand estimate of the ripple is 85 mVpp.
+     - serious
+     - Cc is 22 pF, which keeps the wake at ss_cold well inside READY. The ripple is judged on the
+       mismatch runs: the ripple_mismatch row at tt and the 30-sample records at all three
+       corners.
+     - offset bench (rows ripple, ripple_mismatch); ``make mismatch``, recorded in
+       ``doc/mismatch.md``
+   * - DR-20
+     - At the start of the hold the OUT gate carries the load's 10 uA and Cc's charging current,
+       about 14 uA, and neither switch had an on-resistance target.
+     - minor
+     - The OUT gate is the input mux's lvt transmission gate (under 2 kOhm at ss, -20 C, 1.62 V)
+       and the join switch is an nfet with about 1 V of gate drive.
+     - wake bench, rows wake_out_high and wake_out_low
+   * - DR-21
+     - The wake budget counted 10 us for the bias and the release, but the release comes two CLK
+       edges after bias_ok, 11 to 18 us after PD falls.
+     - minor
+     - The wake budget counts the release as measured (about 10 us after PD at tt). The model of
+       the wake-up must start its settling at the release too.
+     - wake bench (row wake); model bench (pending)
+   * - DR-22
+     - Taking the replica's 4 uA from the load's 10 units would leave the load 4 uA short while
+       holding and step OUT at release.
+     - minor
+     - The replica has 4 vbp units of its own, cut by a series switch while running.
+     - wake bench; offset bench (row supply_current)

@@ -1,0 +1,432 @@
+#!/usr/bin/env python3
+"""Record tables (crossings, mismatch) from the folders that signoff sim leaves."""
+
+import argparse
+import math
+import os
+import re
+import statistics
+import sys
+
+VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
+TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
+BLOCKS = {
+    "startup": "groca_bias",
+    "noise": "groca_core",
+    "stability": "loop, groca_stage2",
+    "wake": "loop, groca_stage2",
+    "powerdown": "leakage",
+    "gain": "groca_feedback",
+    "testmode": "groca_divider, groca_inmux",
+}
+# Beyond this the TM=00 part of the TM=01 run does not repeat the offset bench's sample
+SAME_SAMPLE_UV = 0.5
+
+
+class RecordsError(Exception):
+    """A run's files are missing or garbled, so no table is written."""
+
+
+# Reading
+
+def read_values(path):
+    if not os.path.isfile(path):
+        raise RecordsError(f"{path}: no such file")
+    with open(path) as handle:
+        lines = [line.rstrip("\n") for line in handle if line.strip()]
+    if not lines or lines[0].split(",") != VALUES_HEADER:
+        raise RecordsError(f"{path}: the header is not {','.join(VALUES_HEADER)}")
+    values = []
+    for line_number, line in enumerate(lines[1:], start=2):
+        fields = line.split(",")
+        if len(fields) != len(VALUES_HEADER):
+            raise RecordsError(f"{path}:{line_number}: {len(fields)} fields")
+        try:
+            value = float(fields[2])
+        except ValueError:
+            raise RecordsError(f"{path}:{line_number}: not a number: {fields[2]}") from None
+        if not math.isfinite(value):
+            raise RecordsError(f"{path}:{line_number}: not finite: {fields[2]}")
+        values.append({"row": fields[0], "where": fields[1], "value": value, "unit": fields[3], "netlist": fields[4]})
+    return values
+
+
+def read_table(path):
+    if not os.path.isfile(path):
+        raise RecordsError(f"{path}: no such file")
+    with open(path) as handle:
+        lines = [line.strip() for line in handle if line.strip()]
+    cells = [[cell.strip() for cell in line.strip("|").split("|")] for line in lines]
+    if len(cells) < 2 or cells[0] != TABLE_HEADER or not all(set(cell) <= set("-:") for cell in cells[1]):
+        raise RecordsError(f"{path}: not a table with the columns {', '.join(TABLE_HEADER)}")
+    rows = []
+    for line_number, row in enumerate(cells[2:], start=3):
+        if len(row) != len(TABLE_HEADER):
+            raise RecordsError(f"{path}:{line_number}: {len(row)} cells")
+        rows.append(dict(zip(TABLE_HEADER, row)))
+    return rows
+
+
+def read_log(path):
+    """The rows that signoff sim judged, in its order, with what it said of each, and its last line."""
+    if not os.path.isfile(path):
+        raise RecordsError(f"{path}: no such file")
+    with open(path) as handle:
+        lines = [line.rstrip("\n") for line in handle if line.strip()]
+    judged = []
+    for line in lines:
+        if match := re.match(r"row (\S+), ([^:]*)(?::\s*(.*))?$", line):
+            judged.append((match[1], match[3] or ""))
+    return judged, lines[-1] if lines else "the log is empty"
+
+
+def parse_limit(text):
+    low, high = -math.inf, math.inf
+    for part in text.split(","):
+        if match := re.fullmatch(r"\s*at least (\S+)\s*", part):
+            low = float(match[1])
+        elif match := re.fullmatch(r"\s*at most (\S+)\s*", part):
+            high = float(match[1])
+        else:
+            raise RecordsError(f"cannot read the limit '{text}'")
+    return low, high
+
+
+def short_reason(text):
+    """A crash reason without the count and place, which the table gives, or the path of its log."""
+    text = re.sub(r"^\d+ of \d+ runs? gave no value: at [^,]+, ", "", text)
+    return re.sub(r";? ?see \S+\.log", "", text).strip(" ;,")
+
+
+class Run:
+    """One signoff sim invocation: its out folder and the log of its output beside it."""
+
+    def __init__(self, folder):
+        self.folder = folder
+        judged, last = read_log(folder + ".log")
+        table = os.path.join(folder, "spec", "table.md")
+        self.rows = {}
+        self.values = {}
+        self.error = None
+        if not os.path.isfile(table):
+            self.error = short_reason(last)
+            return
+        entries = read_table(table)
+        if len(entries) != len(judged):
+            raise RecordsError(f"{table}: {len(entries)} rows, the log judges {len(judged)}")
+        for entry, (name, detail) in zip(entries, judged):
+            status = entry["Status"]
+            verdict = "met" if status.startswith("met") else "missed" if status.startswith("missed") else "failed"
+            self.rows[name] = {"limit": entry["Limit"], "unit": entry["Unit"], "status": status,
+                               "verdict": verdict, "stretch": "stretch" in status,
+                               "reason": short_reason(detail) if verdict == "failed" else ""}
+        for value in read_values(os.path.join(folder, "spec", "values.csv")):
+            if value["row"] not in self.rows:
+                raise RecordsError(f"{folder}: values.csv has row {value['row']}, which table.md lacks")
+            self.values.setdefault(value["row"], []).append(value)
+
+    def corner_text(self, bench, corner):
+        path = os.path.join(self.folder, "spec", bench, corner, "run.sp")
+        if not os.path.isfile(path):
+            return ""
+        with open(path) as handle:
+            return handle.readline().removeprefix("* run at").strip()
+
+
+# Statistics
+
+def worst(values, low, high):
+    """The value with the least room to its limits; the first such value on a tie."""
+    return min(values, key=lambda value: min(value - low, high - value))
+
+
+def spread(values):
+    mean = statistics.fmean(values)
+    sigma = statistics.stdev(values) if len(values) > 1 else math.nan
+    return mean, sigma
+
+
+def number(value):
+    return "n/a" if math.isnan(value) else f"{value:.5g}"
+
+
+def table(header, rows):
+    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    lines += ["| " + " | ".join(row) + " |" for row in rows]
+    return "\n".join(lines)
+
+
+def generated(command):
+    return f"*Generated by `{command}` with `benches/records.py`. Edit the generator, not this file.*"
+
+
+def netlist_sentence(netlists, mixed):
+    if not netlists:
+        return "No run gave a figure, so no netlist is named."
+    if len(netlists) == 1:
+        return f"Every figure comes from the {next(iter(netlists))} netlists, as each run's `spec/values.csv` says."
+    return f"{mixed} ({', '.join(sorted(netlists))}), as its run's `spec/values.csv` says."
+
+
+# Crossings
+
+def crossings(runs, benches, corners, command):
+    done = {(bench, corner): Run(os.path.join(runs, f"{bench}.{corner}")) for bench in benches for corner in corners}
+    descriptions = {}
+    for (bench, corner), run in done.items():
+        descriptions[corner] = descriptions.get(corner) or run.corner_text(bench, corner)
+
+    lines = []
+    netlists = set()
+    counts = {"met": 0, "missed": 0, "failed": 0}
+    reasons = []
+
+    def failed(reason):
+        if reason not in reasons:
+            reasons.append(reason)
+        counts["failed"] += 1
+        return f"failed ({reasons.index(reason) + 1})"
+
+    for bench in benches:
+        names = []
+        for corner in corners:
+            names += [name for name in done[bench, corner].rows if name not in names]
+        for name in names or ["(none)"]:
+            limit, unit, cells = "", "", []
+            for corner in corners:
+                run = done[bench, corner]
+                row = run.rows.get(name)
+                if run.error:
+                    cells.append(failed(run.error))
+                    continue
+                if row is None:
+                    cells.append(failed(f"the {bench} run at {corner} judged no row {name}"))
+                    continue
+                limit, unit = row["limit"], row["unit"]
+                values = run.values.get(name, [])
+                if row["verdict"] == "failed" or not values:
+                    cells.append(failed(row["reason"] or row["status"]))
+                    continue
+                netlists.add(values[0]["netlist"])
+                stretch = " (stretch)" if row["stretch"] else ""
+                cells.append((f"{number(values[0]['value'])} {row['verdict']}{stretch}", values[0]["netlist"]))
+                counts[row["verdict"]] += 1
+            lines.append([BLOCKS.get(bench, ""), bench, name, f"{limit} {unit}".strip()] + cells)
+
+    # Name the netlist in every cell only where the runs used more than one kind
+    for line in lines:
+        line[4:] = [cell if isinstance(cell, str) else cell[0] if len(netlists) == 1 else f"{cell[0]}, {cell[1]}"
+                    for cell in line[4:]]
+
+    corner_rows = [[corner, descriptions[corner] or "unknown"] for corner in corners]
+    return "\n".join([
+        generated(command),
+        "",
+        "# Crossings",
+        "",
+        "The sign-off corners pair slow with cold, low supply and passives high, and fast with hot, high "
+        "supply and passives low. Here each block's shortest bench is run once at the other crossings "
+        "that the specification's ranges allow. These corners are records and not sign-off corners, so "
+        "they are kept in `benches/records.toml`, which CI never runs.",
+        "",
+        table(["Crossing", "Process, supply, temperature, passives"], corner_rows),
+        "",
+        f"Each figure is one run of `signoff sim benches/records.toml BENCH --corner CROSSING --samples 0`, "
+        f"made by `{command}`. Met and missed are the run's own verdict against the specification's "
+        f"limit. {netlist_sentence(netlists, 'Each figure is marked with the netlist that it comes from')}",
+        "",
+        table(["Block", "Bench", "Row", "Limit"] + corners, lines),
+        "",
+        f"Of {sum(counts.values())} figures, {counts['met']} were met, {counts['missed']} missed and "
+        f"{counts['failed']} gave no figure."
+        + (" The runs that failed gave these reasons." if reasons else ""),
+        "",
+    ] + [f"{index}. {reason}" for index, reason in enumerate(reasons, 1)] + ([""] if reasons else []))
+
+
+# Mismatch
+
+def samples_of(run, name):
+    """Sample number and value of each mismatch sample of a row, with the corner."""
+    found = {}
+    for value in run.values.get(name, []):
+        if match := re.fullmatch(r"(\S+) sample (\d+)", value["where"]):
+            found[int(match[2])] = (match[1], value)
+    return found
+
+
+def post_figure(path, name):
+    if not os.path.isfile(path):
+        return math.nan
+    with open(path) as handle:
+        for line in handle:
+            if match := re.fullmatch(rf"{name} = (\S+)\s*", line):
+                return float(match[1])
+    return math.nan
+
+
+def read_lines(path):
+    if not os.path.isfile(path):
+        return None
+    with open(path) as handle:
+        return handle.read().splitlines()
+
+
+def seed_of(lines):
+    for line in lines or []:
+        if match := re.search(r"\bseed=(\d+)", line):
+            return int(match[1])
+    return None
+
+
+def same_sample(folder, corner, sample, offset_uv):
+    """Whether sample k of the offset and offset_tm01 benches drew the same mismatch.
+
+    The two run decks must differ only in the TM0 source and the stop time, so the seed and
+    every device are the same, and their cells only in their title line. The TM=00 part of the
+    TM=01 deck repeats the offset bench, so it must also read the offset bench's figure."""
+    place = f"{corner}_sample_{sample}"
+    offset_run = os.path.join(folder, "spec", "offset", place)
+    tm01_run = os.path.join(folder, "spec", "offset_tm01", place)
+    decks = read_lines(os.path.join(offset_run, "run.sp")), read_lines(os.path.join(tm01_run, "run.sp"))
+    cells = read_lines(os.path.join(offset_run, "cells.spice")), read_lines(os.path.join(tm01_run, "cells.spice"))
+    seed = seed_of(decks[0])
+    normal = post_figure(os.path.join(tm01_run, "post.log"), "vos_normal_uv")
+    gap = normal - offset_uv
+    same = (None not in decks and None not in cells and seed is not None
+            and len(decks[0]) == len(decks[1])
+            and all(one == other or one.startswith(("vtm0 ", ".tran ")) for one, other in zip(*decks))
+            and cells[0][1:] == cells[1][1:] and abs(gap) <= SAME_SAMPLE_UV)
+    return same, seed, gap
+
+
+def mismatch(runs, samples, command, order=()):
+    names = sorted(name.removesuffix(".log") for name in os.listdir(runs) if name.endswith(".log"))
+    if not names:
+        raise RecordsError(f"{runs}: no run logs")
+    names.sort(key=lambda name: list(order).index(name) if name in order else len(order))
+    done = [Run(os.path.join(runs, name)) for name in names]
+
+    summary, per_corner, failures, netlists = [], {}, [], set()
+    tm01 = None
+    for run in done:
+        if run.error:
+            failures.append(f"The run `{os.path.basename(run.folder)}` failed: {run.error}")
+            continue
+        for name, row in run.rows.items():
+            found = samples_of(run, name)
+            if not found:
+                if row["verdict"] == "failed":
+                    failures.append(f"Row {name} gave no value: {row['reason'] or row['status']}")
+                continue
+            corners = sorted({corner for corner, _ in found.values()})
+            values = [found[k][1]["value"] for k in sorted(found)]
+            netlists.update(found[k][1]["netlist"] for k in found)
+            missing = [k for k in range(1, samples + 1) if k not in found]
+            if missing:
+                failures.append(f"Row {name} at {', '.join(corners)} gave no value for sample "
+                                f"{', '.join(map(str, missing))}: {row['reason'] or row['status']}")
+            low, high = parse_limit(row["limit"])
+            mean, sigma = spread(values)
+            summary.append([name, ", ".join(corners), f"{row['limit']} {row['unit']}", f"{len(values)} of {samples}",
+                            number(worst(values, low, high)), number(mean), number(sigma), row["status"]])
+            if row["stretch"]:
+                continue
+            for corner in corners:
+                columns = per_corner.setdefault(corner, {})
+                columns[f"{name} ({row['unit']})"] = {k: value["value"] for k, (at, value) in found.items() if at == corner}
+            if name == "offset_tm01" and "offset" in run.rows:
+                tm01 = (run, found)
+
+    lines = [
+        generated(command),
+        "",
+        "# Mismatch records",
+        "",
+        "Each record runs the bench over the fixed-seed mismatch samples of `signoff sim benches/records.toml "
+        f"BENCH --corner CORNER --samples {samples}`, made by `{command}`. The gain network and divider are "
+        "judged at tt, and the residual offset and ripple at tt, ss_cold and ff_hot. Met and missed are the "
+        f"run's own verdict, which every sample must hold. Worst is the sample closest to its limit, and sigma "
+        f"is the sample standard deviation. {netlist_sentence(netlists, 'The status names the netlist of each row')}",
+        "",
+        table(["Row", "Corner", "Limit", "Samples", "Worst", "Mean", "Sigma", "Status"], summary),
+        "",
+    ]
+    if failures:
+        lines += ["## Failures", ""] + [f"- {failure}" for failure in failures] + [""]
+    for corner, columns in per_corner.items():
+        rows = [[str(k)] + [number(column[k]) if k in column else "failed" for column in columns.values()]
+                for k in range(1, samples + 1)]
+        lines += [f"## Samples at {corner}", "", table(["Sample"] + list(columns), rows), ""]
+    if tm01:
+        lines += tm01_section(*tm01, samples)
+    return "\n".join(lines)
+
+
+def tm01_section(run, tested, samples):
+    normal = samples_of(run, "offset")
+    rows, differences, checked, unchecked, gaps = [], [], [], [], []
+    for k in range(1, samples + 1):
+        if k not in normal or k not in tested:
+            rows.append([str(k), number(normal[k][1]["value"]) if k in normal else "failed",
+                         number(tested[k][1]["value"]) if k in tested else "failed", "", ""])
+            continue
+        corner = normal[k][0]
+        offset_uv, tm01_uv = normal[k][1]["value"], tested[k][1]["value"]
+        same, seed, gap = same_sample(run.folder, corner, k, offset_uv)
+        (checked if same else unchecked).append(k)
+        if math.isfinite(gap):
+            gaps.append(abs(gap))
+        differences.append(tm01_uv - offset_uv)
+        rows.append([str(k), number(offset_uv), number(tm01_uv), number(tm01_uv - offset_uv),
+                     f"{'same' if same else 'not shown'}, seed {seed}, {number(gap)}"])
+    lines = ["## TM=01 beside the normal-mode offset", "",
+             "The `offset_tm01` deck repeats the offset bench in TM=00 and then switches to TM=01, where the "
+             "offset is read as the tester reads it once READY has risen again. The last column checks that "
+             "sample k of both benches drew the same mismatch. Both runs must have the same seed and the "
+             "same `cells.spice` below its title, and their decks may differ only in the TM0 source and the "
+             "stop time. The deck's own TM=00 offset (`vos_normal_uv` in its `post.log`) must also lie within "
+             f"{SAME_SAMPLE_UV} uV of the offset bench's figure.", ""]
+    if differences:
+        mean, sigma = spread(differences)
+        largest = max(differences, key=abs)
+        lines += [f"TM=01 minus TM=00 over {len(differences)} samples has a worst of {number(largest)} uV, a mean "
+                  f"of {number(mean)} uV and a sigma of {number(sigma)} uV.",
+                  f"The same mismatch was shown at {len(checked)} of {len(differences)} samples"
+                  + (f", and not at sample {', '.join(map(str, unchecked))}." if unchecked else ".")
+                  + (f" The TM=00 readings agreed within {number(max(gaps))} uV." if gaps else ""), ""]
+    lines += [table(["Sample", "offset (uV)", "offset_tm01 (uV)", "TM=01 minus TM=00 (uV)", "same sample, seed, TM=00 gap (uV)"], rows), ""]
+    return lines
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("record", choices=["crossings", "mismatch"])
+    parser.add_argument("runs", help="folder of the signoff sim out folders and their logs")
+    parser.add_argument("output")
+    parser.add_argument("--command", required=True, help="the command that made the runs, for the first line")
+    parser.add_argument("--benches", default="", help="crossings: benches, in the table's order")
+    parser.add_argument("--corners", default="", help="crossings: corners, in the table's order")
+    parser.add_argument("--samples", type=int, default=30, help="mismatch: samples in each run")
+    parser.add_argument("--order", dest="runs_order", default="", help="mismatch: the runs' folder names in the table's order")
+    arguments = parser.parse_args(argv[1:])
+    try:
+        if arguments.record == "crossings":
+            benches, corners = arguments.benches.split(), arguments.corners.split()
+            if not benches or not corners:
+                raise RecordsError("crossings needs --benches and --corners")
+            text = crossings(arguments.runs, benches, corners, arguments.command)
+        else:
+            text = mismatch(arguments.runs, arguments.samples, arguments.command, arguments.runs_order.split())
+    except RecordsError as error:
+        print(f"records.py: {error}", file=sys.stderr)
+        return 1
+    os.makedirs(os.path.dirname(arguments.output) or ".", exist_ok=True)
+    with open(arguments.output, "w") as handle:
+        handle.write(text)
+    print(f"records.py: wrote {arguments.output}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
