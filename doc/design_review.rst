@@ -148,8 +148,8 @@ These cases were read from the waveforms of a sign-off run of the whole macro on
        noise reaching OUT through stage 2's load, whose gate takes vbp directly, at about
        16 nV/rtHz referred to the input.
      - minor
-     - Stage 2's load gate sees vbp through 500 kOhm and 5 pF (about 50 kHz), bypassed while
-       holding so that the load starts with the bias.
+     - Stage 2's load gates see vbp through 4 MOhm (about 30 kHz with their own 1.3 pF),
+       bypassed while holding so that the load starts with the bias.
      - noise bench at every corner (rows noise and noise_stretch); offset bench (row
        ripple_stretch)
 
@@ -205,5 +205,56 @@ hand calculations, each checked against the circuit as built.
      - Taking the replica's 4 uA from the load's 10 units would leave the load 4 uA short while
        holding and step OUT at release.
      - minor
-     - The replica has 4 vbp units of its own, cut by a series switch while running.
+     - The replica has 4 vbp units of its own. It stays on while running (see DR-24).
      - wake bench; offset bench (row supply_current)
+
+Found by the records
+--------------------
+
+These cases came up in the start-up bench with its real loads, the ramp record and the crossings,
+each run on the drawn core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 16
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-23
+     - With a 5 pF filter capacitor on vbp while holding, the bias overshot to five to nine times
+       its final current at PD falling, and the bias_ok timer, which integrates that current,
+       rose 2.9 us (tt) and 1.4 us (ff_hot) after PD, before the currents had settled.
+     - serious
+     - The load filter has no capacitor of its own (4 MOhm onto the load's gates), and the timer
+       capacitor is 22 x 22 um in place of 18 x 18 um.
+     - startup bench at every corner (row startup, with its bias_ok ordering check)
+   * - DR-24
+     - Cutting the replica at release took its feed out of saturation and kicked vbp, so the
+       core's currents dipped 9 to 10 % just after release at tt and ff_hot.
+     - minor
+     - The replica stays on while running (4 uA).
+     - startup bench (release inside the judged window)
+   * - DR-25
+     - On a 1 ms ramp of AVDD and DVDD with PD low, bias_ok fires while AVDD is at 0.9 to 1.2 V
+       and the bias is starved, so READY rises before OUT has settled at every corner.
+     - serious
+     - Not mended yet: bias_ok needs a supply condition (an AVDD detector above the bias's
+       headroom, about 1.5 V). Until then PD must be held high until AVDD is in range.
+     - ``make ramp``, recorded in ``doc/ramp.md``; stands in ``signoff/pending``
+   * - DR-26
+     - With AVDD at 0 V and VREF at 0.9 V, the macro takes 92 to 633 uA from VREF into AVDD
+       through forward-biased junctions.
+     - minor
+     - No circuit change. The datasheet must require VREF to be applied only once AVDD is up.
+     - ``make ramp`` (start of the ramp); datasheet (pending)
+   * - DR-27
+     - At ff, 1.62 V, 85 C with resistors and MIM low, the wake bench took a live circuit for a
+       dead one: its aliveness check compared the wake's final step with 100 mV within 2.3 %,
+       and the step also carries the residual offset (-30 uV there, 3 mV at OUT).
+     - minor
+     - The wake bench ends with a check step of the input back to zero, and the gain read from
+       it is held to 100 within 2.3 %, free of the offset.
+     - wake bench; ``tests/test_measure.py`` wake cases; ``make crossings``

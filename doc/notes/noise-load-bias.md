@@ -10,6 +10,6 @@ The noise bench refers everything at OUT to the input through the open-loop gain
 
 ## Fix
 
-The load's gate now sees vbp through 500 kOhm of res_high_po_0p35 and 5 pF of stacked MIM to AVDD, a corner near 50 kHz. A transmission gate bypasses the resistor while stage 2 is held, so the load comes up with the bias and the wake is not slowed. Trials with ideal parts gave 25.5 nV/rtHz for 500 kOhm and 5 pF and 24.9 nV/rtHz for 20 pF, so the smaller capacitor was taken. With Cc back at 22 pF the noise bench gives 0.527, 0.560 and 0.533 uVrms at tt, ss_cold and ff_hot (schematic), so the stretch goal is met at every corner.
+The load's gate now sees vbp through 4 MOhm of res_high_po_0p35 (eight segments of 537 um), and the load's own gates (about 1.3 pF) are the filter's capacitor, a corner near 30 kHz. A transmission gate bypasses the resistor while stage 2 is held, so the load comes up with the bias and the wake is not slowed. A first version with 500 kOhm and 5 pF of MIM was as quiet (0.560 uVrms at ss_cold), but the capacitor on vbp spoiled the bias start-up (see the note on bias_ok and the stage-2 filter). With 2 MOhm the noise bench gave 0.591 uVrms at ss_cold, too close to the stretch goal, and with 4 MOhm it gives 0.536, 0.575 and 0.538 uVrms at tt, ss_cold and ff_hot (core extracted, noise bench run during design).
 
 Cc stayed at 22 pF. At 32 pF the wake at ss_cold took 191 us with READY at 213 us, against 135 us at 22 pF.

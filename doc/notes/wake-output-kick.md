@@ -10,6 +10,6 @@ In power-down out1 was clamped to VSS and OUT rested at VREF through the gain ne
 
 ## Fix
 
-Stage 2 now starts from its running state. While PD or the controller's amp_hold is high, a transmission gate holds OUT at VREF and an nfet switch joins out1 to a replica of the common-source device (W = 12 um at 4 uA, the same current density as M1), so Cc charges to its running voltage before release. At release both switches open and the replica's feed is cut. With the hold, OUT stays between 0.895 V and 1.04 V from PD falling on at tt and ss_cold (wake bench, schematic), and the wake at ss_cold fell from 155.5 us to 135.5 us.
+Stage 2 now starts from its running state. While PD or the controller's amp_hold is high, a transmission gate holds OUT at VREF and an nfet switch joins out1 to a replica of the common-source device (W = 12 um at 4 uA, the same current density as M1), so Cc charges to its running voltage before release. At release both switches open. The replica stays on, since cutting it kicked vbp (see the note on the release kick). With the hold, OUT stayed between 0.893 V and 1.04 V from PD falling on at tt, ss_cold and ff_hot in the wake bench during design, and the wake at ss_cold fell from 155.5 us to about 135 us.
 
 The power-down clamp on out1 became weak (W = 0.42 um, L = 8 um), because a hard clamp pulls OUT down through Cc when PD rises while running, before the OUT gate closes.
