@@ -9,8 +9,8 @@ VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists sim test pytest signoff pending venv clean crossings mismatch layout ramp
-all: netlists rtl sim
+.PHONY: all netlists sim test pytest signoff pending venv clean crossings mismatch layout plots ramp
+all: netlists rtl layout sim
 
 netlists: $(NETLISTS)
 
@@ -57,7 +57,10 @@ signoff: netlists rtl venv build/layout/groca_core.gds
 # the GDS; KLayout draws the picture for the docs. Magic falls back to its prompt on an
 # error in the script, so the log must end with the script's own last line.
 PYTHON_EXE ?= /opt/eda/bin/python3
-layout: build/layout/groca_core.gds doc/groca_core_layout.png
+layout: build/layout/groca_core.gds
+
+# The layout picture in doc/, committed
+plots: doc/groca_core_layout.png
 
 build/layout/groca_core.gds: layout/groca_core.tcl
 	@rm -rf build/layout && mkdir -p build/layout

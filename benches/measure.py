@@ -310,6 +310,10 @@ def ramp_figures(waves):
     end = float(time[-1])
     if end < RAMP_END + 2 * WAKE_FINAL_PERIODS * CHOP_PERIOD:
         raise BadWaves(f"the run ends {(end - RAMP_END) * 1e6:.1f} us after the ramp")
+    jumps = [jump for jump in steps(waves) if jump[0] > RAMP_END]
+    if len(jumps) != 1:
+        raise BadWaves(f"expected one check step after the ramp, found {len(jumps)}")
+    check, signal, after = jumps[0]
     level = float(avdd[-1])
     if np.interp(RAMP_START, time, avdd) > 0.01 * level or abs(np.interp(RAMP_END, time, avdd) / level - 1) > 0.01:
         raise BadWaves("AVDD does not ramp from 0 V at the start of the ramp to its final level at its end")
@@ -343,18 +347,19 @@ def ramp_figures(waves):
     if end - bias_settle < WAKE_FINAL_PERIODS * CHOP_PERIOD:
         raise DeadCircuit(f"the bias left its band {(end - bias_settle) * 1e6:.1f} us before the end of the run")
 
-    # OUT: one-period average within 1 % of the settled step, as in the wake bench
-    signal = settled(waves, "sig", end)
-    final = settled(waves, "out", end, WAKE_FINAL_PERIODS)
-    check_step(final - settled(waves, "vref", end), NOMINAL_GAIN * signal, "ramp")
+    # OUT: one-period average within 1 % of the settled value before the check step, as in the
+    # wake bench, and the check step's gain, which is free of the offset
+    final = settled(waves, "out", check, WAKE_FINAL_PERIODS)
+    rest = settled(waves, "out", end, WAKE_FINAL_PERIODS)
+    check_step(final - rest, NOMINAL_GAIN * (signal - after), "ramp check step")
     band = WAKE_BAND * NOMINAL_GAIN * abs(signal)
     when, mean = sliding_average(time, waves["out"], CHOP_PERIOD)
-    outside = np.nonzero(np.abs(mean - final) > band)[0]
+    outside = np.nonzero((np.abs(mean - final) > band) & (when <= check))[0]
     if len(outside) == 0:
         raise DeadCircuit("OUT was in its final band from the start of the run")
     settle = float(when[outside[-1]])
-    if end - settle < WAKE_FINAL_PERIODS * CHOP_PERIOD:
-        raise DeadCircuit(f"OUT left its band {(end - settle) * 1e6:.1f} us before the end of the run")
+    if check - settle < WAKE_FINAL_PERIODS * CHOP_PERIOD:
+        raise DeadCircuit(f"OUT left its band {(check - settle) * 1e6:.1f} us before the check step")
 
     ready_rises = edges("ready", True)
     if not ready_rises:

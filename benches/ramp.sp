@@ -1,4 +1,4 @@
-* groca ramp: AVDD and DVDD together from 0 V over 1 ms, PD low from the start, 1 mV at INP
+* groca ramp: AVDD and DVDD together from 0 V over 1 ms, PD low from the start, 1 mV at INP, then a check step back to zero
 
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../build/xschem/groca_bias.spice
@@ -10,7 +10,7 @@
 .include harness.spice
 
 
-vinp inp_ideal vref_ideal 1m
+vinp inp_ideal vref_ideal pwl(0 1m 1.3m 1m 1.300002m 0)
 vpd pd_ideal 0 0
 vtm1 tm1_ideal 0 0
 vtm0 tm0_ideal 0 0
@@ -32,7 +32,7 @@ esense_out sense_out 0 OUT 0 1
 vmeter_load sense_avdd sense_load_source 0
 xsense_load sense_out sense_vbp2 sense_load_source sense_avdd sky130_fd_pr__pfet_01v8 L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
 
-.tran 20n 1.4m
+.tran 20n 1.55m
 .control
 * The harness's supplies become ramps to their corner's level. The ramp starts 2.5 us in, so
 * that DVDD passes the cosim bridges' threshold (half its final level) while CLK is low. On a

@@ -27,14 +27,16 @@ def triangle(time, peak_to_peak):
     return peak_to_peak * (np.abs(2 * phase - 1) - 0.5)
 
 
-def ramp_run(out_tau=30e-6, ready_at=(820e-6,), end=1.4e-3, dead=False, released=True, level=1.8):
+def ramp_run(out_tau=30e-6, ready_at=(820e-6,), end=1.55e-3, dead=False, released=True, level=1.8, offset=0.0,
+             check_at=1.3e-3):
     """The ramp deck's waves: supplies up over 1 ms from START, the bias from 450 us, release at 590 us.
 
     amp_hold follows DVDD until the release, so it rises at 500 us before it falls."""
     time = np.linspace(0, end, int(round(end / 20e-9)) + 1)
     supply = level * np.clip((time - START) / 1e-3, 0.0, 1.0)
     after = time - RELEASE_AT
-    out = np.where(after < 0, VREF, VREF + 0.1 * (1 - np.exp(-np.maximum(after, 0) / out_tau)))
+    out = np.where(after < 0, VREF, VREF + (0.1 + 100 * offset) * (1 - np.exp(-np.maximum(after, 0) / out_tau)))
+    out = out - np.where(time < check_at, 0.0, 0.1 * (1 - np.exp(-np.maximum(time - check_at, 0) / out_tau)))
     out = out + np.where(time > CHOP_AT, triangle(time - CHOP_AT, 0.02), 0.0)
     currents = {name: np.where(time < BIAS_START, 0.0, 1e-6 * (1 - np.exp(-(time - BIAS_START) / tau)))
                 for name, tau in BIAS_TAUS.items()}
@@ -49,7 +51,7 @@ def ramp_run(out_tau=30e-6, ready_at=(820e-6,), end=1.4e-3, dead=False, released
         ready &= ~((time > ready_at[0] + 10e-6) & (time < ready_at[1]))
     hold = (time < RELEASE_AT) | (not released)
     flat = np.zeros_like(time)
-    return {"time": time, "out": out, "vref": flat + VREF, "sig": flat + 1e-3, "pd": flat, "ready": supply * ready,
+    return {"time": time, "out": out, "vref": flat + VREF, "sig": np.where(time < check_at, 1e-3, 0.0), "pd": flat, "ready": supply * ready,
             "dvdd": supply, "iavdd": flat + 28e-6, "avdd": supply, "bias_ok": supply * (time > BIAS_OK_AT),
             "chop": supply * chopping, "amp_hold": supply * hold, **currents}
 
@@ -86,7 +88,7 @@ def test_event_times():
 
 @pytest.mark.parametrize("tau", [30e-6, 60e-6])
 def test_out_settling_from_the_end_of_the_ramp(tau):
-    figures = measure.ramp_figures(ramp_run(out_tau=tau, ready_at=(950e-6,)))
+    figures = measure.ramp_figures(ramp_run(out_tau=tau, ready_at=(950e-6,), end=1.8e-3))
     assert figures["out_settle_us"] == pytest.approx((out_settle(tau) - START - 1e-3) * 1e6, abs=1.5)
     assert figures["ready_margin_us"] == pytest.approx((950e-6 - out_settle(tau)) * 1e6, abs=1.5)
 
@@ -134,6 +136,17 @@ def test_never_released_fails():
 def test_ready_never_rising_fails():
     with pytest.raises(measure.DeadCircuit):
         measure.ramp_figures(ramp_run(ready_at=(2e-3,)))
+
+
+@pytest.mark.parametrize("offset_v", [60e-6, -60e-6])
+def test_offset_within_the_specification_is_alive(offset_v):
+    figures = measure.ramp_figures(ramp_run(offset=offset_v))
+    assert figures["out_settle_us"] == pytest.approx((out_settle(30e-6) - START - 1e-3) * 1e6, abs=3.0)
+
+
+def test_without_check_step_fails():
+    with pytest.raises(measure.BadWaves):
+        measure.ramp_figures(ramp_run(check_at=2e-3))
 
 
 def test_run_ending_at_the_ramp_fails():

@@ -4,15 +4,17 @@ groca is a chopper-stabilized ECG amplifier, delivered as a hard macro on SKY130
 
 The amplifier is a non-inverting stage around a two-stage chopped op-amp. The first stage chops its input (CH1), its folding nodes (CH2) and its lower mirror (CH3) at 120 kHz, so the offset and flicker noise of the input pair, its top current sources and the lower mirror are moved out of the band. The PMOS cascodes stay unchopped and are sized for their share of the residual offset. A common-source stage with Miller compensation drives OUT, and two res_high_po unit arrays set the gain to exactly 1 + 99.
 
+In power-down every bias is clamped and the controller is held in reset. Stage 2 is held at its operating point from then until the controller releases it, two CLK edges after the bias is good: a transmission gate ties OUT to VREF and out1 sits on a replica of the common-source device, so the Miller capacitor already holds its running voltage at release. OUT therefore never leaves its range at wake-up, and it only has to settle by the signal itself.
+
 ```
              +--- groca_inmux ---+           +------------------ groca_amp ------------------+
  INP --------| sel_inp           |           | groca_bias --> vbn vbp vcasp vcasn, bias_ok   |
  VREF -10k---| sel_vref   amp_in +---------->| groca_core: CH1 > lvt pair > CH2 > cascodes   |
  tap --8k----| sel_tap           |      fb ->|             CH3 on the mirror, NOR drivers    +--> OUT (2 pF)
-             +-------------------+           | groca_stage2: NMOS CS, Miller Cc 22 pF + Rz   |
+             +-------------------+           | groca_stage2: NMOS CS, Cc 22 pF + Rz, hold    |
  groca_divider: VREF -2k- tap -1.8M- switch  | groca_feedback: 1.98 MOhm / 20 kOhm           |
                                              +-----------------------------------------------+
- groca_ctrl (SystemVerilog): CLK/2 -> chop, TM decode -> mux and divider, READY count
+ groca_ctrl (SystemVerilog): CLK/2 -> chop, TM decode -> mux and divider, amp_hold until release, READY count
 ```
 
 | Pin | Direction | Function |
@@ -58,25 +60,36 @@ Every figure below comes from the schematic netlists (no block is drawn yet), fr
 
 The rows that are not built yet, and the stretch goals that are missed, are listed in `signoff/pending` with their reasons. Exploratory runs of the 10-sample mismatch set at the other two corners gave a residual offset of -55 to 33 uV (ss_cold) and -41 to -7 uV (ff_hot), and a worst ripple of 23.3 mVpp (ss_cold) and 38.9 mVpp (ff_hot).
 
+## Layout
+
+The chopped first stage and its drivers (groca_core) are drawn by one Magic script, `layout/groca_core.tcl`, which places the kit's own device generators and draws the wires. The input pair is two rows of 18 fingers in ABBA over BAAB with a dummy at each end, the tail units sit in one row centred on the axis, and the top sources are two rows in AABBBBAA over BBAAAABB. Each chopper is built from pairs of cells, the right one mirrored, so each phase couples equally into both sides (within 0.06 fF on inp and inn in the extraction). The lower mirror is a 2 x 2 cross-coupled pair with the level-shift resistor under it, and the nonoverlap drivers sit to the left of CH1 with each phase reaching its chopper on that chopper's axis. Guard rings surround every group.
+
+The block is 108.6 x 114.8 um (12 465 um2). In the CI run it has zero DRC errors in the kit's KLayout deck and in Magic's full rules, LVS matches the schematic (81 devices, 10 ports), and the extraction (capacitance only) adds 851 fF of wiring. The blocks that are not drawn yet (bias, stage 2, gain network, divider, input mux) are simulated from their schematics with estimated wire loads.
+
+![groca_core layout](doc/groca_core_layout.png)
+
 ## Building and checking
 
-The project needs the tools of this machine's image: ngspice, xschem, Icarus Verilog, Tcl, Python 3 with venv, and `signoff`, the sign-off command installed on this machine. `signoff` judges every row of the specification at each corner. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+The project needs the tools of this machine's image: ngspice, xschem, Magic, netgen and KLayout (its Python module under `$PYTHON_EXE`), Icarus Verilog, Tcl, Python 3 with venv, and `signoff`, the sign-off command installed on this machine. `signoff` judges every row of the specification at each corner, and for the drawn core also DRC, LVS and the extracted netlist. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 ```
-make          # netlist the schematics, compile the controller, run the whole circuit at tt
+make          # netlist the schematics, compile the controller, draw the core, run the whole circuit at tt
 make test     # pytest, signoff run on every configuration in signoff/, and the pending list
 ```
 
-Both commands set up what they need on a fresh machine (a Python venv under `build/` with numpy and pytest). `make sim-BENCH` runs any bench of `benches/` at tt, for example `make sim-wake`.
+Both commands set up what they need on a fresh machine (a Python venv under `build/` with numpy and pytest). `make sim-BENCH` runs any bench of `benches/` at tt on the schematics, for example `make sim-wake`, while `signoff sim signoff/groca.toml BENCH --corner tt` runs it as the sign-off does, with the core extracted. `make layout` draws the core into `build/layout/` and `make plots` renders its picture into `doc/`.
+
+The records that are too long for CI are make targets that write their tables into `doc/`, failures included: `make crossings` (each block's shortest bench at the three crossings of the specification's ranges), `make mismatch` (30 samples of the gain, TM=10 gain and offset benches, and the TM=01 offset beside the offset over the same samples), and `make ramp` (a 1 ms supply ramp with PD low). They run through `benches/records.toml`, a configuration outside `signoff/` that includes the sign-off one and adds the crossing corners, so CI never runs them. `make mismatch JOBS=6` takes about two hours on 6 cores.
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
 | `xschem/` | leaf schematics, one block a file (`arrays.tcl` types out the two resistor arrays) |
+| `layout/` | `groca_core.tcl`, the Magic script that draws the core, and `render.py` for its picture |
 | `spice/` | the levels above the leaves: `groca_amp`, `groca`, and the controller's co-simulation wrapper |
 | `rtl/` | the controller |
-| `benches/` | ngspice decks and `measure.py`, which reads their waveforms |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tests/` | pytest of the measurement script |
-| `doc/` | design review, design notes |
+| `benches/` | ngspice decks, `measure.py`, which reads their waveforms, the records' configuration and table writers |
+| `signoff/` | the sign-off configurations (`groca.toml` for the whole macro, `groca_core.toml` for the drawn core), the locked limits and the pending list |
+| `tests/` | pytest of the measurement and record scripts, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `doc/` | design review, design notes, the records and the layout picture |
