@@ -98,6 +98,15 @@ def short_reason(text):
     return re.sub(r";? ?see \S+\.log", "", text).strip(" ;,")
 
 
+def drawn_cells(folder):
+    """The cells that a run took from their layout, by the names that signoff gives its copies."""
+    path = os.path.join(folder, "netlists")
+    if not os.path.isdir(path):
+        return []
+    return sorted(name.removesuffix(".spice") for name in os.listdir(path) if name.endswith(".spice")
+                  and not name.endswith(".schematic.spice") and not name.startswith("sky130_"))
+
+
 class Run:
     """One signoff sim invocation: its out folder and the log of its output beside it."""
 
@@ -120,9 +129,13 @@ class Run:
             self.rows[name] = {"limit": entry["Limit"], "unit": entry["Unit"], "status": status,
                                "verdict": verdict, "stretch": "stretch" in status,
                                "reason": short_reason(detail) if verdict == "failed" else ""}
+        drawn = drawn_cells(folder)
         for value in read_values(os.path.join(folder, "spec", "values.csv")):
             if value["row"] not in self.rows:
                 raise RecordsError(f"{folder}: values.csv has row {value['row']}, which table.md lacks")
+            # values.csv calls a run "schematic" even where a cell was extracted from its layout
+            if drawn:
+                value["netlist"] = f"schematic netlists except {', '.join(drawn)}, which is drawn and extracted"
             self.values.setdefault(value["row"], []).append(value)
 
     def corner_text(self, bench, corner):
@@ -164,8 +177,10 @@ def netlist_sentence(netlists, mixed):
     if not netlists:
         return "No run gave a figure, so no netlist is named."
     if len(netlists) == 1:
-        return f"Every figure comes from the {next(iter(netlists))} netlists, as each run's `spec/values.csv` says."
-    return f"{mixed} ({', '.join(sorted(netlists))}), as its run's `spec/values.csv` says."
+        label = next(iter(netlists))
+        label = label if label.startswith("schematic netlists") else f"{label} netlists"
+        return f"Every figure comes from the {label}, as each run's `netlists` folder shows."
+    return f"{mixed} ({'; '.join(sorted(netlists))}), as its run's `netlists` folder shows."
 
 
 # Crossings
