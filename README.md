@@ -32,33 +32,40 @@ In power-down every bias is clamped and the controller is held in reset. Stage 2
 
 ## Results
 
-Every figure below comes from the schematic netlists (no block is drawn yet), from one `signoff run signoff/groca.toml` made by `.ci/run` on a clean clone of this design. Its verdict was SIGNOFF OPEN: every binding row that has a bench is met, and the rows whose benches are not built yet stand in `signoff/pending`. The same figures came out of the single-bench runs (`signoff sim signoff/groca.toml BENCH --corner CORNER`) made while designing. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, resistors and MIM high) and ff_hot (ff, 1.98 V, 85 C, resistors and MIM low). Rows with 10 samples are the fixed-seed mismatch run, given as the worst sample or the range. The noise figure is an estimate from .noise, since ngspice has no periodic noise analysis.
+Every figure below, outside the parentheses, comes from the CI run of commit f2e24c3: `.ci/run` on a clean clone, which runs `signoff run` on `signoff/groca.toml` and `signoff/groca_core.toml`. In it the core is extracted from its layout (capacitance only) and every other block is simulated from its schematic. The verdict was SIGNOFF OPEN for groca, where only the rows of the model, the controller's bench and its flow failed, since they are not built yet and stand in `signoff/pending`, and SIGNOFF PASS for groca_core. Note that signoff's own table labels the groca rows "on the schematic", although the run's netlists folder holds the core as extracted by Magic. The figure in parentheses comes from `signoff sim signoff/groca.toml BENCH --schematic` on the same design, with the core from its schematic too. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, resistors and MIM high) and ff_hot (ff, 1.98 V, 85 C, resistors and MIM low). Rows with 10 samples are the fixed-seed mismatch run at tt, given as the range or the worst sample. The extracted core lists its devices in another order than the schematic, so sample k need not draw the same mismatch in both. The noise figure is an estimate from .noise, since ngspice has no periodic noise analysis.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| noise: input noise, 0.5 to 250 Hz (estimate) | at most 1.0 uVrms | 0.555 | 0.604 | 0.549 |
-| noise_stretch | at most 0.6 uVrms (stretch) | 0.555 | 0.604, missed | 0.549 |
-| offset: residual input offset, 10 samples | within +/-100 uV | -34.7 to 11.7 | | |
-| ripple: chopper ripple at OUT | at most 80 mVpp | 2.4 | 2.9 | 2.2 |
-| ripple_mismatch, 10 samples | at most 80 mVpp | 29.9 | | |
-| ripple_stretch, 10 samples | at most 30 mVpp (stretch) | 29.9 | | |
-| gain: external 1 mV step | 39.8 to 40.2 dB | 39.991 | 39.988 | 39.986 |
-| gain_testmode: TM=10 step | 39.8 to 40.2 dB | 39.994 | 39.996 | 39.987 |
-| wake: PD falling to OUT within 1 % | at most 250 us | 114.1 | 155.5 | 88.5 |
-| ready: READY after PD falling | at most 250 us | 213.3 | 217.5 | 209.2 |
-| ready_after_settle: READY after OUT settled | at least 0 us | 99.2 | 62.0 | 120.6 |
-| supply_current: AVDD, running | at most 60 uA at tt | 28.1 | (21.0) | (39.4) |
-| powerdown_current: AVDD, PD high | at most 0.5 uA | 0.0011 | 0.0001 | 0.202 |
-| function_tt: gain over +/-4 mV, controller acting | 39.8 to 40.2 dB at tt | 39.991 | | |
-| function: the same at every corner | 39.8 to 40.2 dB | 39.991 | 39.989 | 39.985 |
-| range_high: OUT highest, +4 mV | at most 1.4 V | 1.300 | 1.300 | 1.298 |
-| range_low: OUT lowest, -4 mV | at least 0.4 V | 0.498 | 0.497 | 0.497 |
-| stability: phase margin, either chopper phase | at least 60 deg | 89.3 | 89.3 | 89.2 |
-| startup: bias within 5 % after PD falling or a supply ramp | at most 25 us | 7.8 | 8.4 | 7.5 |
-| ready_tm_change: READY falling after a TM change (own row) | at most 100 ns | 1.4 | 1.7 | 1.3 |
+| noise: input noise, 0.5 to 250 Hz (estimate) | at most 1.0 uVrms | 0.536 (0.537) | 0.575 (0.575) | 0.538 (0.539) |
+| noise_stretch | at most 0.6 uVrms (stretch) | 0.536 (0.537) | 0.575 (0.575) | 0.538 (0.539) |
+| offset: residual input offset, 10 samples | within +/-100 uV | -30.2 to 20.0 (-28.4 to 24.0) |  |  |
+| ripple: chopper ripple at OUT | at most 80 mVpp | 4.1 (2.6) | 6.3 (3.1) | 3.8 (2.3) |
+| ripple_mismatch, 10 samples | at most 80 mVpp | 42.0 (20.2) |  |  |
+| ripple_stretch, 10 samples | at most 30 mVpp (stretch) | 42.0 (20.2) |  |  |
+| gain: external 1 mV step | 39.8 to 40.2 dB | 39.991 (39.992) | 39.989 (39.989) | 39.984 (39.986) |
+| gain_testmode: TM=10 step | 39.8 to 40.2 dB | 39.992 (39.993) | 39.995 (39.996) | 39.986 (39.987) |
+| wake: PD falling to OUT within 1 % | at most 250 us | 101.0 (101.1) | 145.3 (145.6) | 56.0 (51.8) |
+| ready: READY after PD falling | at most 250 us | 213.3 (213.3) | 221.7 (221.7) | 209.2 (209.2) |
+| ready_after_settle: READY after OUT settled | at least 0 us | 112.3 (112.3) | 76.4 (76.1) | 153.1 (157.4) |
+| supply_current: AVDD, running | at most 60 uA at tt | 32.1 (32.0) |  |  |
+| powerdown_current: AVDD, PD high | at most 0.5 uA | 0.0002 (0.0001) | 0.0001 (0.0001) | 0.0005 (0.0005) |
+| function_tt: gain over +/-4 mV, controller acting | 39.8 to 40.2 dB at tt | 39.991 (39.991) |  |  |
+| function: the same at every corner | 39.8 to 40.2 dB | 39.991 (39.991) | 39.988 (39.989) | 39.984 (39.985) |
+| range_high: OUT highest, +4 mV | at most 1.4 V | 1.299 (1.300) | 1.299 (1.300) | 1.298 (1.298) |
+| range_low: OUT lowest, -4 mV | at least 0.4 V | 0.496 (0.498) | 0.494 (0.497) | 0.495 (0.497) |
+| stability: phase margin, either chopper phase | at least 60 deg | 89.2 (89.2) | 89.3 (89.3) | 89.2 (89.2) |
+| startup: bias within 5 % after PD falling or a 10 us supply ramp | at most 25 us | 10.5 (10.4) | 11.7 (11.6) | 10.0 (7.4) |
+| ready_tm_change: READY falling after a TM change (own row) | at most 100 ns | 1.5 | 1.8 | 1.3 |
+| wake_out_high: OUT highest through the wake (own row) | at most 1.4 V | 1.001 (1.001) | 1.061 (1.061) | 0.998 (0.998) |
+| wake_out_low: OUT lowest through the wake (own row) | at least 0.4 V | 0.896 (0.896) | 0.886 (0.887) | 0.895 (0.896) |
+| entry_out_high: OUT highest after PD rises at -4 mV (own row) | at most 1.4 V | 0.900 (0.900) | 0.900 (0.900) | 0.900 (0.900) |
+| entry_out_low: OUT lowest after PD rises at -4 mV (own row) | at least 0.4 V | 0.500 (0.500) | 0.500 (0.500) | 0.499 (0.499) |
+| noise of groca_core.toml, core extracted | at most 1.0 uVrms | 0.536 | 0.575 | 0.538 |
 | model_wake, logic_bench, logic_reset, flow_route, flow_setup, flow_hold | | not built | | |
 
-The rows that are not built yet, and the stretch goals that are missed, are listed in `signoff/pending` with their reasons. Exploratory runs of the 10-sample mismatch set at the other two corners gave a residual offset of -55 to 33 uV (ss_cold) and -41 to -7 uV (ff_hot), and a worst ripple of 23.3 mVpp (ss_cold) and 38.9 mVpp (ff_hot).
+The supply current row is held at tt only, as the specification sets it; the offset bench printed 32.0 uA at tt, 24.0 uA at ss_cold and 44.6 uA at ff_hot on the schematic. The ripple stretch goal is missed with the core extracted (42.0 mVpp, 3 of 10 samples over 30 mVpp). With the core from its schematic the same run gives 20.2 mVpp, and the extracted core has more ripple at the nominal corners too (4.1 against 2.6 mVpp at tt). The schematic run also drew 10 samples at the other two corners: the residual offset was -55.0 to 48.2 uV at ss_cold and -37.6 to 5.0 uV at ff_hot, and the worst ripple 16.9 and 25.4 mVpp.
+
+The records that are too long for CI are in `doc/`: the crossings in `doc/crossings.md`, the 30-sample mismatch runs in `doc/mismatch.md` and the 1 ms supply ramp in `doc/ramp.md`, each made by its make target on this design with the core extracted.
 
 ## Layout
 
