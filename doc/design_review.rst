@@ -44,17 +44,20 @@ covering test is not built yet, its part stands in ``signoff/pending``.
        to 0.37 dB off.
      - serious
      - The divider is 58 kOhm units, 29 in parallel over 31 in series.
-     - testmode bench at every corner; 30-sample mismatch record (pending)
+     - testmode bench at every corner; ``make mismatch``, 30 samples in ``doc/mismatch.md``
+       (sigma 0.008 dB)
    * - DR-5
      - Power-up with PD already low leaves the controller in an unknown state.
      - serious
      - The controller's reset is PD or not bias_ok, and bias_ok comes through a Schmitt buffer.
-     - startup bench (AVDD ramp with PD low); controller reset test (pending)
+     - startup bench (AVDD ramp with PD low); ``make ramp``, recorded in ``doc/ramp.md`` (see
+       DR-25); controller reset test (pending)
    * - DR-6
      - A single-unit 20 kOhm leg gives a 3 sigma gain spread of 0.22 dB.
      - serious
      - The gain network is 20 equal 180 kOhm units, 11 in series over 9 in parallel.
-     - gain bench at every corner; 30-sample mismatch record (pending)
+     - gain bench at every corner; ``make mismatch``, 30 samples in ``doc/mismatch.md``
+       (sigma 0.004 dB)
    * - DR-7
      - The chopper phases cannot be held for .ac while the controller runs under d_cosim.
      - minor
@@ -84,7 +87,8 @@ covering test is not built yet, its part stands in ``signoff/pending``.
        offset than in use.
      - minor
      - Series poly of 10 kOhm (VREF leg) and 8 kOhm (tap leg) in the input mux.
-     - offset bench; a TM=01 offset run beside it (pending)
+     - offset bench; ``make mismatch``, the TM=01 offset beside the offset over the same 30
+       samples in ``doc/mismatch.md`` (0.13 uV apart on average, 0.22 uV worst)
    * - DR-12
      - READY stays high for two to three CLK cycles (8 to 12.5 us) after a TM change, because
        the change must first pass the synchronizer, so a tester that reads 1 us after setting
@@ -186,7 +190,8 @@ hand calculations, each checked against the circuit as built.
        mismatch runs: the ripple_mismatch row at tt and the 30-sample records at all three
        corners.
      - offset bench (rows ripple, ripple_mismatch); ``make mismatch``, recorded in
-       ``doc/mismatch.md``
+       ``doc/mismatch.md`` (worst of 30 samples 42.0, 34.6 and 53.5 mVpp at tt, ss_cold and
+       ff_hot, core extracted)
    * - DR-20
      - At the start of the hold the OUT gate carries the load's 10 uA and Cc's charging current,
        about 14 uA, and neither switch had an on-resistance target.

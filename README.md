@@ -65,7 +65,7 @@ Every figure below, outside the parentheses, comes from the CI run of commit f2e
 
 The supply current row is held at tt only, as the specification sets it; the offset bench printed 32.0 uA at tt, 24.0 uA at ss_cold and 44.6 uA at ff_hot on the schematic. The ripple stretch goal is missed with the core extracted (42.0 mVpp, 3 of 10 samples over 30 mVpp). With the core from its schematic the same run gives 20.2 mVpp, and the extracted core has more ripple at the nominal corners too (4.1 against 2.6 mVpp at tt). The schematic run also drew 10 samples at the other two corners: the residual offset was -55.0 to 48.2 uV at ss_cold and -37.6 to 5.0 uV at ff_hot, and the worst ripple 16.9 and 25.4 mVpp.
 
-The records that are too long for CI are in `doc/`: the crossings in `doc/crossings.md`, the 30-sample mismatch runs in `doc/mismatch.md` and the 1 ms supply ramp in `doc/ramp.md`, each made by its make target on this design with the core extracted.
+The records that are too long for CI are in `doc/`, each made by its make target on this design with the core extracted. Over 30 samples (`doc/mismatch.md`) the gain spreads with a sigma of 0.004 dB (worst 39.980 dB) and the TM=10 gain with 0.008 dB (worst 39.976 dB); the residual offset stays within -32.4 uV at tt, -55.2 uV at ss_cold and -39.2 uV at ff_hot, and the worst ripple is 42.0, 34.6 and 53.5 mVpp. The TM=01 reading differs from the normal-mode offset by 0.13 uV on average (worst 0.22 uV) over the same samples. At the three crossings of the specification's ranges (`doc/crossings.md`) every binding row is met, and only the noise stretch goal is missed (0.653 uVrms at ff, 1.98 V, 85 C with the passives high). The 1 ms supply ramp with PD low (`doc/ramp.md`) shows READY rising 30.5 us (ss_cold) and 116.3 us (ff_hot) before OUT has settled, because bias_ok fires while AVDD is still below the bias's headroom; until that is mended, PD must be held high until AVDD is in range. This stands in `signoff/pending`.
 
 ## Layout
 
