@@ -7,6 +7,8 @@ import os
 import re
 import sys
 
+from records import drawn_cells
+
 FIGURE = re.compile(r"^([a-z_]+) = (\S+)$")
 TIMES = [("bias_settle_us", "Bias settled (us)"), ("bias_ok_us", "bias_ok rises (us)"),
          ("release_us", "Release (us)"), ("chop_us", "Chopping starts (us)"),
@@ -49,11 +51,9 @@ def corner_result(folder, corner):
 
 def netlist_text(folder):
     """Which netlists the run used, from the names that signoff gives its copies of the cells."""
-    path = os.path.join(folder, "netlists")
-    if not os.path.isdir(path):
+    if not os.path.isdir(os.path.join(folder, "netlists")):
         return "the netlists that signoff chose"
-    drawn = sorted(name.removesuffix(".spice") for name in os.listdir(path) if name.endswith(".spice")
-                   and not name.endswith(".schematic.spice") and not name.startswith("sky130_"))
+    drawn = drawn_cells(folder)
     if not drawn:
         return "the schematic netlists"
     return f"the schematic netlists except {', '.join(drawn)}, drawn and extracted"
