@@ -32,7 +32,7 @@ In power-down every bias is clamped and the controller is held in reset. Stage 2
 
 ## Results
 
-Every figure below, outside the parentheses, comes from the CI run of commit f2e24c3: `.ci/run` on a clean clone, which runs `signoff run` on `signoff/groca.toml` and `signoff/groca_core.toml`. In it the core is extracted from its layout (capacitance only) and every other block is simulated from its schematic. The verdict was SIGNOFF OPEN for groca, where only the rows of the model, the controller's bench and its flow failed, since they are not built yet and stand in `signoff/pending`, and SIGNOFF PASS for groca_core. Note that signoff's own table labels the groca rows "on the schematic", although the run's netlists folder holds the core as extracted by Magic. The figure in parentheses comes from `signoff sim signoff/groca.toml BENCH --schematic` on the same design, with the core from its schematic too. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, resistors and MIM high) and ff_hot (ff, 1.98 V, 85 C, resistors and MIM low). Rows with 10 samples are the fixed-seed mismatch run at tt, given as the range or the worst sample. The extracted core lists its devices in another order than the schematic, so sample k need not draw the same mismatch in both. The noise figure is an estimate from .noise, since ngspice has no periodic noise analysis.
+Every figure below, outside the parentheses, comes from the CI run of commit f2e24c3: `.ci/run` on a clean clone, which runs `signoff run` on `signoff/groca.toml` and `signoff/groca_core.toml`. In it the core is extracted from its layout (capacitance only) and every other block is simulated from its schematic. The verdict was SIGNOFF OPEN for groca, where only the rows of the model, the controller's bench and its flow failed, since they are not built yet and stand in `signoff/pending`, and SIGNOFF PASS for groca_core. Note that signoff's own table labels the groca rows "on the schematic", although the run's netlists folder holds the core as extracted by Magic. The CI run of 94a1b38, after the last changes to the configuration, gave the same figures. The figure in parentheses comes from `signoff sim signoff/groca.toml BENCH --schematic` on the same design, with the core from its schematic too. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, resistors and MIM high) and ff_hot (ff, 1.98 V, 85 C, resistors and MIM low). Rows with 10 samples are the fixed-seed mismatch run at tt, given as the range or the worst sample. The extracted core lists its devices in another order than the schematic, so sample k need not draw the same mismatch in both. The noise figure is an estimate from .noise, since ngspice has no periodic noise analysis.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
