@@ -28,6 +28,11 @@ proc via3 {x y} { sq via3 $x $y 0.16 0.16; sq m3 $x $y 0.21 0.16; sq m4 $x $y 0.
 proc track {key y} { set ::ty($key) $y; set ::tx($key) {} }
 proc reach {key x} { lappend ::tx($key) $x }
 proc ty {key} { return $::ty($key) }
+# A channel of tracks, one pitch apart, upwards from y
+proc channel {y keys} {
+    set i 0
+    foreach key $keys { track $key [expr {$y + $i * $::tp}]; incr i }
+}
 proc draw_tracks {} {
     foreach key [array names ::tx] {
         if {[llength $::tx($key)] == 0} continue
@@ -197,12 +202,7 @@ foreach {i side} {0 1 1 -1 2 1 3 -1 4 1 5 -1 6 1} {
 # Lower mirror, 2 x 2 common-centroid: rows [na VSS nb] over [nb VSS na], gates on ng
 set mr2_cy [expr {$res_cy + 4.44 + 1.4 + 0.94}]
 mos XMMIR2 nfet_01v8 0 $mr2_cy 1 10 2
-set c0 [expr {$mr2_cy + 0.94 + 0.9}]
-set i 0
-foreach key {na_lo nb_lo vss_m ng_m phi2_tm phi2_bm phi1_bm phi1_tm out1_m nd_m nb_hi na_hi} {
-    track $key [expr {$c0 + $i * $tp}]
-    incr i
-}
+channel [expr {$mr2_cy + 0.94 + 0.9}] {na_lo nb_lo vss_m ng_m phi2_tm phi2_bm phi1_bm phi1_tm out1_m nd_m nb_hi na_hi}
 set mr1_cy [expr {[ty na_hi] + 0.9 + 0.94}]
 mos XMMIR1 nfet_01v8 0 $mr1_cy 1 10 2
 
@@ -249,12 +249,7 @@ set prx_pb [expr {$mr1_cy + 0.94 + 0.9}]
 track tail_b $prx_pb
 set pr2_cy [expr {$prx_pb + 0.9 + 6.44}]
 mos XMIN2 nfet_01v8_lvt 0 $pr2_cy 12 1.5 18
-set c0 [expr {$pr2_cy + 6.44 + 0.9}]
-set i 0
-foreach key {xa_lo3 xb_lo3 inn inp xb_hi3 xa_hi3} {
-    track $key [expr {$c0 + $i * $tp}]
-    incr i
-}
+channel [expr {$pr2_cy + 6.44 + 0.9}] {xa_lo3 xb_lo3 inn inp xb_hi3 xa_hi3}
 set pr1_cy [expr {[ty xa_hi3] + 0.9 + 6.44}]
 mos XMIN1 nfet_01v8_lvt 0 $pr1_cy 12 1.5 18
 track tail_t [expr {$pr1_cy + 6.44 + 0.9}]
@@ -313,12 +308,7 @@ mos XMCASB pfet_01v8 8 $r3_cy 8 4 2
 mos XMS2L pfet_01v8 -1.8 $r3_cy 2 0.15 2
 mos XMS2R pfet_01v8 1.8 $r3_cy 2 0.15 2 1
 
-set c0 [expr {$r3_cy + 4.5 + 0.9}]
-set i 0
-foreach key {phi2_bc phi1_bc ca cb xa_2 xb_2 vcasp ng_c out1_c phi1_tc phi2_tc} {
-    track $key [expr {$c0 + $i * $tp}]
-    incr i
-}
+channel [expr {$r3_cy + 4.5 + 0.9}] {phi2_bc phi1_bc ca cb xa_2 xb_2 vcasp ng_c out1_c phi1_tc phi2_tc}
 foreach k {0 1 2} key {ca ng_c ca} { sstub XMCASA $k top $key }
 foreach k {0 1 2} key {cb out1_c cb} { sstub XMCASB $k top $key }
 gbar XMCASA top 1 2
@@ -336,12 +326,7 @@ jstub XMS2R 2 phi2_bc
 # Top current sources, two rows of eight units: AABBBBAA over BBAAAABB, dummies at the ends
 set ts2_cy [expr {[ty phi2_tc] + 0.9 + 2.5}]
 mos XMTOP2 pfet_01v8 0 $ts2_cy 4 4 10
-set c0 [expr {$ts2_cy + 2.5 + 0.9}]
-set i 0
-foreach key {xa_lo1 xb_lo1 vbp avdd_c xb_hi1 xa_hi1} {
-    track $key [expr {$c0 + $i * $tp}]
-    incr i
-}
+channel [expr {$ts2_cy + 2.5 + 0.9}] {xa_lo1 xb_lo1 vbp avdd_c xb_hi1 xa_hi1}
 set ts1_cy [expr {[ty xa_hi1] + 0.9 + 2.5}]
 mos XMTOP1 pfet_01v8 0 $ts1_cy 4 4 10
 gbar XMTOP1 bot 2 9
@@ -506,12 +491,7 @@ set drv_pitch 2.0
 
 # Upper tier: the short devices, pfets at L = 0.25 for their leakage in power-down
 set t1_n [expr {[ty vss_1] - 3.0 - 13.66 - 2.72}]
-set c0 [expr {$t1_n + 0.42 + 0.9 + 0.9}]
-set i 0
-foreach key {chop chopb d2 d1 n1 n2 s1 s2 phi1b phi1 phi2b phi2} {
-    track $key [expr {$c0 + $i * $tp}]
-    incr i
-}
+channel [expr {$t1_n + 0.42 + 0.9 + 0.9}] {chop chopb d2 d1 n1 n2 s1 s2 phi1b phi1 phi2b phi2}
 set t1_p [expr {[ty phi2] + 0.9 + 0.9 + 0.84}]
 track avdd_d1 [expr {$t1_p + 0.84 + 0.5 + 1.8}]
 track vss_d1 [expr {$t1_n - 0.42 - 0.5 - 1.8}]

@@ -91,11 +91,12 @@ def test_read_missing_column(tmp_path):
         measure.read_waves(str(tmp_path / "waves.txt"))
 
 
-def test_main_fails_without_waves(tmp_path):
-    done = subprocess.run([sys.executable, measure.__file__, "offset"], env=os.environ | {"SIGNOFF_DIR": str(tmp_path)},
+@pytest.mark.parametrize("bench", sorted(measure.BENCHES))
+def test_main_fails_without_waves(tmp_path, bench):
+    done = subprocess.run([sys.executable, measure.__file__, bench], env=os.environ | {"SIGNOFF_DIR": str(tmp_path)},
                           capture_output=True, text=True)
     assert done.returncode != 0
-    assert "vos_uv" not in done.stdout
+    assert " = " not in done.stdout
 
 
 # Averages

@@ -180,12 +180,6 @@ def test_main_prints_figures(tmp_path):
     assert "ready_margin_us = " in done.stdout
 
 
-def test_main_fails_without_waves(tmp_path):
-    done = run_main(tmp_path)
-    assert done.returncode != 0
-    assert "ready_us" not in done.stdout
-
-
 def test_main_fails_on_garbled_waves(tmp_path):
     shutil.copy(os.path.join(CASES, "ramp_garbled_waves.txt"), tmp_path / "waves.txt")
     done = run_main(tmp_path)

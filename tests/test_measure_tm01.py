@@ -82,12 +82,6 @@ def run_main(folder):
                           capture_output=True, text=True)
 
 
-def test_main_fails_without_waves(tmp_path):
-    done = run_main(tmp_path)
-    assert done.returncode != 0
-    assert "vos_uv" not in done.stdout
-
-
 def test_main_fails_on_garbled_waves(tmp_path):
     shutil.copy(os.path.join(CASES, "tm01_garbled_waves.txt"), tmp_path / "waves.txt")
     done = run_main(tmp_path)

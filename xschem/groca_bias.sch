@@ -195,7 +195,7 @@ C {lab_pin.sym} 340 630 0 1 {name=l123 sig_type=std_logic lab=tc}
 C {lab_pin.sym} 300 600 2 0 {name=l124 sig_type=std_logic lab=tm}
 C {lab_pin.sym} 340 570 0 1 {name=l125 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 340 600 0 1 {name=l126 sig_type=std_logic lab=AVDD}
-T {charges CT1 to the Schmitt threshold, 7 us at tt, 3 us at ff hot, 1 us after the bias} 280 645 0 0 0.2 0.2 {}
+T {charges CT1 to the Schmitt threshold: 8 us at tt, 16 us at ss cold, 4 us at ff hot, at least 2 us after the bias has settled} 280 645 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 480 600 0 0 {name=MT3 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 500 630 0 1 {name=l127 sig_type=std_logic lab=tm}
 C {lab_pin.sym} 460 600 2 0 {name=l128 sig_type=std_logic lab=pdb}
@@ -211,7 +211,7 @@ T {timer reset in PD} -40 805 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 160 760 0 0 {name=CT1 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {lab_pin.sym} 160 730 0 1 {name=l135 sig_type=std_logic lab=tc}
 C {lab_pin.sym} 160 790 0 1 {name=l136 sig_type=std_logic lab=VSS}
-T {0.65 pF} 120 805 0 0 0.2 0.2 {}
+T {0.97 pF} 120 805 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 320 760 0 0 {name=MH1 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 340 790 0 1 {name=l137 sig_type=std_logic lab=hp}
 C {lab_pin.sym} 300 760 2 0 {name=l138 sig_type=std_logic lab=tc}
