@@ -27,6 +27,7 @@ module groca_ctrl (
   logic       hold;
   logic [1:0] release_sync;
   logic       run;
+  logic [1:0] handover;
   logic [1:0] tm_meta;
   logic [1:0] tm_sync;
   logic [1:0] mode;
@@ -52,6 +53,13 @@ module groca_ctrl (
     else      release_sync <= {release_sync[0], 1'b1};
 
   assign run = release_sync[1];
+
+  // The registered selects are first loaded on the edge after release. The mux
+  // is handed over to them one edge later still, once they are stable, so the
+  // handover never opens it even for a flop's skew.
+  always_ff @(posedge clk or negedge run)
+    if (!run) handover <= 2'b00;
+    else      handover <= {handover[0], 1'b1};
 
   // TM synchroniser, deliberately not reset
   always_ff @(posedge clk) begin
@@ -121,10 +129,12 @@ module groca_ctrl (
   assign sel_tap  = sel_tap_q && !hold;
   assign div_en   = div_en_q && !hold;
 
-  // From PD falling to release the mux follows the raw pins, because an open
-  // mux leaves the core's input floating while the bias starts and the core
-  // then rails out1 and drags OUT to ground. TM=10 starts in VREF.
-  assign sel_inp  = run ? sel_inp_q && !hold : !pd && (tm == 2'b00 || tm == 2'b11);
-  assign sel_vref = run ? sel_vref_q && !hold : !pd && (tm == 2'b01 || tm == 2'b10);
+  // From PD falling until the handover the mux follows the raw pins, because an
+  // open mux leaves the core's input floating while the bias starts and the core
+  // then rails out1 and drags OUT to ground. TM=10 starts in VREF. The reset
+  // request picks the raw pins at once, also before the first edge, when the
+  // handover flops can still be unknown.
+  assign sel_inp  = handover[1] && !hold ? sel_inp_q : !pd && (tm == 2'b00 || tm == 2'b11);
+  assign sel_vref = handover[1] && !hold ? sel_vref_q : !pd && (tm == 2'b01 || tm == 2'b10);
 
 endmodule
