@@ -9,7 +9,7 @@ VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists sim test pytest signoff pending venv clean crossings mismatch layout plots ramp
+.PHONY: all netlists sim test pytest signoff pending venv clean crossings mismatch layout plots ramp flow model-params
 all: netlists rtl layout sim
 
 netlists: $(NETLISTS)
@@ -110,6 +110,21 @@ ramp: netlists rtl venv build/layout/groca_core.gds
 	@signoff sim benches/records.toml ramp --corner $$(echo $(RAMP_CORNERS) | tr ' ' ,) -j $(JOBS) \
 	  --out $(RECORDS)/ramp > $(RECORDS)/ramp.log 2>&1; echo "$(RECORDS)/ramp: exit $$?"
 	python3 benches/ramp_table.py $(RECORDS)/ramp $(RECORDS_DOC)/ramp.md --corners "$(RAMP_CORNERS)" --command "make ramp"
+
+# Controller through the stock OpenROAD flow, in build/flow
+flow:
+	bash flow/run.sh
+
+# Model parameters at each corner from the model bench's block runs, the core extracted.
+# They are committed under model/params for SoC simulations and read by the model records.
+MODEL_CORNERS := tt ss_cold ff_hot
+
+model-params: netlists rtl venv build/layout/groca_core.gds
+	@rm -rf $(RECORDS)/model && mkdir -p $(RECORDS)
+	signoff sim signoff/groca.toml model --corner $$(echo $(MODEL_CORNERS) | tr ' ' ,) -j 3 \
+	  --out $(RECORDS)/model > $(RECORDS)/model.log 2>&1 || { tail -20 $(RECORDS)/model.log; exit 1; }
+	@for corner in $(MODEL_CORNERS); do \
+	  cp $(RECORDS)/model/spec/model/$$corner/model/groca_params.svh model/params/$$corner.svh || exit 1; done
 
 pending:
 	@echo "signoff/pending:"; cat signoff/pending

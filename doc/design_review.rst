@@ -23,7 +23,7 @@ covering test is not built yet, its part stands in ``signoff/pending``.
        network) and f_u raised to about 750 kHz with Cc near 32 pF, so wake takes about 6 tau
        from that state.
      - wake bench at every corner, PD high from t = 0 (rows wake, ready, ready_after_settle);
-       model bench (pending)
+       model bench (row model_wake)
    * - DR-2
      - A dead circuit (bias never starts, OUT resting at VREF) passes start-up, wake, offset and
        ripple with perfect figures.
@@ -38,7 +38,8 @@ covering test is not built yet, its part stands in ``signoff/pending``.
      - serious
      - The TM synchronizer is not reset, and the change detector is loaded with the synchronized
        TM at release.
-     - controller logic bench (pending)
+     - controller logic bench (PD falling in TM=01, 10 and 11: READY 48 CLK cycles after
+       release); planted fault tm_sync_reset
    * - DR-4
      - A 1/900 tap from single 2 kOhm units mismatches by up to 4 %, so the TM=10 gain reads up
        to 0.37 dB off.
@@ -51,7 +52,8 @@ covering test is not built yet, its part stands in ``signoff/pending``.
      - serious
      - The controller's reset is PD or not bias_ok, and bias_ok comes through a Schmitt buffer.
      - startup bench (AVDD ramp with PD low); ``make ramp``, recorded in ``doc/ramp.md`` (see
-       DR-25); controller reset test (pending)
+       DR-25); controller reset test (row logic_reset, with PD low and bias_ok low from time
+       zero); logic bench (power-up with PD low)
    * - DR-6
      - A single-unit 20 kOhm leg gives a 3 sigma gain spread of 0.22 dB.
      - serious
@@ -96,7 +98,8 @@ covering test is not built yet, its part stands in ``signoff/pending``.
      - serious
      - READY is gated by the equality of the raw TM pins and the mode in use, so it falls within
        gate delays of any TM change and stays low until the new count ends.
-     - tmchange bench (row ready_tm_change); controller logic bench (pending)
+     - tmchange bench (row ready_tm_change); controller logic bench (READY falls within
+       100 ns of every TM change and rises 52 CLK edges after it)
 
 Whole-circuit design
 --------------------
@@ -205,7 +208,7 @@ hand calculations, each checked against the circuit as built.
      - minor
      - The wake budget counts the release as measured (about 10 us after PD at tt). The model of
        the wake-up must start its settling at the release too.
-     - wake bench (row wake); model bench (pending)
+     - wake bench (row wake); model bench (row model_wake)
    * - DR-22
      - Taking the replica's 4 uA from the load's 10 units would leave the load 4 uA short while
        holding and step OUT at release.
@@ -264,3 +267,23 @@ each run on the drawn core.
      - The wake bench ends with a check step of the input back to zero, and the gain read from
        it is held to 100 within 2.3 %, free of the offset.
      - wake bench; ``tests/test_measure.py`` wake cases; ``make crossings``
+   * - DR-28
+     - At release the controller handed the input mux from the raw TM decode to its registered
+       selects on the same edge on which those were still reset, so amp_in floated for one CLK
+       period. At ff_hot the charge and leakage moved it far enough to kick OUT a good part of
+       the way, and the wake bench read 51.8 us where the loop alone settles in about 74 us.
+       The model's release block, which keeps its mux closed, did not show the kick.
+     - serious
+     - A two-flop chain (``handover``) hands the mux to the registered selects two edges after
+       release, once they are stable, and the reset request picks the raw pins at once. The logic
+       bench found the hazard of a single flop on the selects' own edge.
+     - controller logic bench (mux never open from PD falling to READY, no pulse shorter than a
+       CLK period); reset test (selects known from time zero); wake bench; model bench
+   * - DR-29
+     - The mode register's reset is released by PD and bias_ok directly, not through the release
+       synchronizer, so a release near a CLK edge can leave it metastable.
+     - minor
+     - None needed: mode reloads from the synchronized TM on every edge until run rises two edges
+       later, and ready_q and the count are held by run meanwhile. The flow's SDC drops only the
+       removal check into the two reset pins (release_sync and mode) and keeps recovery timed.
+     - flow (rows flow_setup, flow_hold); logic bench (PD 1 ns before and after a CLK edge)
