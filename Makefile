@@ -9,7 +9,7 @@ VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists sim test pytest signoff pending venv clean crossings mismatch layout plots ramp flow model-params
+.PHONY: all netlists sim test pytest signoff pending venv clean crossings mismatch layout plots ramp flow model-params model-records wake-plot
 all: netlists rtl layout sim
 
 netlists: $(NETLISTS)
@@ -29,7 +29,7 @@ include rtl/Makefile.inc
 venv: $(VENV)/.done
 $(VENV)/.done:
 	python3 -m venv $(VENV)
-	$(VENV)/bin/pip install --quiet numpy pytest
+	$(VENV)/bin/pip install --quiet numpy pytest matplotlib
 	touch $@
 
 # One bench at tt, outside the sign-off tool: the decks and their includes are copied with
@@ -125,6 +125,17 @@ model-params: netlists rtl venv build/layout/groca_core.gds
 	  --out $(RECORDS)/model > $(RECORDS)/model.log 2>&1 || { tail -20 $(RECORDS)/model.log; exit 1; }
 	@for corner in $(MODEL_CORNERS); do \
 	  cp $(RECORDS)/model/spec/model/$$corner/model/groca_params.svh model/params/$$corner.svh || exit 1; done
+
+# Real-number model records at each corner's parameters from model/params, about 3 minutes
+# on two cores
+model-records: rtl venv
+	python3 benches/model_records.py $(RECORDS)/model_records $(RECORDS_DOC) --jobs 2 --command "make model-records"
+
+# Wake-up plot for the datasheet, from the run folder that signoff run signoff/groca.toml leaves
+WAKE_RUN ?= build/signoff/groca
+
+wake-plot: venv
+	python3 benches/plot_wake.py $(WAKE_RUN) doc/wake.png
 
 pending:
 	@echo "signoff/pending:"; cat signoff/pending

@@ -60,6 +60,7 @@ module groca #(
   real       slewed;
   realtime   chop_half;
   logic      released = 1'b0;
+  logic      chopping = 1'b0;
   real       noise;
   real       ripple;
   real       supply_ua;
@@ -105,14 +106,16 @@ module groca #(
     noise = NOISE_NV_RTHZ * 1e-9 * $sqrt(1e9 / (2.0 * NOISE_STEP_NS))
           * $dist_normal(seed, 0, 1000000) / 1.0e6;
 
-  // chopper ripple, a triangle in phase with chop
+  // Chopper ripple, a triangle in phase with chop from the first chop edge after
+  // release on
   initial begin
     chop_edge = 0;
     chop_half = 1e9 / 240e3;
   end
   always @(chop) begin
-    if ($realtime > chop_edge) chop_half = $realtime - chop_edge;
+    if (chopping) chop_half = $realtime - chop_edge;
     chop_edge = $realtime;
+    chopping  = !amp_hold;
   end
 
   // Release: the settling that the transistor loop shows, extrapolated back from
@@ -137,17 +140,18 @@ module groca #(
       pole     = VREF;
       slewed   = VREF;
       released = 1'b0;
+      chopping = 1'b0;
     end else begin
       if (!released && $realtime - release_time >= -RELEASE_LEAD_US * 1e3) begin
         released  = 1'b1;
-        chop_edge = $realtime;
         if (RELEASE_LEAD_US > 0.0) pole = VREF + (target - VREF) * (1.0 - $exp(-RELEASE_LEAD_US / TAU_US));
       end
       if (released) pole = pole + (target - pole) * (1.0 - $exp(-STEP_NS * 1e-3 / TAU_US));
       if (pole > OUT_MAX_V) pole = OUT_MAX_V;
       if (pole < OUT_MIN_V) pole = OUT_MIN_V;
       slewed = slewed + clip(pole - slewed, SLEW_V_PER_US * STEP_NS * 1e-3);
-      ripple = RIPPLE_MVPP * 1e-3 * (chop ? 1.0 : -1.0) * (($realtime - chop_edge) / chop_half - 0.5);
+      if (chopping)
+        ripple = RIPPLE_MVPP * 1e-3 * (chop ? 1.0 : -1.0) * (($realtime - chop_edge) / chop_half - 0.5);
     end
     OUT = slewed + ripple;
   end
