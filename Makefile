@@ -133,9 +133,10 @@ model-records: rtl venv
 
 # Wake-up plot for the datasheet, from the run folder that signoff run signoff/groca.toml leaves
 WAKE_RUN ?= build/signoff/groca
+WAKE_NAME ?= run $(WAKE_RUN)
 
 wake-plot: venv
-	python3 benches/plot_wake.py $(WAKE_RUN) doc/wake.png
+	python3 benches/plot_wake.py $(WAKE_RUN) doc/wake.png "$(WAKE_NAME)"
 
 pending:
 	@echo "signoff/pending:"; cat signoff/pending

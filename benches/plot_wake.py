@@ -65,7 +65,7 @@ def transistor_label(run):
 
 # Plot
 
-def plot(run, output, wakes):
+def plot(run, output, wakes, name):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -86,8 +86,8 @@ def plot(run, output, wakes):
         axes.grid(True, linewidth=0.3)
     rows[0].legend(fontsize=7, loc="lower right")
     rows[-1].set_xlabel("Time from PD falling (us), 1 mV at INP")
-    figure.suptitle(f"groca wake-up, transistor and model, run {run}", fontsize=10)
-    figure.text(0.01, 0.005, f"raw OUT drawn faint, made by python3 benches/plot_wake.py {run} {output}",
+    figure.suptitle(f"groca wake-up, transistor and model, {name}", fontsize=10)
+    figure.text(0.01, 0.005, f"raw OUT drawn faint, made by benches/plot_wake.py from {name}",
                 fontsize=7, color="0.4")
     figure.tight_layout(rect=(0, 0.015, 1, 1))
     save_png(figure, output)
@@ -95,16 +95,17 @@ def plot(run, output, wakes):
 
 
 def main(argv):
-    if len(argv) != 3:
-        print("usage: plot_wake.py RUN_FOLDER OUTPUT.png", file=sys.stderr)
+    if len(argv) not in (3, 4):
+        print("usage: plot_wake.py RUN_FOLDER OUTPUT.png [RUN_NAME]", file=sys.stderr)
         return 2
     run, output = argv[1].rstrip("/"), argv[2]
+    name = argv[3] if len(argv) == 4 else f"run {run}"
     try:
         wakes = read_run(run)
     except WakePlotError as error:
         print(f"plot_wake: {error}", file=sys.stderr)
         return 1
-    plot(run, output, wakes)
+    plot(run, output, wakes, name)
     return 0
 
 

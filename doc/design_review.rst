@@ -247,8 +247,8 @@ each run on the drawn core.
      - startup bench (release inside the judged window)
    * - DR-25
      - On a 1 ms ramp of AVDD and DVDD with PD low, bias_ok fires while AVDD is at 1.0 to 1.2 V
-       and the bias is starved, so READY rises before OUT has settled: 30.5 us early at ss_cold
-       and 116.3 us early at ff_hot (9.3 us late at tt).
+       and the bias is starved, so READY rises before OUT has settled: 30.0 us early at ss_cold
+       and 116.3 us early at ff_hot (13.2 us late at tt).
      - serious
      - Not mended yet: bias_ok needs a supply condition (an AVDD detector above the bias's
        headroom, about 1.5 V). Until then PD must be held high until AVDD is in range.

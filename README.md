@@ -77,16 +77,18 @@ The block is 108.6 x 114.8 um (12 465 um2). In the CI run it has zero DRC errors
 
 ## Building and checking
 
-The project needs the tools of this machine's image: ngspice, xschem, Magic, netgen and KLayout (its Python module under `$PYTHON_EXE`), Icarus Verilog, Tcl, Python 3 with venv, and `signoff`, the sign-off command installed on this machine. `signoff` judges every row of the specification at each corner, and for the drawn core also DRC, LVS and the extracted netlist. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+The project needs the tools of this machine's image: ngspice, xschem, Magic, netgen and KLayout (its Python module under `$PYTHON_EXE`), Icarus Verilog, OpenROAD with Yosys and the OpenROAD flow scripts under `$FLOW_HOME`, Tcl, Python 3 with venv, and `signoff`, the sign-off command installed on this machine. `signoff` judges every row of the specification at each corner, and for the drawn core also DRC, LVS and the extracted netlist. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 ```
 make          # netlist the schematics, compile the controller, draw the core, run the whole circuit at tt
 make test     # pytest, signoff run on every configuration in signoff/, and the pending list
 ```
 
-Both commands set up what they need on a fresh machine (a Python venv under `build/` with numpy and pytest). `make sim-BENCH` runs any bench of `benches/` at tt on the schematics, for example `make sim-wake`, while `signoff sim signoff/groca.toml BENCH --corner tt` runs it as the sign-off does, with the core extracted. `make layout` draws the core into `build/layout/` and `make plots` renders its picture into `doc/`.
+Both commands set up what they need on a fresh machine (a Python venv under `build/` with numpy, pytest and matplotlib). `make sim-BENCH` runs any bench of `benches/` at tt on the schematics, for example `make sim-wake`, while `signoff sim signoff/groca.toml BENCH --corner tt` runs it as the sign-off does, with the core extracted. `make layout` draws the core into `build/layout/` and `make plots` renders its picture into `doc/`.
 
-The records that are too long for CI are make targets that write their tables into `doc/`, failures included: `make crossings` (each block's shortest bench at the three crossings of the specification's ranges), `make mismatch` (30 samples of the gain, TM=10 gain and offset benches, and the TM=01 offset beside the offset over the same samples), and `make ramp` (a 1 ms supply ramp with PD low). They run through `benches/records.toml`, a configuration outside `signoff/` that includes the sign-off one and adds the crossing corners, so CI never runs them. `make mismatch JOBS=6` takes about two hours on 6 cores.
+The model bench (`benches/model.py`, run by signoff at each corner) simulates the loop, the chopped amplifier released from its hold and the noise estimate on the corner's netlists, writes the model's parameters, runs the model's wake-up in Icarus and the transistor wake-up of the whole macro, and prints the difference. `make model-params` keeps its parameter files in `model/params/` for SoC simulations. The controller has a self-checking testbench around the model and a reset test (`benches/logic.sh`), and `make flow` runs it through the stock OpenROAD flow for sky130hd and times the routed result at the slow and fast corners with a 5 % derate (`flow/run.sh`).
+
+The records that are too long for CI are make targets that write their tables into `doc/`, failures included: `make crossings` (each block's shortest bench at the three crossings of the specification's ranges), `make mismatch` (30 samples of the gain, TM=10 gain and offset benches, and the TM=01 offset beside the offset over the same samples), `make ramp` (a 1 ms supply ramp with PD low), and, on the model at each corner's parameters, `make model-records` (the gain over the input range in 0.1 mV steps and a 2 s output spectrum with noise and ripple). `make wake-plot` draws the datasheet's wake-up plot from the last `signoff run`. The transistor records run through `benches/records.toml`, a configuration outside `signoff/` that includes the sign-off one and adds the crossing corners, so CI never runs them. `make mismatch JOBS=6` takes about two hours on 6 cores.
 
 ## Repository
 
@@ -96,7 +98,9 @@ The records that are too long for CI are make targets that write their tables in
 | `layout/` | `groca_core.tcl`, the Magic script that draws the core, and `render.py` for its picture |
 | `spice/` | the levels above the leaves: `groca_amp`, `groca`, and the controller's co-simulation wrapper |
 | `rtl/` | the controller |
-| `benches/` | ngspice decks, `measure.py`, which reads their waveforms, the records' configuration and table writers |
+| `model/` | the real-number model and its parameters at each corner (`params/`, written by `make model-params`) |
+| `flow/` | the controller's OpenROAD configuration, constraints and the script that runs the flow and times the result |
+| `benches/` | ngspice decks, `measure.py`, which reads their waveforms, the model bench (`model.py` with its block decks), the controller's testbenches, the records' configuration and table writers |
 | `signoff/` | the sign-off configurations (`groca.toml` for the whole macro, `groca_core.toml` for the drawn core), the locked limits and the pending list |
 | `tests/` | pytest of the measurement and record scripts, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
-| `doc/` | design review, design notes, the records and the layout picture |
+| `doc/` | datasheet, design review, design notes, the records and the plots |

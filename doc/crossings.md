@@ -18,11 +18,11 @@ Each figure is one run of `signoff sim benches/records.toml BENCH --corner CROSS
 | groca_core | noise | noise | at most 1 uVrms | 0.48912 met | 0.54668 met | 0.65321 met |
 | groca_core | noise | noise_stretch | at most 0.6 uVrms | 0.48912 met (stretch) | 0.54668 met (stretch) | 0.65321 missed (stretch) |
 | loop, groca_stage2 | stability | stability | at least 60 deg | 89.141 met | 89.2 met | 89.28 met |
-| loop, groca_stage2 | wake | wake | at most 250 us | 86.069 met | 78.239 met | 118.17 met |
+| loop, groca_stage2 | wake | wake | at most 250 us | 80.179 met | 76.549 met | 128.88 met |
 | loop, groca_stage2 | wake | ready | at most 250 us | 213.34 met | 209.17 met | 213.34 met |
-| loop, groca_stage2 | wake | ready_after_settle | at least 0 us | 127.27 met | 130.93 met | 95.166 met |
-| loop, groca_stage2 | wake | wake_out_high | at most 1.4 V | 1.0625 met | 1.0773 met | 1.0017 met |
-| loop, groca_stage2 | wake | wake_out_low | at least 0.4 V | 0.87648 met | 0.89119 met | 0.89747 met |
+| loop, groca_stage2 | wake | ready_after_settle | at least 0 us | 133.16 met | 132.62 met | 84.456 met |
+| loop, groca_stage2 | wake | wake_out_high | at most 1.4 V | 1.0625 met | 0.99809 met | 1.0017 met |
+| loop, groca_stage2 | wake | wake_out_low | at least 0.4 V | 0.88863 met | 0.89119 met | 0.89747 met |
 | leakage | powerdown | powerdown_current | at most 0.5 uA | 0.00013342 met | 0.00038054 met | 0.00050936 met |
 | groca_feedback | gain | gain | at least 39.8, at most 40.2 dB | 39.992 met | 39.984 met | 39.985 met |
 | groca_divider, groca_inmux | testmode | gain_testmode | at least 39.8, at most 40.2 dB | 39.995 met | 39.986 met | 39.988 met |

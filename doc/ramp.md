@@ -10,6 +10,6 @@ Note that the controller's inputs pass d_cosim bridges whose threshold is half t
 
 | Corner | Bias settled (us) | bias_ok rises (us) | Release (us) | Chopping starts (us) | OUT settled, from the ramp's end (us) | READY rises (us) | READY after OUT settled (us) | OUT highest (V) | OUT lowest (V) | READY once, after OUT settled |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 818.6 | 593.5 | 601.7 | 605.8 | -207.7 | 801.7 | 9.3 | 0.9999 | 0.8956 | yes |
-| ss_cold | 905.6 | 733.8 | 739.2 | 743.3 | -30.3 | 939.2 | -30.5 | 0.9999 | 0.8934 | no: READY rose 30.5 us before OUT settled |
+| tt | 818.6 | 593.5 | 601.7 | 605.8 | -211.5 | 801.7 | 13.2 | 0.9999 | 0.8956 | yes |
+| ss_cold | 905.6 | 733.8 | 739.2 | 743.3 | -30.9 | 939.2 | -30.0 | 0.9999 | 0.8934 | no: READY rose 30.0 us before OUT settled |
 | ff_hot | 751.1 | 500.0 | 505.8 | 510.0 | -177.8 | 705.8 | -116.3 | 0.9983 | 0.8947 | no: READY rose 116.3 us before OUT settled |

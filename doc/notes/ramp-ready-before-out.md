@@ -1,6 +1,6 @@
 # READY ahead of OUT on a 1 ms supply ramp
 
-In the ramp record (`make ramp`, AVDD and DVDD from 0 V over 1 ms with PD low, core extracted, `doc/ramp.md`) READY rose 30.5 us before OUT had settled at ss_cold and 116.3 us before at ff_hot. At tt it rose 9.3 us after, which is luck of the timer rather than margin.
+In the ramp record (`make ramp`, AVDD and DVDD from 0 V over 1 ms with PD low, core extracted, `doc/ramp.md`) READY rose 30.0 us before OUT had settled at ss_cold and 116.3 us before at ff_hot. At tt it rose 13.2 us after, which is luck of the timer rather than margin. These are the figures of the record made after the controller's mux handover was mended (see the note on the input mux at release); before it they were 30.5, 116.3 and 9.3 us.
 
 With PD low the bias_ok timer runs from the first current, and it ends while AVDD is still far below its level: bias_ok rose at 594 us (AVDD 1.06 V) at tt and 734 us (1.18 V) at ss_cold, and at ff_hot it was already high when the controller's bench bridges began to switch at 500 us (0.99 V). Below about 1.5 V the bias current follows AVDD, so the bias settled only at 819 us (1.47 V), 906 us (1.46 V) and 751 us (1.48 V). The controller releases two CLK edges after bias_ok and raises READY 48 CLK cycles (200 us) after the release, while the loop still runs on a starved bias, so OUT settles late against READY. At ff_hot the timer fires earliest and the supply is furthest from its level, so the gap is largest.
 
