@@ -252,13 +252,14 @@ each run on the drawn core.
      - serious
      - Not mended yet: bias_ok needs a supply condition (an AVDD detector above the bias's
        headroom, about 1.5 V). Until then PD must be held high until AVDD is in range.
-     - ``make ramp``, recorded in ``doc/ramp.md``; stands in ``signoff/pending``
+     - ``make ramp``, recorded in ``doc/ramp.md``; the datasheet's power-up sequence; stands in
+       ``signoff/pending``
    * - DR-26
      - With AVDD at 0 V and VREF at 0.9 V, the macro takes 92 to 633 uA from VREF into AVDD
        through forward-biased junctions.
      - minor
      - No circuit change. The datasheet must require VREF to be applied only once AVDD is up.
-     - ``make ramp`` (start of the ramp); datasheet (pending)
+     - ``make ramp`` (start of the ramp); the datasheet's power-up sequence
    * - DR-27
      - At ff, 1.62 V, 85 C with resistors and MIM low, the wake bench took a live circuit for a
        dead one: its aliveness check compared the wake's final step with 100 mV within 2.3 %,

@@ -32,7 +32,7 @@ In power-down every bias is clamped and the controller is held in reset. Stage 2
 
 ## Results
 
-Every figure below, outside the parentheses, comes from the CI run of commit f2e24c3: `.ci/run` on a clean clone, which runs `signoff run` on `signoff/groca.toml` and `signoff/groca_core.toml`. In it the core is extracted from its layout (capacitance only) and every other block is simulated from its schematic. The verdict was SIGNOFF OPEN for groca, where only the rows of the model, the controller's bench and its flow failed, since they are not built yet and stand in `signoff/pending`, and SIGNOFF PASS for groca_core. Note that signoff's own table labels the groca rows "on the schematic", although the run's netlists folder holds the core as extracted by Magic. The CI run of 94a1b38, after the last changes to the configuration, gave the same figures. The figure in parentheses comes from `signoff sim signoff/groca.toml BENCH --schematic` on the same design, with the core from its schematic too. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, resistors and MIM high) and ff_hot (ff, 1.98 V, 85 C, resistors and MIM low). Rows with 10 samples are the fixed-seed mismatch run at tt, given as the range or the worst sample. The extracted core lists its devices in another order than the schematic, so sample k need not draw the same mismatch in both. The noise figure is an estimate from .noise, since ngspice has no periodic noise analysis.
+Every figure below, outside the parentheses, comes from the CI run of commit 7ddb821: `.ci/run` on a clean clone with an empty HOME, which runs pytest and `signoff run` on `signoff/groca.toml` and `signoff/groca_core.toml`. It took 19 min 8 s on 8 cores. The verdict was SIGNOFF PASS for both. In the groca run the core is extracted from its layout (capacitance only) and every other block is simulated from its schematic. Note that signoff's own table labels those rows "on the schematic", although the run's netlists folder holds the core as extracted by Magic. The figure in parentheses comes from the real-number model in the same run (rows model and wake) or, for the other analog rows, from `signoff sim signoff/groca.toml BENCH --schematic` with the core from its schematic too, on the design before the controller's mux handover was mended (commit 94a1b38). The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, resistors and MIM high) and ff_hot (ff, 1.98 V, 85 C, resistors and MIM low). Rows with 10 samples are the fixed-seed mismatch run at tt, given as the range or the worst sample. The noise figure is an estimate from .noise, since ngspice has no periodic noise analysis.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -41,12 +41,13 @@ Every figure below, outside the parentheses, comes from the CI run of commit f2e
 | offset: residual input offset, 10 samples | within +/-100 uV | -30.2 to 20.0 (-28.4 to 24.0) |  |  |
 | ripple: chopper ripple at OUT | at most 80 mVpp | 4.1 (2.6) | 6.3 (3.1) | 3.8 (2.3) |
 | ripple_mismatch, 10 samples | at most 80 mVpp | 42.0 (20.2) |  |  |
-| ripple_stretch, 10 samples | at most 30 mVpp (stretch) | 42.0 (20.2) |  |  |
-| gain: external 1 mV step | 39.8 to 40.2 dB | 39.991 (39.992) | 39.989 (39.989) | 39.984 (39.986) |
-| gain_testmode: TM=10 step | 39.8 to 40.2 dB | 39.992 (39.993) | 39.995 (39.996) | 39.986 (39.987) |
-| wake: PD falling to OUT within 1 % | at most 250 us | 101.0 (101.1) | 145.3 (145.6) | 56.0 (51.8) |
-| ready: READY after PD falling | at most 250 us | 213.3 (213.3) | 221.7 (221.7) | 209.2 (209.2) |
-| ready_after_settle: READY after OUT settled | at least 0 us | 112.3 (112.3) | 76.4 (76.1) | 153.1 (157.4) |
+| ripple_stretch, 10 samples | at most 30 mVpp (stretch) | 42.0, missed (20.2) |  |  |
+| gain: external 1 mV step | 39.8 to 40.2 dB | 39.991 (39.992) | 39.988 (39.989) | 39.984 (39.986) |
+| gain_testmode: TM=10 step | 39.8 to 40.2 dB | 39.993 (39.993) | 39.995 (39.996) | 39.986 (39.987) |
+| wake: PD falling to OUT within 1 %, transistors (model) | at most 250 us | 100.2 (100.1) | 139.2 (139.1) | 74.1 (73.9) |
+| model_wake: model against transistors | at most 20 % | 0.11 | 0.09 | 0.31 |
+| ready: READY after PD falling, transistors (model) | at most 250 us | 213.3 (213.3) | 221.7 (221.7) | 209.2 (209.2) |
+| ready_after_settle: READY after OUT settled | at least 0 us | 113.1 | 82.5 | 135.0 |
 | supply_current: AVDD, running | at most 60 uA at tt | 32.1 (32.0) |  |  |
 | powerdown_current: AVDD, PD high | at most 0.5 uA | 0.0002 (0.0001) | 0.0001 (0.0001) | 0.0005 (0.0005) |
 | function_tt: gain over +/-4 mV, controller acting | 39.8 to 40.2 dB at tt | 39.991 (39.991) |  |  |
@@ -55,17 +56,23 @@ Every figure below, outside the parentheses, comes from the CI run of commit f2e
 | range_low: OUT lowest, -4 mV | at least 0.4 V | 0.496 (0.498) | 0.494 (0.497) | 0.495 (0.497) |
 | stability: phase margin, either chopper phase | at least 60 deg | 89.2 (89.2) | 89.3 (89.3) | 89.2 (89.2) |
 | startup: bias within 5 % after PD falling or a 10 us supply ramp | at most 25 us | 10.5 (10.4) | 11.7 (11.6) | 10.0 (7.4) |
-| ready_tm_change: READY falling after a TM change (own row) | at most 100 ns | 1.5 | 1.8 | 1.3 |
-| wake_out_high: OUT highest through the wake (own row) | at most 1.4 V | 1.001 (1.001) | 1.061 (1.061) | 0.998 (0.998) |
-| wake_out_low: OUT lowest through the wake (own row) | at least 0.4 V | 0.896 (0.896) | 0.886 (0.887) | 0.895 (0.896) |
+| logic_bench: failed checks of the controller bench around the model | 0 | 0 of 2561 |  |  |
+| logic_reset: unknown outputs after reset | 0 | 0 |  |  |
+| flow_route: violations of the routed controller | 0 | 0 |  |  |
+| flow_setup: worst setup slack, slow and fast, 5 % derate | at least 0 ns | 2497.8 |  |  |
+| flow_hold: worst hold slack, slow and fast, 5 % derate | at least 0 ns | 0.115 |  |  |
+| ready_tm_change: READY falling after a TM change (own row) | at most 100 ns | 1.4 | 1.8 | 1.3 |
+| wake_out_high: OUT highest through the wake (own row) | at most 1.4 V | 1.001 (1.001) | 1.062 (1.061) | 0.998 (0.998) |
+| wake_out_low: OUT lowest through the wake (own row) | at least 0.4 V | 0.896 (0.896) | 0.889 (0.887) | 0.895 (0.896) |
 | entry_out_high: OUT highest after PD rises at -4 mV (own row) | at most 1.4 V | 0.900 (0.900) | 0.900 (0.900) | 0.900 (0.900) |
 | entry_out_low: OUT lowest after PD rises at -4 mV (own row) | at least 0.4 V | 0.500 (0.500) | 0.500 (0.500) | 0.499 (0.499) |
 | noise of groca_core.toml, core extracted | at most 1.0 uVrms | 0.536 | 0.575 | 0.538 |
-| model_wake, logic_bench, logic_reset, flow_route, flow_setup, flow_hold | | not built | | |
 
-The supply current row is held at tt only, as the specification sets it; the offset bench printed 32.0 uA at tt, 24.0 uA at ss_cold and 44.6 uA at ff_hot on the schematic. The ripple stretch goal is missed with the core extracted (42.0 mVpp, 3 of 10 samples over 30 mVpp). With the core from its schematic the same run gives 20.2 mVpp, and the extracted core has more ripple at the nominal corners too (4.1 against 2.6 mVpp at tt). The schematic run also drew 10 samples at the other two corners: the residual offset was -55.0 to 48.2 uV at ss_cold and -37.6 to 5.0 uV at ff_hot, and the worst ripple 16.9 and 25.4 mVpp.
+The model's own figures sit beside the transistor ones only where the model bench compares them (wake and READY), and the model bench's parameters at each corner are listed in the datasheet. The rows of the logic bench, the reset test and the flow run at one corner, since no transistor corner bears on them, and the flow times the controller at its own slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners. The supply current row is held at tt only, as the specification sets it; the offset bench printed 32.1 uA at tt, 24.0 uA at ss_cold and 44.7 uA at ff_hot. The ripple stretch goal is missed with the core extracted (42.0 mVpp, 3 of 10 samples over 30 mVpp). The schematic wake at ff_hot in parentheses of the earlier design was 51.8 us, because the input mux then floated for one CLK period at release and the kick happened to help (see the design note on the input mux at release), so it is not given beside the 74.1 us of this run.
 
-The records that are too long for CI are in `doc/`, each made by its make target on this design with the core extracted. Over 30 samples (`doc/mismatch.md`) the gain spreads with a sigma of 0.004 dB (worst 39.980 dB) and the TM=10 gain with 0.008 dB (worst 39.976 dB); the residual offset stays within -32.4 uV at tt, -55.2 uV at ss_cold and -39.2 uV at ff_hot, and the worst ripple is 42.0, 34.6 and 53.5 mVpp. The TM=01 reading differs from the normal-mode offset by 0.13 uV on average (worst 0.22 uV) over the same samples. At the three crossings of the specification's ranges (`doc/crossings.md`) every binding row is met, and only the noise stretch goal is missed (0.653 uVrms at ff, 1.98 V, 85 C with the passives high). The 1 ms supply ramp with PD low (`doc/ramp.md`) shows READY rising 30.5 us (ss_cold) and 116.3 us (ff_hot) before OUT has settled, because bias_ok fires while AVDD is still below the bias's headroom; until that is mended, PD must be held high until AVDD is in range. This stands in `signoff/pending`.
+The records that are too long for CI are in `doc/`, each made by its make target with the core extracted. Over 30 samples (`doc/mismatch.md`) the gain spreads with a sigma of 0.004 dB (worst 39.980 dB) and the TM=10 gain with 0.008 dB (worst 39.976 dB); the residual offset stays within -32.4 uV at tt, -55.2 uV at ss_cold and -39.2 uV at ff_hot, and the worst ripple is 42.0, 34.6 and 53.5 mVpp. The TM=01 reading differs from the normal-mode offset by 0.13 uV on average (worst 0.22 uV) over the same samples. That record was made on commit b123801, before the mux handover was mended, which acts only in the first CLK periods after release; the nominal gain, TM=10 gain and offset of this CI run differ from those of the CI run of 94a1b38 by at most 0.001 dB and 0.1 uV. At the three crossings of the specification's ranges (`doc/crossings.md`, made after the change) every binding row is met, and only the noise stretch goal is missed (0.653 uVrms at ff, 1.98 V, 85 C with the passives high). The 1 ms supply ramp with PD low (`doc/ramp.md`, made after the change) shows READY rising 30.0 us (ss_cold) and 116.3 us (ff_hot) before OUT has settled, because bias_ok fires while AVDD is still below the bias's headroom; until that is mended, PD must be held high until AVDD is in range. This stands in `signoff/pending`. On the model at each corner's parameters (`make model-records`), the gain is linear over +/-4 mV by construction (`doc/model_linearity.md`) and a 2 s output spectrum gives an in-band noise within 0.6 % of the estimate the model was sized from (`doc/model_spectrum.md`).
+
+The datasheet (`doc/datasheet.md`) gives the pins, the electrical characteristics at each corner, the power-up sequence and READY's timing, the production tester's offset and gain procedures, the model's parameters and the main curves.
 
 ## Layout
 

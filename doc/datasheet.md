@@ -1,0 +1,167 @@
+# groca datasheet
+
+groca is a chopper-stabilized biopotential amplifier for ECG, delivered as a hard macro on SKY130. It amplifies the signal electrode at INP by 40 dB about the reference electrode at VREF and drives a 2 pF sampling load. Its input noise is about 0.55 uVrms from 0.5 to 250 Hz, it wakes from power-down in under 150 us, and it draws 32 uA from AVDD while running and under a nanoampere in power-down. A test mode lets a production tester read the amplifier's offset and gain without an external source.
+
+The amplifier is a non-inverting stage of gain 100 around a two-stage op-amp. The first stage is chopped at 120 kHz at its input, at its folding nodes and at its lower mirror, so the offset and flicker noise of every device that sets the input-referred error are moved out of the band. A Miller-compensated common-source stage drives OUT, and two arrays of equal res_high_po units set the gain and the test tap. A small controller in standard cells divides CLK for the choppers, decodes TM, sequences the power-up and raises READY once OUT has settled.
+
+```
+             +--- groca_inmux ---+           +------------------ groca_amp ------------------+
+ INP --------| sel_inp           |           | groca_bias --> vbn vbp vcasp vcasn, bias_ok   |
+ VREF -10k---| sel_vref   amp_in +---------->| groca_core: CH1 > lvt pair > CH2 > cascodes   |
+ tap --8k----| sel_tap           |      fb ->|             CH3 on the mirror, NOR drivers    +--> OUT (2 pF)
+             +-------------------+           | groca_stage2: NMOS CS, Cc 22 pF + Rz, hold    |
+ groca_divider: VREF -2k- tap -1.8M- switch  | groca_feedback: 1.98 MOhm / 20 kOhm           |
+                                             +-----------------------------------------------+
+ groca_ctrl (SystemVerilog): CLK/2 -> chop, TM decode -> mux and divider, amp_hold until release, READY count
+```
+
+## Pins
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| AVDD | supply | 1.62 to 1.98 V | analog blocks |
+| DVDD | supply | equal to AVDD | controller and its interface cells |
+| VSS | ground | 0 V | one ground for both supplies |
+| INP | analog in | VREF +/- 4 mV | signal electrode, through the electrode's 10 kOhm |
+| VREF | analog in | 0.9 V | reference electrode and mid-scale, held by the SoC |
+| CLK | digital in | DVDD | 240 kHz, 50 % duty |
+| PD | digital in | DVDD | power-down, active high |
+| TM1, TM0 | digital in | DVDD | test mode, see below |
+| OUT | analog out | 0.4 to 1.4 V | VREF + 100 (INP - VREF), into 2 pF |
+| READY | digital out | DVDD | high while OUT is settled in the selected mode |
+
+| TM1 TM0 | amp_in | Test divider | Use |
+|---|---|---|---|
+| 00 | INP | off | normal |
+| 01 | VREF | off | offset test |
+| 10 | VREF and the tap (VREF - VREF/900), alternating every 128 CLK cycles | on | gain test |
+| 11 | INP | off | reserved, acts as 00 |
+
+## Electrical characteristics
+
+All figures in this section come from one CI run: `.ci/run` on a clean clone of commit 7ddb821, which runs `signoff run signoff/groca.toml` (verdict SIGNOFF PASS). In it groca_core is simulated from its extracted layout (capacitance only) and every other block from its schematic with estimated wire loads, so the column "Source" says "extracted core" for those rows. The noise is an estimate from .noise, because ngspice has no periodic noise analysis. The mismatch rows are 10 fixed-seed samples at tt, and the 30-sample records in `doc/mismatch.md` (made by `make mismatch`) are quoted beside them. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, resistors and MIM high) and ff_hot (ff, 1.98 V, 85 C, resistors and MIM low).
+
+| Parameter | Condition | Limit | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|---|---|
+| Gain | external 1 mV step, settled | 40 +/- 0.2 dB | 39.991 | 39.988 | 39.984 | extracted core |
+| Gain in TM=10 | tap step VREF/900 | 40 +/- 0.2 dB | 39.993 | 39.995 | 39.986 | extracted core |
+| Gain over +/-4 mV | controller acting | 40 +/- 0.2 dB | 39.991 | 39.988 | 39.984 | extracted core |
+| OUT at +4 mV, highest | ripple included | at most 1.4 V | 1.299 | 1.299 | 1.298 | extracted core |
+| OUT at -4 mV, lowest | ripple included | at least 0.4 V | 0.496 | 0.494 | 0.495 | extracted core |
+| Input noise, 0.5 to 250 Hz | estimate | at most 1 uVrms | 0.536 | 0.575 | 0.538 | extracted core |
+| Residual input offset | 10 samples at tt | within +/-100 uV | -30.2 to 20.0 uV | | | extracted core |
+| Residual input offset | 30 samples (`make mismatch`, see below) | within +/-100 uV | -32.4 uV worst | -55.2 uV worst | -39.2 uV worst | extracted core |
+| Chopper ripple at OUT | nominal | at most 80 mVpp | 4.1 | 6.3 | 3.8 | extracted core |
+| Chopper ripple at OUT | 10 samples at tt | at most 80 mVpp | 42.0 worst | | | extracted core |
+| Wake-up, PD falling to OUT within 1 % | 1 mV input | at most 250 us | 100.2 | 139.2 | 74.1 | extracted core |
+| Wake-up, model | same stimulus | within 20 % of transistors | 100.1 | 139.1 | 73.9 | model (Icarus) |
+| READY after PD falling | | at most 250 us | 213.3 | 221.7 | 209.2 | extracted core |
+| READY after OUT settled | | at least 0 us | 113.1 | 82.5 | 135.0 | extracted core |
+| READY falling after a TM change | | at most 100 ns | 1.4 ns | 1.8 ns | 1.3 ns | interface cells, controller in d_cosim |
+| AVDD current, running | 1 mV input | at most 60 uA at tt | 32.1 | 24.0 | 44.7 | extracted core |
+| AVDD current, power-down | divider off | at most 0.5 uA | 0.16 nA | 0.13 nA | 0.51 nA | extracted core |
+| Phase margin | choppers static, either phase | at least 60 deg | 89.2 | 89.3 | 89.2 | extracted core |
+| Bias start-up | PD falling or 10 us supply ramp | at most 25 us | 10.5 | 11.7 | 10.0 | extracted core |
+| OUT through the wake-up | highest, lowest | 0.4 to 1.4 V | 0.896 to 1.001 | 0.889 to 1.062 | 0.895 to 0.998 | extracted core |
+| OUT after PD rises at -4 mV | lowest, highest | 0.4 to 1.4 V | 0.500 to 0.900 | 0.500 to 0.900 | 0.499 to 0.900 | extracted core |
+
+The AVDD current at ss_cold and ff_hot is printed by the offset bench of the same run and held to no limit, since the specification sets the supply current at typical only. The 30-sample records were made on commit b123801, before the controller's handover of the input mux at release was mended. That change acts only in the first CLK periods after release, and the nominal gain, TM=10 gain and offset of the CI run above differ from those of the earlier CI run of commit 94a1b38 by at most 0.001 dB and 0.1 uV. The power-down current is printed by signoff to four decimals of a microampere (0.0002, 0.0001 and 0.0005 uA), and the table gives the values that the powerdown runs printed, in nanoamperes.
+
+## Power-up and power-down
+
+Hold PD high while the supplies ramp, and apply VREF only once AVDD is up. Release PD only once AVDD and DVDD are within 1.62 to 1.98 V. The bias's ready signal is a timer that does not watch the supply, so with PD low during a slow ramp READY can rise before OUT has settled (DR-25 in the design review, recorded by `make ramp`). With AVDD at 0 V and VREF at 0.9 V, VREF feeds AVDD through forward-biased junctions (92 to 633 uA, DR-26), so VREF must follow AVDD.
+
+After PD falls the bias starts, and its ready signal rises 4.4 to 15.9 us later (the model bench's bias start-up block at ff_hot and ss_cold). The controller releases the amplifier on the second CLK edge after that. Until release, stage 2 is held at its operating point with OUT tied to VREF, so OUT never leaves its range during the wake-up and only has to settle by the signal. The chopper starts at release, and READY rises exactly 48 CLK cycles (200 us) after release. At 240 kHz READY therefore comes 209 to 222 us after PD falls, and OUT has settled 82 to 135 us before it.
+
+| Event | Timing |
+|---|---|
+| PD falling to bias ready | 4.4 to 15.9 us (corner dependent) |
+| bias ready to release | two CLK rising edges (4.2 to 8.3 us) |
+| release to READY rising | 48 CLK cycles (200 us) |
+| PD falling to OUT within 1 % | 74.1 to 139.2 us |
+| PD falling to READY rising | 209.2 to 221.7 us |
+| TM pin change to READY falling | within gate delays (1.3 to 1.8 ns at the three corners) |
+| TM pin change to READY rising | on the 52nd CLK rising edge (212.5 to 216.7 us) |
+| PD rising to OUT tied to VREF, READY low | within gate delays |
+
+When PD rises, READY falls at once, the chopper is parked, the input mux and the divider open and OUT is tied to VREF, and AVDD then carries only leakage. 
+
+A TM change is taken through a two-stage synchronizer. READY is gated by the raw TM pins against the mode in use, so it falls within gate delays of the change and never shows the old mode as settled. The input mux opens for two CLK cycles while the mode changes, and READY rises 52 CLK edges after the pin change (two edges of synchronizer, one to clear the count, one to load the mode, and 48 to settle).
+
+![Wake-up, transistors and model](wake.png)
+
+The wake-up at the three corners, from the same CI run: OUT's chopper-period mean for the whole macro on transistors (core extracted) and for the model with that corner's parameters, both for 1 mV at INP, with READY's rise marked. The narrow spike at PD falling is the first nanoseconds before stage 2's hold switch closes (at most 1.062 V, at ss_cold). Made by `make wake-plot` (`benches/plot_wake.py`) from that run's folder.
+
+## Production test
+
+Both procedures run with PD low, CLK at 240 kHz and VREF at 0.9 V, and read OUT with a voltmeter or an ADC averaged over a whole number of chopper periods. One chopper period is two CLK cycles (8.333 us at 240 kHz). A window of 12 periods (100 us) removes the 4 to 6 mVpp ripple to well under a microvolt at the input.
+
+### Offset (TM=01)
+
+1. Set TM = 01. The amplifier's input is tied to VREF through the input mux.
+2. Wait for READY to rise. It rises on the 52nd CLK edge after the TM change, or 48 CLK cycles after release if TM was set before PD fell (222 us after PD at ss_cold).
+3. Average OUT over 12 whole chopper periods (100 us, 24 CLK cycles) while READY is high: V01.
+4. The input offset is Vos = (V01 - VREF) / 100. With the gain measured below, divide by that gain instead.
+5. Limit: |Vos| at most 100 uV, so |V01 - VREF| at most 10 mV.
+
+Over the 30-sample mismatch record (`doc/mismatch.md`) the TM=01 reading agrees with the offset in normal mode within 0.22 uV, so the test mode reads the true offset.
+
+### Gain (TM=10)
+
+1. Set TM = 10. The divider turns on, and the input first sits at VREF.
+2. The controller swaps the input every 128 CLK cycles (533.3 us): VREF in the first half, the tap VREF - VREF/900 (1.000 mV below VREF at 0.9 V) in the second, and so on. Each swap has one CLK cycle with the mux open, and READY is low for the first 48 CLK cycles of each half.
+3. In a half with READY high (80 CLK cycles, 333 us), average OUT over 32 whole chopper periods (266.7 us): V_vref in a VREF half, V_tap in the next tap half.
+4. The gain is G = (V_vref - V_tap) / (VREF / 900), and 20 log10(G) in dB.
+5. Limit: 40 dB within 0.2 dB, so V_vref - V_tap between 97.72 and 102.33 mV at VREF = 0.9 V.
+
+The tap ratio is set by equal units (29 in parallel over 31 in series), so the 1/900 holds over process and temperature, and its mismatch spreads the TM=10 gain by a sigma of 0.008 dB over 30 samples.
+
+## Curves
+
+![Gain over the input range, model](model_linearity.png)
+
+The model's gain over the input range, in 0.1 mV steps from -4 to +4 mV at each corner's parameters, with the noise off. The model is linear by construction inside this range, so the record shows the gain and the output range that the parameters give, not a transistor nonlinearity. The transistor benches check the gain at +/-4 mV (rows range_high and range_low above). Made by `make model-records`, recorded in `doc/model_linearity.md`.
+
+![Output spectrum, model](model_spectrum.png)
+
+The model's output spectrum over 2 s at each corner's parameters, referred to the input, with the seeded noise and the chopper ripple. Its in-band noise agrees with the estimate the noise parameter was sized from within about 1 %, and the line at 120 kHz is the ripple. Made by `make model-records`, recorded in `doc/model_spectrum.md`.
+
+![groca_core layout](groca_core_layout.png)
+
+The chopped first stage and its drivers (groca_core), drawn by `layout/groca_core.tcl`: 108.6 x 114.8 um, the input pair common-centroid in ABBA over BAAB with dummies, the choppers mirrored, and the lower mirror cross-coupled. Rendered by `make plots`.
+
+## Model
+
+`model/groca.sv` is a real-number model for SoC simulations, with the macro's ports and INP, VREF and OUT as reals. It runs the real controller (`rtl/groca_ctrl.sv`), so READY, the chopper and the test-mode sequence are exactly those of the silicon. OUT approaches VREF + G (amp_in - VREF + Vos + noise) through one pole with the chopped loop's time constant, limited by the output's slew rate and range, plus a triangle ripple in phase with the chopper and a seeded white input noise. In power-down and until release OUT is held at VREF, and at release the settling starts as the transistor loop's does.
+
+The parameters at each corner are in `model/params/`, written by `make model-params` from the model bench's block runs (the loop's AC and large-signal response, the chopped amplifier released from its hold, and the noise estimate). Include a corner's file and pass its parameters, for example:
+
+```systemverilog
+`include "model/params/ss_cold.svh"
+
+groca #(`GROCA_PARAMS, .NOISE_NV_RTHZ(`GROCA_NOISE_NV_RTHZ), .SEED(7)) u_groca (
+    .AVDD(avdd), .DVDD(dvdd), .VSS(vss), .INP(inp), .VREF(vref),
+    .CLK(clk), .PD(pd), .TM1(tm1), .TM0(tm0), .OUT(out), .READY(ready));
+```
+
+Without parameters the model is at typical. A supply below 1.62 V is taken as power-down.
+
+The model bench runs at every corner in CI and prints the parameters it writes. From the run of commit 7ddb821:
+
+| Parameter | tt | ss_cold | ff_hot | Block run |
+|---|---|---|---|---|
+| GAIN (V/V) | 99.95 | 99.96 | 99.88 | loop, AC at 10 Hz, choppers static |
+| closed-loop bandwidth (kHz, printed only) | 9.02 | 6.65 | 12.21 | loop, AC |
+| SLEW_V_PER_US | 0.203 | 0.148 | 0.283 | loop, 40 mV steps |
+| OUT_MIN_V, OUT_MAX_V | 0.003, 1.796 | 0.002, 1.617 | 0.004, 1.968 | loop, 40 mV steps |
+| BIAS_OK_US | 8.39 | 15.86 | 4.35 | release block, PD falling to bias_ok |
+| TAU_US | 17.98 | 24.66 | 13.23 | release block, fit of the settling after release |
+| RELEASE_LEAD_US | 0.13 | 0.10 | 0.27 | release block, fit |
+| OFFSET_UV | -9.5 | -8.2 | -21.1 | release block, nominal circuit at 0 V input |
+| RIPPLE_MVPP | 4.07 | 6.28 | 3.82 | release block, nominal circuit |
+| RUN_UA | 32.1 | 24.0 | 44.7 | release block |
+| POWERDOWN_NA | 0.16 | 0.13 | 0.51 | release block, before PD falls |
+| NOISE_NV_RTHZ | 34.0 | 36.4 | 34.1 | noise estimate, divided by the square root of 249.5 Hz |
+| wake-up, model against transistors | 100.1 / 100.2 us | 139.1 / 139.2 us | 73.9 / 74.1 us | model_wake: 0.11, 0.09, 0.31 % |
+
+The offset and ripple parameters are those of the nominal circuit. A mismatched part has more of both (up to 42 mVpp and 55 uV over the mismatch records), and an SoC simulation that needs a worst case should set them itself.
