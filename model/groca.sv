@@ -5,23 +5,23 @@
 // chopped loop's single pole, limited by the output's slew rate and swing, with
 // the chopper ripple on top. The real controller sequences it: while it holds
 // the amplifier (power-down, bias start-up, until release) OUT sits at VREF, and
-// at release OUT starts settling as the transistor loop does. Parameters default
-// to the typical corner; benches/model.py writes them for each corner from block runs.
+// at release OUT starts settling as the transistor loop does. The defaults are the
+// parameters at tt, and benches/model.py writes them for each corner from block runs.
 module groca #(
-    parameter real    GAIN            = 99.90,   // closed loop, V/V
-    parameter real    TAU_US          = 18.0,    // chopped loop's settling time constant
-    parameter real    RELEASE_LEAD_US = 0.0,     // start of the settling before release (< 0: after)
-    parameter real    SLEW_V_PER_US   = 0.20,
-    parameter real    OUT_MIN_V       = 0.05,
-    parameter real    OUT_MAX_V       = 1.75,
-    parameter real    OFFSET_UV       = 0.0,     // residual input offset
-    parameter real    RIPPLE_MVPP     = 4.0,     // at the chopper frequency, CLK / 2
-    parameter real    NOISE_NV_RTHZ   = 34.0,    // input density, white in the band
-    parameter real    BIAS_OK_US      = 8.4,     // PD falling to bias_ok
+    parameter real    GAIN            = 99.95,   // closed loop, V/V
+    parameter real    TAU_US          = 17.98,   // chopped loop's settling time constant
+    parameter real    RELEASE_LEAD_US = 0.13,    // start of the settling before release (< 0: after)
+    parameter real    SLEW_V_PER_US   = 0.203,
+    parameter real    OUT_MIN_V       = 0.003,
+    parameter real    OUT_MAX_V       = 1.796,
+    parameter real    OFFSET_UV       = -9.5,    // residual input offset
+    parameter real    RIPPLE_MVPP     = 4.07,    // at the chopper frequency, CLK / 2
+    parameter real    NOISE_NV_RTHZ   = 33.96,   // input density, white in the band
+    parameter real    BIAS_OK_US      = 8.39,    // PD falling to bias_ok
     parameter real    TAP_RATIO       = 1.0 / 900.0,
     parameter real    SUPPLY_MIN_V    = 1.62,
-    parameter real    RUN_UA          = 32.0,
-    parameter real    POWERDOWN_NA    = 0.2,
+    parameter real    RUN_UA          = 32.07,
+    parameter real    POWERDOWN_NA    = 0.16,
     parameter integer SEED            = 1,
     parameter real    STEP_NS         = 20.0,
     parameter real    NOISE_STEP_NS   = 2000.0

@@ -163,8 +163,9 @@ def run_wake(tmp_path, parameters):
 
 
 def test_model_wake_follows_its_parameters(tmp_path):
-    fast = run_wake(tmp_path, ".TAU_US(12.0), .BIAS_OK_US(4.0)")
-    slow = run_wake(tmp_path, ".TAU_US(24.0), .BIAS_OK_US(16.0)")
+    fixed = ".RELEASE_LEAD_US(0.0), .OFFSET_UV(0.0), "
+    fast = run_wake(tmp_path, fixed + ".TAU_US(12.0), .BIAS_OK_US(4.0)")
+    slow = run_wake(tmp_path, fixed + ".TAU_US(24.0), .BIAS_OK_US(16.0)")
     # Release is on the second CLK edge after bias_ok. The chopper-period mean that the wake
     # is read from lags an exponential, so it enters the 1 % band at ln(100 w) time constants.
     for figures, tau, bias in ((fast, 12.0, 4.0), (slow, 24.0, 16.0)):
