@@ -453,9 +453,8 @@ module logic_tb;
                     chop_edges, edges - release_edge));
   endtask
 
-  // Forcing bias_ok low with PD low hands the mux back to the TM pins through the async reset of
-  // run and selected, which leaves a zero-width dip on the select, so the pulse check is off
-  // until bias_ok is back.
+  // Forcing bias_ok low with PD low hands the mux back to the TM pins at once, through the reset
+  // request, so the select stays closed and the pulse check stays on
   task automatic bias_drop_case;
     integer readies;
     integer chops;
@@ -464,7 +463,6 @@ module logic_tb;
     wait_cycles(4);
     #(PERIOD_NS / 2);
     check(ready === 1'b1, "bias_ok falling: READY high before");
-    glitch_watch = 1'b0;
     force dut.bias_ok = 1'b0;
     #0.001;
     check(ready === 1'b0 && dut.controller.amp_hold === 1'b1 && dut.controller.chop === 1'b0,
@@ -478,7 +476,6 @@ module logic_tb;
     release dut.bias_ok;
     wait_for(BIAS_OK, 1'b1, 1, "bias_ok back", seen);
     if (!seen) return;
-    glitch_watch = 1'b1;
     release_sequence(2'b00, "after bias_ok falling", done);
   endtask
 
