@@ -7,7 +7,8 @@ run=${SIGNOFF_DIR:-$root/build/logic}
 mkdir -p "$run"
 cd "$run"
 
-iverilog -g2012 -s logic_tb -o logic_tb.vvp "$root/benches/logic_tb.sv" "$root/model/groca.sv" "$root/rtl/groca_ctrl.sv"
+iverilog -g2012 -s logic_tb -o logic_tb.vvp "$root/benches/logic_tb.sv" "$root/benches/model_clock.sv" \
+  "$root/model/groca.sv" "$root/rtl/groca_ctrl.sv"
 iverilog -g2012 -s reset_tb -o reset_tb.vvp "$root/benches/reset_tb.sv" "$root/rtl/groca_ctrl.sv"
 
 vvp -n logic_tb.vvp > logic.log 2>&1 || { tail -20 logic.log >&2; exit 1; }

@@ -23,7 +23,7 @@ module logic_tb;
   real  vref = VREF_V;
   real  inp;
   real  out;
-  logic clk = 1'b0;
+  logic clk;
   logic pd = 1'b0;
   logic tm1 = 1'b0;
   logic tm0 = 1'b0;
@@ -41,14 +41,7 @@ module logic_tb;
 
   // CLK rises 1 ns into each period. No edge of the run then meets one of the model's 20 ns
   // steps, on which bias_ok rises, so counting edges from bias_ok is never a race.
-  initial begin
-    #1;
-    forever begin
-      clk = 1'b1;
-      #(PERIOD_NS / 2) clk = 1'b0;
-      #(PERIOD_NS / 2);
-    end
-  end
+  model_clock #(.PERIOD_NS(PERIOD_NS)) clock (.clk(clk));
 
   // results
   integer checks = 0;

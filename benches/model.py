@@ -15,7 +15,7 @@ import measure
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
-MODEL_SOURCES = ("benches/model_wake_tb.sv", "model/groca.sv", "rtl/groca_ctrl.sv")
+MODEL_SOURCES = ("model/groca.sv", "rtl/groca_ctrl.sv", "benches/model_clock.sv")
 NOISE_BAND_HZ = 249.5
 SIGNAL = 1e-3
 
@@ -192,12 +192,38 @@ def write_parameters(path, figures, vdd, dvdd, corner):
         handle.write(f"`define GROCA_NOISE_NV_RTHZ {figures['noise_nv_rthz']:.6g}\n")
 
 
+def log_reason(path):
+    """The log's first error line, or its last line. Icarus puts a $fatal message ahead of a
+    line of time and scope."""
+    if not os.path.isfile(path):
+        return "no log"
+    with open(path) as handle:
+        lines = [line.strip() for line in handle if line.strip()]
+    errors = [line for line in lines if line.startswith("FATAL") or "error" in line.lower()]
+    return errors[0] if errors else lines[-1] if lines else "the log is empty"
+
+
+def run_testbench(folder, top, overrides=()):
+    """Compile benches/TOP.sv with the model in folder, where groca_params.svh is, and run it
+    there. Overrides are (name, value) pairs for the testbench's own parameters."""
+    folder = os.path.abspath(folder)
+    binary = os.path.join(folder, f"{top}.vvp")
+    log_path = os.path.join(folder, f"{top}.log")
+    sources = [os.path.join(ROOT, "benches", f"{top}.sv")] + [os.path.join(ROOT, name) for name in MODEL_SOURCES]
+    overridden = [f"-P{top}.{name}={value}" for name, value in overrides]
+    with open(log_path, "w") as log:
+        compiled = subprocess.run(["iverilog", "-g2012", "-I", folder, *overridden, "-o", binary] + sources,
+                                  stdout=log, stderr=subprocess.STDOUT)
+    if compiled.returncode != 0:
+        raise BlockFailed(f"iverilog exited with {compiled.returncode}: {log_reason(log_path)}")
+    with open(log_path, "a") as log:
+        ran = subprocess.run(["vvp", "-n", binary], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    if ran.returncode != 0:
+        raise BlockFailed(f"vvp exited with {ran.returncode}: {log_reason(log_path)}")
+
+
 def run_model(folder):
-    binary = os.path.join(folder, "model_wake.vvp")
-    sources = [os.path.join(ROOT, name) for name in MODEL_SOURCES]
-    subprocess.run(["iverilog", "-g2012", "-I", folder, "-o", binary] + sources, check=True)
-    with open(os.path.join(folder, "vvp.log"), "w") as log:
-        subprocess.run(["vvp", "-n", binary], cwd=folder, stdout=log, stderr=subprocess.STDOUT, check=True)
+    run_testbench(folder, "model_wake_tb")
     return measure.wake(measure.read_waves(os.path.join(folder, "waves.txt")))
 
 
@@ -239,6 +265,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (BlockFailed, measure.DeadCircuit, measure.BadWaves, subprocess.CalledProcessError, KeyError) as error:
+    except (BlockFailed, measure.DeadCircuit, measure.BadWaves, KeyError) as error:
         print(f"model: {type(error).__name__}: {error}", file=sys.stderr)
         sys.exit(1)

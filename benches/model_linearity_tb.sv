@@ -26,7 +26,7 @@ module model_linearity_tb;
   real    inp;
   real    out;
   real    sum;
-  logic   clk = 1'b0;
+  logic   clk;
   logic   pd = 1'b1;
   logic   ready;
   logic   measuring = 1'b0;
@@ -41,14 +41,7 @@ module model_linearity_tb;
       .CLK(clk), .PD(pd), .TM1(1'b0), .TM0(1'b0), .OUT(out), .READY(ready)
   );
 
-  initial begin
-    #1;
-    forever begin
-      clk = 1'b1;
-      #(PERIOD_NS / 2) clk = 1'b0;
-      #(PERIOD_NS / 2);
-    end
-  end
+  model_clock #(.PERIOD_NS(PERIOD_NS)) clock (.clk(clk));
 
   initial #20001 pd = 1'b0;
 

@@ -8,17 +8,16 @@ import os
 import re
 import shlex
 import shutil
-import subprocess
 import sys
 import time as clock
 
 import numpy as np
 
 import measure
+import model
 from records import table
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-MODEL_SOURCES = ("model/groca.sv", "rtl/groca_ctrl.sv")
 BENCHES = {"linearity": ("model_linearity_tb", "linearity.txt"), "spectrum": ("model_spectrum_tb", "spectrum.txt")}
 CORNERS = ("tt", "ss_cold", "ff_hot")
 # as the testbenches drive them
@@ -223,35 +222,14 @@ def display_spectrum(frequency, density, lobe, per_decade=40):
 
 # Runs
 
-def log_reason(path):
-    """The log's first error line, or its last line. Icarus puts a $fatal message ahead of a
-    line of time and scope."""
-    if not os.path.isfile(path):
-        return "no log"
-    with open(path) as handle:
-        lines = [line.strip() for line in handle if line.strip()]
-    errors = [line for line in lines if line.startswith("FATAL") or "error" in line.lower()]
-    return errors[0] if errors else lines[-1] if lines else "the log is empty"
-
-
 def run_bench(folder, bench, overrides=()):
     """Compile and run one testbench in the corner's folder; returns its output file."""
     top, output = BENCHES[bench]
-    folder = os.path.abspath(folder)
-    binary = os.path.join(folder, f"{bench}.vvp")
-    log_path = os.path.join(folder, f"{bench}.log")
-    sources = [os.path.join(ROOT, "benches", f"{top}.sv")] + [os.path.join(ROOT, name) for name in MODEL_SOURCES]
-    overridden = [f"-P{top}.{name}={value}" for name, value in overrides]
-    with open(log_path, "w") as log:
-        compiled = subprocess.run(["iverilog", "-g2012", "-I", folder, *overridden, "-o", binary] + sources,
-                                  stdout=log, stderr=subprocess.STDOUT)
-    if compiled.returncode != 0:
-        raise RecordError(f"iverilog exited with {compiled.returncode}: {log_reason(log_path)}")
-    with open(log_path, "a") as log:
-        ran = subprocess.run(["vvp", "-n", binary], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    if ran.returncode != 0:
-        raise RecordError(f"vvp exited with {ran.returncode}: {log_reason(log_path)}")
-    return os.path.join(folder, output)
+    try:
+        model.run_testbench(folder, top, overrides)
+    except model.BlockFailed as error:
+        raise RecordError(str(error)) from None
+    return os.path.join(os.path.abspath(folder), output)
 
 
 def linearity_run(folder, parameters, record_s):

@@ -24,7 +24,7 @@ module model_spectrum_tb;
   real    vss = 0.0;
   real    vref = VREF_V;
   real    out;
-  logic   clk = 1'b0;
+  logic   clk;
   logic   pd = 1'b1;
   logic   ready;
   logic   recording = 1'b0;
@@ -37,14 +37,7 @@ module model_spectrum_tb;
       .CLK(clk), .PD(pd), .TM1(1'b0), .TM0(1'b0), .OUT(out), .READY(ready)
   );
 
-  initial begin
-    #1;
-    forever begin
-      clk = 1'b1;
-      #(PERIOD_NS / 2) clk = 1'b0;
-      #(PERIOD_NS / 2);
-    end
-  end
+  model_clock #(.PERIOD_NS(PERIOD_NS)) clock (.clk(clk));
 
   initial #20001 pd = 1'b0;
 

@@ -15,7 +15,7 @@ module model_wake_tb;
   real  signal = 1e-3;
   real  inp;
   real  out;
-  logic clk = 1'b0;
+  logic clk;
   logic pd = 1'b1;
   logic ready;
   integer waves;
@@ -28,15 +28,7 @@ module model_wake_tb;
       .CLK(clk), .PD(pd), .TM1(1'b0), .TM0(1'b0), .OUT(out), .READY(ready)
   );
 
-  // CLK crosses half DVDD 1 ns into each period, as the bench's 2 ns edges do
-  initial begin
-    #1;
-    forever begin
-      clk = 1'b1;
-      #(PERIOD_NS / 2) clk = 1'b0;
-      #(PERIOD_NS / 2);
-    end
-  end
+  model_clock #(.PERIOD_NS(PERIOD_NS)) clock (.clk(clk));
 
   initial begin
     #20001 pd = 1'b0;

@@ -13,10 +13,9 @@ read_spef $out/$corner.spef
 set ::clock_tree_built 1
 source $::env(GROCA_SDC)
 
-# A load set after the parasitics is timed wrongly until they are read again
+# A load set after the parasitics is timed wrongly until they are read again. The SDC
+# carries the 5 % derate.
 read_spef $out/$corner.spef
-set_timing_derate -early 0.95
-set_timing_derate -late 1.05
 
 # Reports for the log, and a stop on any unclocked register or unconstrained port
 if {![check_setup -verbose]} {
