@@ -101,15 +101,18 @@ mismatch: netlists rtl venv build/layout/groca_core.gds
 	python3 benches/records.py mismatch $(RECORDS)/mismatch $(RECORDS_DOC)/mismatch.md --samples $(SAMPLES) \
 	  --order "gain.tt offset.tt offset.ss_cold offset.ff_hot" --command "make mismatch SAMPLES=$(SAMPLES)"
 
-# 1 ms ramp of AVDD and DVDD, whole macro with the controller acting. A failed or missed
-# corner still gets its row, so the run's exit status is only echoed.
+# Supply records, the whole macro with the controller acting: 1 ms and 10 ms ramps of AVDD and
+# DVDD with PD low, and a dip of AVDD while running. A failed or missed run still gets its row,
+# so the run's exit status is only echoed. The 10 ms ramp takes about an hour a corner.
 RAMP_CORNERS := tt ss_cold ff_hot
+RAMP_BENCHES := ramp_slow dip ramp
 
 ramp: netlists rtl venv build/layout/groca_core.gds
 	@rm -rf $(RECORDS)/ramp && mkdir -p $(RECORDS)
-	@signoff sim benches/records.toml ramp --corner $$(echo $(RAMP_CORNERS) | tr ' ' ,) -j $(JOBS) \
+	@signoff sim benches/records.toml $(RAMP_BENCHES) --corner $$(echo $(RAMP_CORNERS) | tr ' ' ,) -j $(JOBS) \
 	  --out $(RECORDS)/ramp > $(RECORDS)/ramp.log 2>&1; echo "$(RECORDS)/ramp: exit $$?"
-	python3 benches/ramp_table.py $(RECORDS)/ramp $(RECORDS_DOC)/ramp.md --corners "$(RAMP_CORNERS)" --command "make ramp"
+	python3 benches/ramp_table.py $(RECORDS)/ramp $(RECORDS_DOC)/ramp.md --benches "ramp ramp_slow dip" \
+	  --corners "$(RAMP_CORNERS)" --command "make ramp"
 
 # Controller through the stock OpenROAD flow, in build/flow
 flow:

@@ -52,7 +52,9 @@ def read_waves(path):
     table = np.array(rows)
     if not np.all(np.isfinite(table)):
         raise BadWaves(f"{path}: a value is not finite")
+    # a bench's own columns come along with the common ones
     waves = {name: table[:, names.index(name)] for name in COLUMNS}
+    waves |= {name: table[:, index] for index, name in enumerate(names) if name not in waves}
     intervals = np.diff(waves["time"])
     if np.any(intervals < 0):
         raise BadWaves(f"{path}: time runs backwards")
@@ -223,8 +225,23 @@ def wake(waves):
     if not rises:
         raise DeadCircuit("READY never rose")
     lowest, highest = extremes(time, out, start, end)
-    return {"wake_us": (settle - start) * 1e6, "ready_us": (rises[0] - start) * 1e6,
-            "ready_margin_us": (rises[0] - settle) * 1e6, "out_max_v": highest, "out_min_v": lowest}
+    figures = {"wake_us": (settle - start) * 1e6, "ready_us": (rises[0] - start) * 1e6,
+               "ready_margin_us": (rises[0] - settle) * 1e6, "out_max_v": highest, "out_min_v": lowest}
+    if "amp_hold" in waves:
+        figures["hold_dev_mv"] = hold_deviation(waves, start) * 1e3
+    return figures
+
+
+def hold_deviation(waves, start):
+    """OUT's largest distance from VREF while stage 2 is held, from PD falling to the release."""
+    time = waves["time"]
+    releases = [t for t in crossings(time, waves["amp_hold"] - waves["dvdd"] / 2, 0.0, rising=False) if t > start]
+    if not releases:
+        raise DeadCircuit("amp_hold never fell after PD, the controller never released")
+    if np.interp(start, time, waves["amp_hold"]) < np.interp(start, time, waves["dvdd"]) / 2:
+        raise DeadCircuit("amp_hold was already low when PD fell")
+    low, high = extremes(time, waves["out"] - waves["vref"], start, releases[0])
+    return max(high, -low)
 
 
 def testmode(waves):
@@ -281,41 +298,43 @@ def offset_tm01(waves):
 # Supply ramp
 
 RAMP_COLUMNS = ("avdd", "bias_ok", "chop", "amp_hold", "itop", "itail", "iload")
-# as benches/ramp.sp drives the supplies
+# as benches/ramp.sp, ramp_slow.sp and dip.sp drive the supplies
 RAMP_START = 2.5e-6
-RAMP_END = RAMP_START + 1e-3
+RAMP_TIMES = {"ramp": 1e-3, "ramp_slow": 10e-3}
+DIP_LEVEL = 1.2
+DIP_READY_LOW = 2e-6
 RAMP_SUPPLY_LOW = 1.62
 BIAS_CURRENTS = ("itop", "itail", "iload")
 BIAS_BAND = 0.05
 
 
+def supply_columns(waves):
+    """The supply records' own columns, which every ramp and dip run must have."""
+    if absent := [name for name in RAMP_COLUMNS if name not in waves]:
+        raise BadWaves(f"no column {', '.join(absent)}")
+    return waves
+
+
 def read_ramp_waves(path):
-    """The common columns through read_waves, then the ramp deck's own columns from the same file."""
-    waves = read_waves(path)
-    with open(path) as handle:
-        names = [name.lower().removeprefix("v(").removesuffix(")") for name in handle.readline().split()]
-    if absent := [name for name in RAMP_COLUMNS if name not in names]:
-        raise BadWaves(f"{path}: no column {', '.join(absent)}")
-    table = np.loadtxt(path, skiprows=1, ndmin=2)
-    keep = np.concatenate((np.diff(table[:, names.index("time")]) > 0, [True]))
-    return waves | {name: table[keep, names.index(name)] for name in RAMP_COLUMNS}
+    return supply_columns(read_waves(path))
 
 
-def ramp_figures(waves):
+def ramp_figures(waves, ramp_time=RAMP_TIMES["ramp"]):
     """Event times from the start of the ramp, OUT's settling from its end, OUT's range from 1.62 V on.
 
     Digital levels are read at half the final DVDD, as the controller's input bridge does, since
     half the rising supply would find edges in the noise of the first few hundred millivolts."""
     time, avdd = waves["time"], waves["avdd"]
+    ramp_end = RAMP_START + ramp_time
     end = float(time[-1])
-    if end < RAMP_END + 2 * WAKE_FINAL_PERIODS * CHOP_PERIOD:
-        raise BadWaves(f"the run ends {(end - RAMP_END) * 1e6:.1f} us after the ramp")
-    jumps = [jump for jump in steps(waves) if jump[0] > RAMP_END]
+    if end < ramp_end + 2 * WAKE_FINAL_PERIODS * CHOP_PERIOD:
+        raise BadWaves(f"the run ends {(end - ramp_end) * 1e6:.1f} us after the ramp")
+    jumps = [jump for jump in steps(waves) if jump[0] > ramp_end]
     if len(jumps) != 1:
         raise BadWaves(f"expected one check step after the ramp, found {len(jumps)}")
     check, signal, after = jumps[0]
     level = float(avdd[-1])
-    if np.interp(RAMP_START, time, avdd) > 0.01 * level or abs(np.interp(RAMP_END, time, avdd) / level - 1) > 0.01:
+    if np.interp(RAMP_START, time, avdd) > 0.01 * level or abs(np.interp(ramp_end, time, avdd) / level - 1) > 0.01:
         raise BadWaves("AVDD does not ramp from 0 V at the start of the ramp to its final level at its end")
     threshold = waves["dvdd"][-1] / 2
 
@@ -372,18 +391,83 @@ def ramp_figures(waves):
     lowest, highest = extremes(time, waves["out"], reached[0], end)
     return {"bias_settle_us": (bias_settle - RAMP_START) * 1e6, "bias_ok_us": (ok_rises[0] - RAMP_START) * 1e6,
             "release_us": (release - RAMP_START) * 1e6, "chop_us": (chop_rises[0] - RAMP_START) * 1e6,
-            "out_settle_us": (settle - RAMP_END) * 1e6, "ready_us": (ready_rises[0] - RAMP_START) * 1e6,
+            "out_settle_us": (settle - ramp_end) * 1e6, "ready_us": (ready_rises[0] - RAMP_START) * 1e6,
             "ready_margin_us": (ready_rises[0] - settle) * 1e6, "ready_rises": len(ready_rises),
             "out_max_v": highest, "out_min_v": lowest}
 
 
+def dip_figures(waves):
+    """READY's fall after AVDD starts to dip, and its return against OUT's settling after the dip.
+
+    The dip starts where AVDD leaves its level by 1 %, and READY and bias_ok are read at half
+    of DVDD, which stays at its level."""
+    time, avdd = waves["time"], waves["avdd"]
+    start, end = power_down_fall(waves), float(time[-1])
+    level = float(avdd[-1])
+    threshold = float(waves["dvdd"][-1]) / 2
+    falls = [t for t in crossings(time, avdd, 0.99 * level, rising=False) if t > start]
+    if not falls:
+        raise BadWaves("AVDD never dips after PD falls")
+    dip = falls[0]
+    back = [t for t in crossings(time, avdd, 0.99 * level, rising=True) if t > dip]
+    if not back:
+        raise BadWaves("AVDD does not come back from its dip")
+    lowest = float(np.min(avdd[(time >= dip) & (time <= back[0])]))
+    if abs(lowest - DIP_LEVEL) > 0.02:
+        raise BadWaves(f"AVDD dips to {lowest:.3f} V, not {DIP_LEVEL} V")
+    jumps = [jump for jump in steps(waves) if jump[0] > back[0]]
+    if len(jumps) != 1:
+        raise BadWaves(f"expected one check step after the dip, found {len(jumps)}")
+    check, signal, after = jumps[0]
+    if end - check < 2 * WAKE_FINAL_PERIODS * CHOP_PERIOD:
+        raise BadWaves(f"the run ends {(end - check) * 1e6:.1f} us after the check step")
+
+    if np.interp(dip, time, waves["ready"]) < threshold:
+        raise DeadCircuit("READY was not high when the dip began")
+    ready_falls = [t for t in crossings(time, waves["ready"], threshold, rising=False) if t > dip]
+    if not ready_falls:
+        raise DeadCircuit("READY never fell after the dip")
+    ok_falls = [t for t in crossings(time, waves["bias_ok"], threshold, rising=False) if t > dip]
+    if not ok_falls:
+        raise DeadCircuit("bias_ok never fell after the dip")
+    ready_rises = [t for t in crossings(time, waves["ready"], threshold, rising=True) if t > ready_falls[0]]
+    if not ready_rises:
+        raise DeadCircuit("READY never rose again after the dip")
+    ok_rises = [t for t in crossings(time, waves["bias_ok"], threshold, rising=True) if t > ok_falls[0]]
+    if not ok_rises:
+        raise DeadCircuit("bias_ok never rose again after the dip")
+
+    # OUT after the dip, in the wake bench's band about its value before the check step
+    final = settled(waves, "out", check, WAKE_FINAL_PERIODS)
+    rest = settled(waves, "out", end, WAKE_FINAL_PERIODS)
+    check_step(final - rest, NOMINAL_GAIN * (signal - after), "dip check step")
+    band = WAKE_BAND * NOMINAL_GAIN * abs(signal)
+    when, mean = sliding_average(time, waves["out"], CHOP_PERIOD)
+    outside = np.nonzero((np.abs(mean - final) > band) & (when >= dip) & (when <= check))[0]
+    settle = float(when[outside[-1]]) if len(outside) else dip
+    if check - settle < WAKE_FINAL_PERIODS * CHOP_PERIOD:
+        raise DeadCircuit(f"OUT left its band {(check - settle) * 1e6:.1f} us before the check step")
+    low, high = extremes(time, waves["out"], dip, check)
+    return {"ready_low_us": (ready_falls[0] - dip) * 1e6, "bias_ok_low_us": (ok_falls[0] - dip) * 1e6,
+            "bias_ok_back_us": (ok_rises[0] - dip) * 1e6, "out_settle_us": (settle - dip) * 1e6,
+            "ready_back_us": (ready_rises[0] - dip) * 1e6, "ready_margin_us": (ready_rises[0] - settle) * 1e6,
+            "ready_rises": len(ready_rises), "out_max_v": high, "out_min_v": low}
+
+
 def ramp(waves):
-    """main hands every bench the common columns only, so the ramp reads its file again for its own."""
-    return ramp_figures(read_ramp_waves(os.path.join(os.environ.get("SIGNOFF_DIR", "."), "waves.txt")))
+    return ramp_figures(supply_columns(waves), RAMP_TIMES["ramp"])
+
+
+def ramp_slow(waves):
+    return ramp_figures(supply_columns(waves), RAMP_TIMES["ramp_slow"])
+
+
+def dip(waves):
+    return dip_figures(supply_columns(waves))
 
 
 BENCHES = {"offset": offset, "gain": gain, "function": function, "wake": wake, "testmode": testmode,
-           "offset_tm01": offset_tm01, "ramp": ramp}
+           "offset_tm01": offset_tm01, "ramp": ramp, "ramp_slow": ramp_slow, "dip": dip}
 
 
 def main(argv):

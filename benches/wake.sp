@@ -20,8 +20,9 @@ vtm0 tm0_ideal 0 0
 run
 let sig = v(inp_ideal) - v(vref_ideal)
 let iavdd = -i(vavdd)
+let amp_hold = v(xdut.amp_hold)
 set wr_singlescale
 set wr_vecnames
-wrdata waves.txt v(out) v(vref) sig v(pd) v(ready) v(dvdd) iavdd
+wrdata waves.txt v(out) v(vref) sig v(pd) v(ready) v(dvdd) iavdd amp_hold
 .endc
 .end

@@ -214,7 +214,7 @@ def test_function_dead_circuit_fails():
 # Wake
 
 def wake_run(tau=20e-6, delay=10e-6, ready_at=220e-6, ready_rising=True, dead=False, ripple=0.02, end=560e-6, kick=0.0,
-             offset=0.0, gain=100.0, check_at=340e-6):
+             offset=0.0, gain=100.0, check_at=340e-6, release=None):
     time = np.linspace(0, end, 112001)
     fall = 20e-6
     pd = np.where(time < fall, 1.8, 0.0)
@@ -226,7 +226,10 @@ def wake_run(tau=20e-6, delay=10e-6, ready_at=220e-6, ready_rising=True, dead=Fa
     out = out + kick * np.exp(-((time - fall - 0.5e-6) / 0.1e-6) ** 2)
     high = time >= fall + ready_at
     ready = np.where(high if ready_rising else ~high, 1.8, 0.0)
-    return waves(time, out, sig, pd=pd, ready=ready)
+    run = waves(time, out, sig, pd=pd, ready=ready)
+    if release is not None:
+        run["amp_hold"] = np.where(time < fall + release, 1.8, 0.0)
+    return run
 
 
 def test_wake_time_and_ready():
@@ -252,6 +255,30 @@ def test_wake_output_range_catches_a_kick_either_way(kick):
 def test_wake_offset_within_the_specification_is_alive(offset_v):
     figures = measure.wake(wake_run(offset=offset_v))
     assert figures["wake_us"] == pytest.approx(measure.wake(wake_run())["wake_us"], abs=3.0)
+
+
+@pytest.mark.parametrize("kick", [0.012, -0.008])
+def test_wake_hold_deviation_reads_a_kick_before_release(kick):
+    # the kick peaks 0.5 us after PD falls, inside a hold that ends at 10 us
+    figures = measure.wake(wake_run(kick=kick, release=10e-6, ripple=0.0))
+    assert figures["hold_dev_mv"] == pytest.approx(abs(kick) * 1e3, abs=0.2)
+
+
+def test_wake_hold_deviation_ends_at_release():
+    # released 0.3 us after PD falls, before the kick's peak at 0.5 us
+    early = measure.wake(wake_run(kick=0.05, release=0.3e-6, ripple=0.0))["hold_dev_mv"]
+    late = measure.wake(wake_run(kick=0.05, release=10e-6, ripple=0.0))["hold_dev_mv"]
+    assert early < 0.6 * late
+    assert late == pytest.approx(50.0, abs=0.5)
+
+
+def test_wake_without_hold_column_has_no_hold_figure():
+    assert "hold_dev_mv" not in measure.wake(wake_run())
+
+
+def test_wake_hold_never_released_fails():
+    with pytest.raises(measure.DeadCircuit):
+        measure.wake(wake_run(release=1.0))
 
 
 def test_wake_check_step_at_half_gain_fails():

@@ -193,9 +193,9 @@ def test_main_fails_on_garbled_waves(tmp_path):
 TABLE = os.path.join(os.path.dirname(__file__), "..", "benches", "ramp_table.py")
 
 
-def make_table(folder, output, corners="tt ss_cold ff_hot"):
-    return subprocess.run([sys.executable, TABLE, str(folder), str(output), "--corners", corners, "--command", "make ramp"],
-                          capture_output=True, text=True)
+def make_table(folder, output, corners="tt ss_cold ff_hot", benches="ramp"):
+    return subprocess.run([sys.executable, TABLE, str(folder), str(output), "--benches", benches, "--corners", corners,
+                           "--command", "make ramp"], capture_output=True, text=True)
 
 
 def test_table_keeps_every_corner_and_its_failure(tmp_path):
@@ -219,3 +219,21 @@ def test_table_refuses_a_garbled_figure(tmp_path):
     assert done.returncode != 0
     assert "ready_rises" in done.stderr
     assert not (tmp_path / "ramp.md").exists()
+
+
+def test_dip_table_judges_the_fall_and_the_return(tmp_path):
+    done = make_table(os.path.join(CASES, "ramp"), tmp_path / "ramp.md", benches="ramp dip")
+    assert done.returncode == 0, done.stderr
+    text = (tmp_path / "ramp.md").read_text()
+    assert text.index("## 1 ms supply ramp") < text.index("## AVDD dip while running")
+    dip = text[text.index("## AVDD dip while running"):]
+    rows = {line.split(" | ")[0].strip("| "): line for line in dip.splitlines() if line.startswith("| ") and " | " in line}
+    assert "| 0.8 |" in rows["tt"] and rows["tt"].endswith("| yes |")
+    assert "no: READY fell 3.5 us after the dip" in rows["ss_cold"]
+    assert "failed: no run" in rows["ff_hot"]
+
+
+def test_table_refuses_an_unknown_record(tmp_path):
+    done = make_table(os.path.join(CASES, "ramp"), tmp_path / "ramp.md", benches="ramp brownout")
+    assert done.returncode != 0
+    assert "brownout" in done.stderr
