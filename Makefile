@@ -9,7 +9,7 @@ VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists sim test pytest signoff pending venv clean crossings mismatch layout plots ramp flow model-params model-records wake-plot
+.PHONY: all netlists sim test pytest signoff pending venv clean crossings mismatch offset-breakdown layout plots ramp flow model-params model-records wake-plot
 all: netlists rtl layout sim
 
 netlists: $(NETLISTS)
@@ -100,6 +100,17 @@ mismatch: netlists rtl venv build/layout/groca_core.gds
 	run offset.ff_hot offset --corner ff_hot
 	python3 benches/records.py mismatch $(RECORDS)/mismatch $(RECORDS_DOC)/mismatch.md --samples $(SAMPLES) \
 	  --order "gain.tt offset.tt offset.ss_cold offset.ff_hot" --command "make mismatch SAMPLES=$(SAMPLES)"
+
+# Residual offset split by device group at ss_cold, on the schematics since the extracted core's
+# devices are renumbered; fifteen 300 us runs a sample
+BREAKDOWN_SAMPLES ?= 8
+
+offset-breakdown: netlists rtl venv
+	@rm -rf $(RECORDS)/breakdown && mkdir -p $(RECORDS)
+	@signoff sim benches/records.toml offset_breakdown --corner ss_cold --schematic --samples $(BREAKDOWN_SAMPLES) \
+	  -j $(JOBS) --out $(RECORDS)/breakdown > $(RECORDS)/breakdown.log 2>&1; echo "$(RECORDS)/breakdown: exit $$?"
+	python3 benches/offset_breakdown.py $(RECORDS)/breakdown $(RECORDS_DOC)/offset_breakdown.md --corner ss_cold \
+	  --command "make offset-breakdown BREAKDOWN_SAMPLES=$(BREAKDOWN_SAMPLES)"
 
 # Supply records, the whole macro with the controller acting: 1 ms and 10 ms ramps of AVDD and
 # DVDD with PD low, and a dip of AVDD while running. A failed or missed run still gets its row,
