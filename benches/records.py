@@ -21,6 +21,9 @@ BLOCKS = {
 }
 # Beyond this the TM=00 part of the TM=01 run does not repeat the offset bench's sample
 SAME_SAMPLE_UV = 0.5
+# The design budget for the residual offset over both draws, |mean| + 3 sigma, against the
+# specification's 100 uV
+OFFSET_BUDGET_UV = 70.0
 
 
 class RecordsError(Exception):
@@ -323,11 +326,13 @@ def mismatch(runs, samples, command, order=()):
     done = [Run(os.path.join(runs, name)) for name in names]
 
     summary, per_corner, failures, netlists = [], {}, [], set()
+    draws = {}
     tm01 = None
     for run in done:
         if run.error:
             failures.append(f"The run `{os.path.basename(run.folder)}` failed: {run.error}")
             continue
+        seed = draw_of(run.folder)
         for name, row in run.rows.items():
             found = samples_of(run, name)
             if not found:
@@ -343,14 +348,17 @@ def mismatch(runs, samples, command, order=()):
                                 f"{', '.join(map(str, missing))}: {row['reason'] or row['status']}")
             low, high = parse_limit(row["limit"])
             mean, sigma = spread(values)
-            summary.append([name, ", ".join(corners), f"{row['limit']} {row['unit']}", f"{len(values)} of {samples}",
+            label = name if seed is None else f"{name}, seed {seed}"
+            summary.append([label, ", ".join(corners), f"{row['limit']} {row['unit']}", f"{len(values)} of {samples}",
                             number(worst(values, low, high)), number(mean), number(sigma), row["status"]])
             if row["stretch"]:
                 continue
             for corner in corners:
                 columns = per_corner.setdefault(corner, {})
-                columns[f"{name} ({row['unit']})"] = {k: value["value"] for k, (at, value) in found.items() if at == corner}
-            if name == "offset_tm01" and "offset" in run.rows:
+                columns[f"{label} ({row['unit']})"] = {k: value["value"] for k, (at, value) in found.items() if at == corner}
+                if name == "offset":
+                    draws.setdefault(corner, []).append((seed, [value["value"] for at, value in found.values() if at == corner]))
+            if name == "offset_tm01" and "offset" in run.rows and seed is None:
                 tm01 = (run, found)
 
     lines = [
@@ -369,6 +377,8 @@ def mismatch(runs, samples, command, order=()):
     ]
     if failures:
         lines += ["## Failures", ""] + [f"- {failure}" for failure in failures] + [""]
+    if any(len(found) > 1 for found in draws.values()):
+        lines += both_draws(draws)
     for corner, columns in per_corner.items():
         rows = [[str(k)] + [number(column[k]) if k in column else "failed" for column in columns.values()]
                 for k in range(1, samples + 1)]
@@ -376,6 +386,33 @@ def mismatch(runs, samples, command, order=()):
     if tm01:
         lines += tm01_section(*tm01, samples)
     return "\n".join(lines)
+
+
+def draw_of(folder):
+    """The seed of a second draw from the run's name (offset.tt.seed2), or None for the fixed draw."""
+    match = re.search(r"\.seed(\d+)$", os.path.basename(folder))
+    return int(match[1]) if match else None
+
+
+def both_draws(draws):
+    rows = []
+    for corner, found in draws.items():
+        if len(found) < 2:
+            continue
+        values = [value for _, draw in found for value in draw]
+        mean, sigma = spread(values)
+        reach = abs(mean) + 3 * sigma
+        names = " and ".join("fixed seeds" if seed is None else f"seed {seed}" for seed, _ in found)
+        verdict = "within" if reach <= OFFSET_BUDGET_UV else "over"
+        rows.append([corner, names, str(len(values)), number(min(values)), number(max(values)), number(mean),
+                     number(sigma), number(reach), f"{verdict} {OFFSET_BUDGET_UV:g} uV"])
+    return ["## Offset over both draws", "",
+            "The offset bench run over a second draw of samples (`make mismatch SEED=N`, which passes `--seed N` "
+            "to signoff sim) is pooled here with the fixed-seed draw at the same corner. The design budget is "
+            f"|mean| + 3 sigma at most {OFFSET_BUDGET_UV:g} uV against the specification's 100 uV, so that the row "
+            "does not hold only by the draw.", "",
+            table(["Corner", "Draws", "Samples", "Least (uV)", "Greatest (uV)", "Mean (uV)", "Sigma (uV)",
+                   "abs(mean) + 3 sigma (uV)", "Budget"], rows), ""]
 
 
 def tm01_section(run, tested, samples):

@@ -164,3 +164,42 @@ def test_main_fails_on_garbled_table(tmp_path):
 def test_mismatch_rows_in_the_given_order():
     text = records.mismatch(os.path.join(CASES, "mismatch"), 3, "make mismatch", ["offset.tt", "gain.tt"])
     assert text.index("| offset | tt |") < text.index("| gain_mismatch | tt |")
+
+
+def second_draw(runs, values=(-40.0, 10.0, 25.0)):
+    """offset.tt copied as a seed-2 run of the offset bench alone, with other values."""
+    shutil.copytree(runs / "offset.tt", runs / "offset.tt.seed2")
+    shutil.rmtree(runs / "offset.tt.seed2" / "spec" / "offset_tm01")
+    log = (runs / "offset.tt.log").read_text().splitlines(keepends=True)
+    (runs / "offset.tt.seed2.log").write_text("".join(line for line in log if "offset_tm01" not in line))
+    csv = runs / "offset.tt.seed2" / "spec" / "values.csv"
+    lines = [line for line in csv.read_text().splitlines() if not line.startswith("offset_tm01")]
+    for k, value in enumerate(values, start=1):
+        lines = [f"offset,tt sample {k},{value},uV,schematic" if line.startswith(f"offset,tt sample {k},") else line
+                 for line in lines]
+    csv.write_text("\n".join(lines) + "\n")
+    table_md = runs / "offset.tt.seed2" / "spec" / "table.md"
+    table_md.write_text("".join(line for line in table_md.read_text().splitlines(keepends=True) if "TM=01" not in line))
+
+
+def test_mismatch_pools_both_draws_of_the_offset(tmp_path):
+    runs = copy_case(tmp_path, "mismatch")
+    second_draw(runs)
+    text = records.mismatch(str(runs), 3, "make mismatch SEED=2")
+    assert summary_row(text, "offset, seed 2")[4:7] == ["-40", "-1.6667", "34.034"]
+    # -20, 35, 5, -40, 10, 25: mean 2.5, sigma 28.062, |mean| + 3 sigma 86.687
+    assert "| tt | fixed seeds and seed 2 | 6 | -40 | 35 | 2.5 | 28.062 | 86.687 | over 70 uV |" in text
+    assert "offset, seed 2 (uV)" in text
+    assert "The same mismatch was shown at 3 of 3 samples." in text
+
+
+def test_mismatch_draws_within_the_budget(tmp_path):
+    runs = copy_case(tmp_path, "mismatch")
+    second_draw(runs, values=(-5.0, 0.0, 8.0))
+    text = records.mismatch(str(runs), 3, "make mismatch SEED=2")
+    assert "| within 70 uV |" in text
+
+
+def test_mismatch_one_draw_has_no_pooled_section():
+    text = records.mismatch(os.path.join(CASES, "mismatch"), 3, "make mismatch")
+    assert "Offset over both draws" not in text
