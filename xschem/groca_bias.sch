@@ -71,12 +71,12 @@ C {capa.sym} 480 320 0 0 {name=cw_nr m=1 value=5f footprint=1206 device="ceramic
 C {lab_pin.sym} 480 290 0 1 {name=l39 sig_type=std_logic lab=nr}
 C {lab_pin.sym} 480 350 0 1 {name=l40 sig_type=std_logic lab=VSS}
 T {start-up} 640 -120 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 0 0 0 {name=MS1 L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 700 0 0 0 {name=MS1 L=4 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 -30 0 1 {name=l41 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 680 0 2 0 {name=l42 sig_type=std_logic lab=st}
 C {lab_pin.sym} 720 30 0 1 {name=l43 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 720 0 0 1 {name=l44 sig_type=std_logic lab=VSS}
-T {kick, pulls vbp down} 660 45 0 0 0.2 0.2 {}
+T {kick, 3.6 x the st diode: units peak under 1.1 x final} 660 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 860 0 0 0 {name=MS2 L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 880 -30 0 1 {name=l45 sig_type=std_logic lab=st}
 C {lab_pin.sym} 840 0 2 0 {name=l46 sig_type=std_logic lab=vbn}
@@ -101,6 +101,13 @@ C {lab_pin.sym} 680 160 2 0 {name=l58 sig_type=std_logic lab=PD}
 C {lab_pin.sym} 720 190 0 1 {name=l59 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 720 160 0 1 {name=l60 sig_type=std_logic lab=VSS}
 T {st held low in PD} 660 205 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1020 160 0 0 {name=MS5 L=4 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1040 130 0 1 {name=l173 sig_type=std_logic lab=st}
+C {lab_pin.sym} 1000 160 2 0 {name=l174 sig_type=std_logic lab=st}
+C {lab_pin.sym} 1040 190 0 1 {name=l175 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1040 160 0 1 {name=l176 sig_type=std_logic lab=VSS}
+T {st diode: MS1 mirrors the pull-up current instead of switching vbp to VSS} 980 205 0 0 0.2 0.2 {}
+T {A hard pull-down sent every vbp unit to 10 x its final current at PD falling.} 980 225 0 0 0.2 0.2 {}
 C {capa.sym} 860 160 0 0 {name=cw_st m=1 value=2f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 860 130 0 1 {name=l61 sig_type=std_logic lab=st}
 C {lab_pin.sym} 860 190 0 1 {name=l62 sig_type=std_logic lab=VSS}

@@ -69,14 +69,14 @@ C {lab_pin.sym} 420 570 0 1 {name=l36 lab=hold}
 C {lab_pin.sym} 380 600 0 0 {name=l37 lab=holdb}
 C {lab_pin.sym} 420 630 0 1 {name=l38 lab=VSS}
 C {lab_pin.sym} 420 600 0 1 {name=l39 lab=VSS}
-T {OUT held at VREF: the mux's lvt gate, Ron under 2 kOhm at ss, -20 C, 1.62 V, so the} 700 300 0 0 0.2 0.2 {}
-T {10 uA of the load and Cc's charging current move OUT by tens of mV at most} 700 320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 400 0 0 {name=M20 L=0.15 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {OUT held at VREF: lvt gate, Ron 0.49 kOhm at ss, -20 C, 1.62 V, for the 11 uA peak of load and Cc} 700 300 0 0 0.2 0.2 {}
+T {current while out1 rises after PD falls (OUT within 6 mV). Four times the mux's gate.} 700 320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 400 0 0 {name=M20 L=0.15 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 720 370 0 1 {name=l40 lab=OUT}
 C {lab_pin.sym} 680 400 0 0 {name=l41 lab=hold}
 C {lab_pin.sym} 720 430 0 1 {name=l42 lab=VREF}
 C {lab_pin.sym} 720 400 0 1 {name=l43 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 550 0 0 {name=M21 L=0.35 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 550 0 0 {name=M21 L=0.35 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 720 580 0 1 {name=l44 lab=OUT}
 C {lab_pin.sym} 680 550 0 0 {name=l45 lab=holdb}
 C {lab_pin.sym} 720 520 0 1 {name=l46 lab=VREF}
