@@ -156,6 +156,18 @@ proc tapline {type x1 x2 y} {
     popbox
     paint [expr {$type eq "p" ? "psd" : "nsd"}]
 }
+# The same tap up a gap between two devices
+proc tapcol {type x y1 y2} {
+    b $x $y1 $x $y2
+    box grow c 0.085um
+    paint li
+    pushbox
+    box grow n -0.3um
+    box grow s -0.3um
+    paint [expr {$type eq "p" ? "psc" : "nsc"}]
+    popbox
+    paint [expr {$type eq "p" ? "psd" : "nsd"}]
+}
 proc rtie {x y key} {
     sq mcon $x $y 0.085 0.085
     sq m1 $x $y 0.145 0.2
@@ -300,31 +312,48 @@ foreach x [list -$ring_nx $ring_nx] { rtie $x [ty vss_t] vss_t; rtie $x [ty vss_
 # PMOS half, one n-well
 
 set ring_pb [expr {$ring_nt + 2.0}]
-set r3_cy [expr {$ring_pb + 1.5 + 4.5}]
+# Cascodes, 2 x 2 common-centroid: rows [B A] under [A B]. Each unit is two fingers of
+# W24 L6 with a dummy finger at its outer end, tied off to the unit's source.
+set cas_x 13.3
+set c1_cy [expr {$ring_pb + 1.5 + 12.5}]
+mos XMCAS1L pfet_01v8 -$cas_x $c1_cy 24 6 3
+mos XMCAS1R pfet_01v8 $cas_x $c1_cy 24 6 3
 
-# Cascodes and CH2, CH2 mirrored about the axis
-mos XMCASA pfet_01v8 -8 $r3_cy 8 4 2
-mos XMCASB pfet_01v8 8 $r3_cy 8 4 2
-mos XMS2L pfet_01v8 -1.8 $r3_cy 2 0.15 2
-mos XMS2R pfet_01v8 1.8 $r3_cy 2 0.15 2 1
+# CH2 in the gap of the lower row, near the channel, mirrored about the axis
+set s2_cy [expr {$c1_cy + 10.5}]
+mos XMS2L pfet_01v8 -1.8 $s2_cy 2 0.15 2
+mos XMS2R pfet_01v8 1.8 $s2_cy 2 0.15 2 1
 
-channel [expr {$r3_cy + 4.5 + 0.9}] {phi2_bc phi1_bc ca cb xa_2 xb_2 vcasp ng_c out1_c phi1_tc phi2_tc}
-foreach k {0 1 2} key {ca ng_c ca} { sstub XMCASA $k top $key }
-foreach k {0 1 2} key {cb out1_c cb} { sstub XMCASB $k top $key }
-gbar XMCASA top 1 2
-gbar XMCASB top 1 2
-gstub XMCASA top 1 vcasp
-gstub XMCASB top 2 vcasp
+channel [expr {$c1_cy + 12.5 + 0.9}] {phi2_bc phi1_bc cb_lo out1_lo ca_lo ng_lo xa_2 xb_2 vcasp phi1_tc phi2_tc ng_hi ca_hi out1_hi cb_hi}
+set c2_cy [expr {[ty cb_hi] + 0.9 + 12.5}]
+mos XMCAS2L pfet_01v8 -$cas_x $c2_cy 24 6 3
+mos XMCAS2R pfet_01v8 $cas_x $c2_cy 24 6 3
+
+foreach {name side lvl dummy tie nets} {
+    XMCAS1L top lo 1 0 {cb cb out1 cb}
+    XMCAS1R top lo 3 3 {ca ng ca ca}
+    XMCAS2L bot hi 1 0 {ca ca ng ca}
+    XMCAS2R bot hi 3 3 {cb out1 cb cb}
+} {
+    foreach k {0 1 2 3} net $nets { sstub $name $k $side ${net}_$lvl }
+    set first [expr {$dummy == 1 ? 2 : 1}]
+    gbar $name $side $first [expr {$first + 1}]
+    gstub $name $side 2 vcasp
+    dtie $name $side $dummy $tie
+}
+riser -20.0 {ca_lo ca_hi}
+riser 20.0 {cb_lo cb_hi}
+
 # XMS2L strips ca xa cb; XMS2R (before its flip) cb xb ca
-foreach k {0 1 2} key {ca xa_2 cb} { sstub XMS2L $k top $key }
-foreach k {0 1 2} key {cb xb_2 ca} { sstub XMS2R $k top $key }
+foreach k {0 1 2} key {ca_lo xa_2 cb_lo} { sstub XMS2L $k top $key }
+foreach k {0 1 2} key {cb_lo xb_2 ca_lo} { sstub XMS2R $k top $key }
 jstub XMS2L 1 phi1_bc
 jstub XMS2L 2 phi2_bc
 jstub XMS2R 1 phi1_bc
 jstub XMS2R 2 phi2_bc
 
 # Top current sources, two rows of eight units: AABBBBAA over BBAAAABB, dummies at the ends
-set ts2_cy [expr {[ty phi2_tc] + 0.9 + 2.5}]
+set ts2_cy [expr {$c2_cy + 12.5 + 1.5 + 2.5}]
 mos XMTOP2 pfet_01v8 0 $ts2_cy 4 4 10
 channel [expr {$ts2_cy + 2.5 + 0.9}] {xa_lo1 xb_lo1 vbp avdd_c xb_hi1 xa_hi1}
 set ts1_cy [expr {[ty xa_hi1] + 0.9 + 2.5}]
@@ -357,16 +386,20 @@ foreach k {2 4 6 8} one {a b b a} two {b a a b} {
 }
 
 set ring_pt [expr {$ts1_cy + 2.5 + 1.6}]
-set ring_px 23.0
+set ring_px 24.4
 nring -$ring_px $ring_pb $ring_px $ring_pt
 tapline n -$ring_px $ring_px [expr {([ty vbp] + [ty avdd_c]) / 2.0}]
+tapline n -$ring_px $ring_px [expr {([ty xb_2] + [ty vcasp]) / 2.0}]
+# The cascode rows are 25 um tall, so their inner ends need a tap up the gap as well
+tapcol n 0 $ring_pb [expr {$s2_cy - 2.5}]
+tapcol n 0 [expr {([ty xb_2] + [ty vcasp]) / 2.0}] [expr {$c2_cy + 12.0}]
 foreach x [list -$ring_px $ring_px] { rtie $x [ty avdd_c] avdd_c }
 
 # Risers through the core: folding nodes, mirror gate and output
 riser -24.5 {xa_lo3 xa_hi3 xa_2 xa_lo1 xa_hi1}
 riser 24.5 {xb_lo3 xb_hi3 xb_2 xb_lo1 xb_hi1}
-riser -25.5 {ng_m ng_c}
-riser 25.5 {out1_m out1_c}
+riser -25.5 {ng_m ng_lo ng_hi}
+riser 25.5 {out1_m out1_lo out1_hi}
 
 # Phase branches meet their trunks on the axis, so both halves of a chopper hang on
 # equal lengths. A trunk runs on past the axis as far as it came over the left half,
@@ -573,8 +606,8 @@ reach avdd_c [expr {$ring_nx + 1.0}]
 pin AVDD m3 [expr {$ring_nx + 1.0}] [ty avdd_c]
 reach vss_t [expr {$ring_nx + 1.0}]
 pin VSS m3 [expr {$ring_nx + 1.0}] [ty vss_t]
-reach out1_c [expr {$ring_nx + 1.0}]
-pin out1 m3 [expr {$ring_nx + 1.0}] [ty out1_c]
+reach out1_lo [expr {$ring_nx + 1.0}]
+pin out1 m3 [expr {$ring_nx + 1.0}] [ty out1_lo]
 # vcasn is not used inside: a labelled stub for the level above
 sq m3 [expr {$ring_nx + 1.0}] [ty vbn] 0.3 0.2
 pin vcasn m3 [expr {$ring_nx + 1.0}] [ty vbn]
