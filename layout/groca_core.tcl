@@ -324,8 +324,10 @@ set s2_cy [expr {$c1_cy + 10.5}]
 mos XMS2L pfet_01v8 -1.8 $s2_cy 2 0.15 2
 mos XMS2R pfet_01v8 1.8 $s2_cy 2 0.15 2 1
 
-channel [expr {$c1_cy + 12.5 + 0.9}] {phi2_bc phi1_bc cb_lo out1_lo ca_lo ng_lo xa_2 xb_2 vcasp phi1_tc phi2_tc ng_hi ca_hi out1_hi cb_hi}
-set c2_cy [expr {[ty cb_hi] + 0.9 + 12.5}]
+# Each signal track has its twin's neighbours mirrored, and AVDD shields keep the
+# long phase trunks and the chopped pair xa, xb off ng and out1.
+channel [expr {$c1_cy + 12.5 + 0.9}] {phi2_bc phi1_bc phi1_tc phi2_tc vcasp xa_2 xb_2 shield_1 out1_lo cb_lo ca_lo ng_lo shield_2 ng_hi ca_hi cb_hi out1_hi shield_3}
+set c2_cy [expr {[ty shield_3] + 0.9 + 12.5}]
 mos XMCAS2L pfet_01v8 -$cas_x $c2_cy 24 6 3
 mos XMCAS2R pfet_01v8 $cas_x $c2_cy 24 6 3
 
@@ -389,11 +391,14 @@ set ring_pt [expr {$ts1_cy + 2.5 + 1.6}]
 set ring_px 24.4
 nring -$ring_px $ring_pb $ring_px $ring_pt
 tapline n -$ring_px $ring_px [expr {([ty vbp] + [ty avdd_c]) / 2.0}]
-tapline n -$ring_px $ring_px [expr {([ty xb_2] + [ty vcasp]) / 2.0}]
+tapline n -$ring_px $ring_px [ty shield_2]
 # The cascode rows are 25 um tall, so their inner ends need a tap up the gap as well
 tapcol n 0 $ring_pb [expr {$s2_cy - 2.5}]
-tapcol n 0 [expr {([ty xb_2] + [ty vcasp]) / 2.0}] [expr {$c2_cy + 12.0}]
-foreach x [list -$ring_px $ring_px] { rtie $x [ty avdd_c] avdd_c }
+tapcol n 0 [ty shield_2] [expr {$c2_cy + 12.0}]
+foreach x [list -$ring_px $ring_px] {
+    rtie $x [ty avdd_c] avdd_c
+    foreach key {shield_1 shield_2 shield_3} { rtie $x [ty $key] $key }
+}
 
 # Risers through the core: folding nodes, mirror gate and output
 riser -24.5 {xa_lo3 xa_hi3 xa_2 xa_lo1 xa_hi1}
