@@ -261,8 +261,10 @@ T {PMOS cascodes, 3 uA, 576 um2 each} 3000 -900 0 0 0.3 0.3 {}
 T {Unchopped, so their Vt mismatch reaches the input} 3000 -870 0 0 0.2 0.2 {}
 T {as (gds_top + gds_pair) / gm1} 3000 -850 0 0 0.2 0.2 {}
 T {Nine times the area of W16 L4 cuts that by three.} 3000 -620 0 0 0.2 0.2 {}
-T {W/L = 16 drops Vsg by about 40 mV, which the} 3000 -600 0 0 0.2 0.2 {}
+T {W/L = 16 drops Vsg by about 60 mV, which the} 3000 -600 0 0 0.2 0.2 {}
 T {top sources gain as Vsd, so their gds falls too} 3000 -580 0 0 0.2 0.2 {}
+T {At L = 6 the models give a third of the gm/gds of L = 4,} 3000 -550 0 0 0.2 0.2 {}
+T {so ng and out1 hold ca and cb 0.5 mV apart (-5 uV offset)} 3000 -530 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3000 -800 0 0 {name=MCASA L=6 W=96 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3020 -830 0 1 {name=l195 sig_type=std_logic lab=ca}
 C {lab_pin.sym} 2980 -800 0 0 {name=l196 sig_type=std_logic lab=vcasp}
