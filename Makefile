@@ -90,11 +90,12 @@ crossings: netlists rtl venv build/layout/groca_core.gds
 	python3 benches/records.py crossings $(RECORDS)/crossings $(RECORDS_DOC)/crossings.md --command "make crossings" \
 	  --benches "$(CROSSING_BENCHES)" --corners "$(CROSSING_CORNERS)"
 
-# The fixed-seed draw empties the record's folder and makes every run of MISMATCH_RUNS; SEED=N
-# adds the offset at each corner over another draw (signoff sim --seed N) beside it, and the
-# table pools both draws of the offset.
+# The fixed-seed draw empties the record's folder and makes every run of MISMATCH_RUNS (tm01.tt is
+# the offset and TM=01 benches together at tt, offset.CORNER the offset alone); SEED=N adds the
+# offset at each corner over another draw (signoff sim --seed N) beside it, and the table pools
+# both draws of the offset.
 SEED ?=
-MISMATCH_RUNS ?= gain.tt offset.tt offset.ss_cold offset.ff_hot
+MISMATCH_RUNS ?= gain.tt tm01.tt offset.ss_cold offset.ff_hot
 OFFSET_CORNERS := tt ss_cold ff_hot
 
 mismatch: netlists rtl venv build/layout/groca_core.gds
@@ -104,7 +105,7 @@ mismatch: netlists rtl venv build/layout/groca_core.gds
 	  rm -rf $(RECORDS)/mismatch && mkdir -p $(RECORDS)/mismatch; \
 	  for name in $(MISMATCH_RUNS); do case $$name in \
 	    gain.tt) run gain.tt gain testmode --corner tt;; \
-	    offset.tt) run offset.tt offset offset_tm01 --corner tt;; \
+	    tm01.tt) run tm01.tt offset offset_tm01 --corner tt;; \
 	    offset.*) run $$name offset --corner $${name#offset.};; \
 	    *) echo "no such mismatch run: $$name"; exit 1;; \
 	  esac; done; \
@@ -113,7 +114,7 @@ mismatch: netlists rtl venv build/layout/groca_core.gds
 	  for corner in $(OFFSET_CORNERS); do run offset.$$corner.seed$(SEED) offset --corner $$corner --seed $(SEED); done; \
 	fi
 	python3 benches/records.py mismatch $(RECORDS)/mismatch $(RECORDS_DOC)/mismatch.md --samples $(SAMPLES) \
-	  --order "gain.tt $(foreach corner,$(OFFSET_CORNERS),offset.$(corner) $(if $(SEED),offset.$(corner).seed$(SEED)))" \
+	  --order "gain.tt tm01.tt $(foreach corner,$(OFFSET_CORNERS),offset.$(corner) $(if $(SEED),offset.$(corner).seed$(SEED)))" \
 	  --command "make mismatch SAMPLES=$(SAMPLES)$(if $(SEED), SEED=$(SEED))"
 
 # Residual offset split by device group at ss_cold, on the schematics since the extracted core's
