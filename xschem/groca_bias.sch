@@ -202,7 +202,7 @@ C {lab_pin.sym} 340 630 0 1 {name=l123 sig_type=std_logic lab=tc}
 C {lab_pin.sym} 300 600 2 0 {name=l124 sig_type=std_logic lab=tm}
 C {lab_pin.sym} 340 570 0 1 {name=l125 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 340 600 0 1 {name=l126 sig_type=std_logic lab=AVDD}
-T {charges CT1 to the Schmitt threshold: 8 us at tt, 16 us at ss cold, 4 us at ff hot, at least 2 us after the bias has settled} 280 645 0 0 0.2 0.2 {}
+T {charges CT1 to the Schmitt threshold once the sensor shows ok: 11 us at tt, 18 us at ss cold, 7 us at ff hot} 280 645 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 480 600 0 0 {name=MT3 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 500 630 0 1 {name=l127 sig_type=std_logic lab=tm}
 C {lab_pin.sym} 460 600 2 0 {name=l128 sig_type=std_logic lab=pdb}
@@ -267,3 +267,97 @@ C {lab_pin.sym} 320 1110 0 1 {name=l170 sig_type=std_logic lab=VSS}
 C {capa.sym} 480 1080 0 0 {name=cw_tm m=1 value=2f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 480 1050 0 1 {name=l171 sig_type=std_logic lab=tm}
 C {lab_pin.sym} 480 1110 0 1 {name=l172 sig_type=std_logic lab=VSS}
+T {headroom sensor for bias_ok} -60 1280 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1400 0 0 {name=MR1 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1370 0 1 {name=l177 sig_type=std_logic lab=AVDD}
+C {lab_pin.sym} -20 1400 2 0 {name=l178 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 20 1430 0 1 {name=l179 sig_type=std_logic lab=rs}
+C {lab_pin.sym} 20 1400 0 1 {name=l180 sig_type=std_logic lab=AVDD}
+T {vbp unit, replica top source} -40 1445 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 160 1400 0 0 {name=MR2 L=6 W=3.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 180 1370 0 1 {name=l181 sig_type=std_logic lab=rs}
+C {lab_pin.sym} 140 1400 2 0 {name=l182 sig_type=std_logic lab=vcasp}
+C {lab_pin.sym} 180 1430 0 1 {name=l183 sig_type=std_logic lab=rd}
+C {lab_pin.sym} 180 1400 0 1 {name=l184 sig_type=std_logic lab=AVDD}
+T {narrow replica cascode: its larger Vsg leaves MR1} 120 1445 0 0 0.2 0.2 {}
+T {less Vsd than the core's top sources, so it starves first} 120 1465 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 320 1400 0 0 {name=MR3 L=10 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 340 1370 0 1 {name=l185 sig_type=std_logic lab=rd}
+C {lab_pin.sym} 300 1400 2 0 {name=l186 sig_type=std_logic lab=rd}
+C {lab_pin.sym} 340 1430 0 1 {name=l187 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 340 1400 0 1 {name=l188 sig_type=std_logic lab=VSS}
+T {replica diode} 280 1445 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 480 1400 0 0 {name=MR4 L=10 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 500 1370 0 1 {name=l189 sig_type=std_logic lab=sn}
+C {lab_pin.sym} 460 1400 2 0 {name=l190 sig_type=std_logic lab=rd}
+C {lab_pin.sym} 500 1430 0 1 {name=l191 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 500 1400 0 1 {name=l192 sig_type=std_logic lab=VSS}
+T {1:1 mirror pulls sn down} 440 1445 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 640 1400 0 0 {name=MR5 L=4 W=3.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 660 1370 0 1 {name=l193 sig_type=std_logic lab=AVDD}
+C {lab_pin.sym} 620 1400 2 0 {name=l194 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 660 1430 0 1 {name=l195 sig_type=std_logic lab=sn}
+C {lab_pin.sym} 660 1400 0 1 {name=l196 sig_type=std_logic lab=AVDD}
+T {unstarved 0.93 unit pulls sn up: trips} 600 1445 0 0 0.2 0.2 {}
+T {28 to 86 mV above the core cascodes' 5 % knee} 600 1465 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 1400 0 0 {name=MR6 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 1370 0 1 {name=l197 sig_type=std_logic lab=AVDD}
+C {lab_pin.sym} 780 1400 2 0 {name=l198 sig_type=std_logic lab=pdb}
+C {lab_pin.sym} 820 1430 0 1 {name=l199 sig_type=std_logic lab=sn}
+C {lab_pin.sym} 820 1400 0 1 {name=l200 sig_type=std_logic lab=AVDD}
+T {sn high (not ok) in PD} 760 1445 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1560 0 0 {name=MR7 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1530 0 1 {name=l201 sig_type=std_logic lab=AVDD}
+C {lab_pin.sym} -20 1560 2 0 {name=l202 sig_type=std_logic lab=sn}
+C {lab_pin.sym} 20 1590 0 1 {name=l203 sig_type=std_logic lab=rp}
+C {lab_pin.sym} 20 1560 0 1 {name=l204 sig_type=std_logic lab=AVDD}
+T {6T Schmitt: sn moves 20 V/V with AVDD,} -40 1605 0 0 0.2 0.2 {}
+T {so its window is 24 to 48 mV of AVDD} -40 1625 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 160 1560 0 0 {name=MR8 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 180 1530 0 1 {name=l205 sig_type=std_logic lab=rp}
+C {lab_pin.sym} 140 1560 2 0 {name=l206 sig_type=std_logic lab=sn}
+C {lab_pin.sym} 180 1590 0 1 {name=l207 sig_type=std_logic lab=ok}
+C {lab_pin.sym} 180 1560 0 1 {name=l208 sig_type=std_logic lab=AVDD}
+C {sky130_fd_pr/pfet_01v8.sym} 320 1560 0 0 {name=MR9 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 340 1530 0 1 {name=l209 sig_type=std_logic lab=rp}
+C {lab_pin.sym} 300 1560 2 0 {name=l210 sig_type=std_logic lab=ok}
+C {lab_pin.sym} 340 1590 0 1 {name=l211 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 340 1560 0 1 {name=l212 sig_type=std_logic lab=AVDD}
+C {sky130_fd_pr/nfet_01v8.sym} 480 1560 0 0 {name=MR10 L=0.5 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 500 1530 0 1 {name=l213 sig_type=std_logic lab=ok}
+C {lab_pin.sym} 460 1560 2 0 {name=l214 sig_type=std_logic lab=sn}
+C {lab_pin.sym} 500 1590 0 1 {name=l215 sig_type=std_logic lab=rn}
+C {lab_pin.sym} 500 1560 0 1 {name=l216 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 640 1560 0 0 {name=MR11 L=0.5 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 660 1530 0 1 {name=l217 sig_type=std_logic lab=rn}
+C {lab_pin.sym} 620 1560 2 0 {name=l218 sig_type=std_logic lab=sn}
+C {lab_pin.sym} 660 1590 0 1 {name=l219 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 660 1560 0 1 {name=l220 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1560 0 0 {name=MR12 L=0.5 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 1530 0 1 {name=l221 sig_type=std_logic lab=AVDD}
+C {lab_pin.sym} 780 1560 2 0 {name=l222 sig_type=std_logic lab=ok}
+C {lab_pin.sym} 820 1590 0 1 {name=l223 sig_type=std_logic lab=rn}
+C {lab_pin.sym} 820 1560 0 1 {name=l224 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1720 0 0 {name=MR13 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1690 0 1 {name=l225 sig_type=std_logic lab=AVDD}
+C {lab_pin.sym} -20 1720 2 0 {name=l226 sig_type=std_logic lab=ok}
+C {lab_pin.sym} 20 1750 0 1 {name=l227 sig_type=std_logic lab=clr}
+C {lab_pin.sym} 20 1720 0 1 {name=l228 sig_type=std_logic lab=AVDD}
+T {clear driver} -40 1765 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 160 1720 0 0 {name=MR14 L=0.5 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 180 1690 0 1 {name=l229 sig_type=std_logic lab=clr}
+C {lab_pin.sym} 140 1720 2 0 {name=l230 sig_type=std_logic lab=ok}
+C {lab_pin.sym} 180 1750 0 1 {name=l231 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 180 1720 0 1 {name=l232 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 320 1720 0 0 {name=MT5 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 340 1690 0 1 {name=l233 sig_type=std_logic lab=tc}
+C {lab_pin.sym} 300 1720 2 0 {name=l234 sig_type=std_logic lab=clr}
+C {lab_pin.sym} 340 1750 0 1 {name=l235 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 340 1720 0 1 {name=l236 sig_type=std_logic lab=VSS}
+T {empties CT1 within a few ns} 280 1765 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 480 1720 0 0 {name=MT6 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 500 1690 0 1 {name=l237 sig_type=std_logic lab=AVDD}
+C {lab_pin.sym} 460 1720 2 0 {name=l238 sig_type=std_logic lab=ok}
+C {lab_pin.sym} 500 1750 0 1 {name=l239 sig_type=std_logic lab=tm}
+C {lab_pin.sym} 500 1720 0 1 {name=l240 sig_type=std_logic lab=AVDD}
+T {stops the timer feed while not ok} 440 1765 0 0 0.2 0.2 {}
