@@ -145,19 +145,19 @@ C {lab_pin.sym} 1540 160 2 0 {name=l84 sig_type=std_logic lab=PD}
 C {lab_pin.sym} 1580 190 0 1 {name=l85 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1580 160 0 1 {name=l86 sig_type=std_logic lab=VSS}
 T {cascode gates} 2040 -120 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 0 0 0 {name=MA1 L=8 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 0 0 0 {name=MA1 L=8 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 -30 0 1 {name=l87 sig_type=std_logic lab=vcasp}
 C {lab_pin.sym} 2080 0 2 0 {name=l88 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 2120 30 0 1 {name=l89 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2120 0 0 1 {name=l90 sig_type=std_logic lab=VSS}
-T {quarter-unit feed} 2060 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2260 0 0 0 {name=MA2a L=10 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {one-unit feed: slews the cascodes' 6 pF of gate after PD} 2060 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2260 0 0 0 {name=MA2a L=10 W=1.68 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2280 30 0 1 {name=l91 sig_type=std_logic lab=casp}
 C {lab_pin.sym} 2240 0 2 0 {name=l92 sig_type=std_logic lab=vcasp}
 C {lab_pin.sym} 2280 -30 0 1 {name=l93 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 2280 0 0 1 {name=l94 sig_type=std_logic lab=AVDD}
-T {W/L 1/48 diode in two halves, 0.3 V top headroom at tt} 2220 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2420 0 0 0 {name=MA2b L=10 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {W/L 1/12 diode in two halves at the feed's density, 0.3 V top headroom at tt} 2220 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2420 0 0 0 {name=MA2b L=10 W=1.68 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2440 30 0 1 {name=l95 sig_type=std_logic lab=vcasp}
 C {lab_pin.sym} 2400 0 2 0 {name=l96 sig_type=std_logic lab=vcasp}
 C {lab_pin.sym} 2440 -30 0 1 {name=l97 sig_type=std_logic lab=casp}
