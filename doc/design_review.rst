@@ -250,10 +250,10 @@ each run on the drawn core.
        and the bias is starved, so READY rises before OUT has settled: 30.0 us early at ss_cold
        and 116.3 us early at ff_hot (13.2 us late at tt).
      - serious
-     - Not mended yet: bias_ok needs a supply condition (an AVDD detector above the bias's
-       headroom, about 1.5 V). Until then PD must be held high until AVDD is in range.
-     - ``make ramp``, recorded in ``doc/ramp.md``; the datasheet's power-up sequence; stands in
-       ``signoff/pending``
+     - bias_ok knows the supply: the timer runs only while a replica headroom sensor shows the
+       bias branches in their operating region, and is cleared as soon as they leave it (DR-35
+       to DR-37).
+     - ``make ramp``, recorded in ``doc/ramp.md`` (1 ms and 10 ms ramps, AVDD dip); startup bench
    * - DR-26
      - With AVDD at 0 V and VREF at 0.9 V, the macro takes 92 to 633 uA from VREF into AVDD
        through forward-biased junctions.
@@ -288,3 +288,155 @@ each run on the drawn core.
        later, and ready_q and the count are held by run meanwhile. The flow's SDC drops only the
        removal check into the two reset pins (release_sync and mode) and keeps recovery timed.
      - flow (rows flow_setup, flow_hold); logic bench (PD 1 ns before and after a CLK edge)
+
+The whole macro drawn
+---------------------
+
+The plan for drawing every block and the macro was reviewed in the same way before any of it was
+built. These cases stay open against the drawing and the macro, except DR-33, which the hold
+change below mends.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 16
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-30
+     - Each block's configuration holding its row with a whole-circuit bench at three corners
+       (gain 4, testmode 9, offset 5 CPU-minutes a corner), and a flat macro of about 1 300
+       MOSFETs with the controller in transistors taking 25 to 30 minutes for one function run,
+       would grow CI from 19 to about 65 minutes against 30.
+     - serious
+     - Every row of groca.toml is held with every drawn block extracted, and a block's own
+       configuration shows its row on a short deck of its own (settled operating points with
+       static choppers for the arrays, the start-up and loop-gain decks, a short chopped run
+       for the mux). The macro's run is timed first and gets its own short deck.
+     - open: the blocks' configurations as they are drawn; CI time in each closing note
+   * - DR-31
+     - The planted faults miller_plate_on_out and feedback_parallel_units patch the schematics
+       only. Once stage 2 and the gain network are drawn, every bench simulates their extracted
+       layout, so the faults check fails and no circuit fault moves a model figure.
+     - serious
+     - A drawn block's fault goes into its layout script and its schematic alike, so LVS still
+       matches and the extracted row moves.
+     - open: signoff's faults check in CI once the blocks are drawn
+   * - DR-32
+     - The ripple-reduction loop as planned demodulates the triangle at OUT with a chopper on
+       CH2's edges. Each half period is a straight ramp between its peaks, so the demodulated
+       average is zero and the loop sees no error.
+     - serious
+     - Sense the ripple as a current through a capacitor into a virtual ground, which gives a
+       square wave in phase with CH2, or demodulate a quarter chopper period late.
+     - open: the loop's own design review when it is built
+   * - DR-33
+     - Keeping only stage 2's load off during the start-up kick leaves the replica units kicked
+       (20 to 45 mV at OUT). The hold's 14 uA through a gate of up to 2 kOhm at ss_cold alone
+       gives 28 mV. A gate stiff enough for the whole kick is 16 times today's.
+     - minor
+     - The kick is limited at its source and the OUT gate widened (see DR-36).
+     - wake bench at every corner, row hold_deviation
+   * - DR-34
+     - Stage 2's area budget of 9 000 um2 leaves out its 4 MOhm vbp filter (about 5 000 um2),
+       the input mux was missing from the list, and one 537 um filter unit is longer than a side
+       of a 75 000 um2 macro.
+     - minor
+     - Stage 2 about 13 000 um2, the macro about 80 000 um2, long units drawn as equal series
+       segments.
+     - open: the macro's area figure in its configuration
+
+Three changes before drawing
+----------------------------
+
+Three changes come before the blocks are drawn, so that none is drawn twice: bias_ok knows the
+supply (DR-25), the hold holds at PD falling (DR-33), and the residual offset gets margin
+(DR-40). The changed plan, with the circuit as built and the breakdown of the offset by device
+group (``doc/offset_breakdown.md``), was given with the specification only to one reviewer who
+had no part in it. DR-35 to DR-39 are its findings, hand calculations that the designs then
+answered. It checked and found sound that the sensor cannot stop the start-up (it only clears
+and blocks the timer), that READY can fall within 2 us of an AVDD dip because the controller's
+reset gates READY at once, that chatter on a slow ramp can only restart the timer, that a
+current-limited start-up still leaves the zero-current state, and that the larger cascodes cost
+under a degree of phase margin, since the loop crosses over near 7.5 kHz.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 16
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-35
+     - A sensor node between the replica stack and a 0.7x sink is not a logic level: while the
+       replica is in its region the node only rises until the replica is squeezed to 0.7x, so
+       at ss_cold and 1.62 V it sits 0.15 to 0.20 V above VSS, below any gate threshold, and
+       bias_ok never rises. Under a vcasp-biased cascode the replica's headroom is pinned and
+       tracks no branch.
+     - serious
+     - The replica is closed to VSS through its own diode and compared at 0.93 of an unstarved
+       unit: a vbp unit through a narrow cascode on vcasp (W3.5 L6, so its top source has about
+       60 mV less Vsd than the core's) into an nfet diode, whose 1:1 mirror pulls the sensor node
+       down against a W3.6 L4 vbp unit, so the node swings rail to rail. A Schmitt trigger reads
+       it (24 to 48 mV of hysteresis in AVDD), clears tc in nanoseconds and stops the timer's
+       feed. In PD the node is held at its not-ok level. In slow sweeps of AVDD it trips at
+       1.478 to 1.555 V and releases at 1.502 to 1.583 V over tt, ss_cold, ff_hot and the
+       crossings, 28 to 86 mV above the core branch's knee.
+     - startup, wake and powerdown benches at every corner; ``make ramp`` (1 ms and 10 ms ramps
+       and the dip) in ``doc/ramp.md``
+   * - DR-36
+     - The OUT gate sized for 0.7 kOhm at ss_cold has no margin: with out1 starting at VSS, M1
+       is off for about 4 us and the load's 10 units and Cc's current, about 14 uA, pass the
+       gate, 9.8 mV at 1.0x current and 14.7 mV at the 1.5x that the kick limit allows.
+     - serious
+     - The kick is limited at its source: the start-up device on vbp (MS1, W1.5 L4) mirrors
+       the st pull-up current from a W0.42 L4 diode in place of switching vbp to VSS, so no vbp
+       unit peaks above 1.08 times its final current at any corner. The hold gate was then sized
+       from the current measured through it, about 11 uA at ss_cold: four times wider (W20 and
+       W40, four fingers), 0.49 kOhm at ss_cold.
+     - wake bench at every corner, row hold_deviation
+   * - DR-37
+     - READY's budget does not follow: a current-limited start-up slews vbp (3 to 4.5 pF) more
+       slowly, the timer loses the kick's early charge, and with the start-up row's 25 us, the
+       timer's 15.9 us and 2 + 48 CLK cycles READY could reach 249 us at ss_cold.
+     - minor
+     - With the kick limited the currents settle 3 to 7 us after PD falls and READY stays under
+       the design target of 235 us at ss_cold (225.8 us in the wake bench during design).
+     - startup and wake benches at every corner (rows startup, ready)
+   * - DR-38
+     - The breakdown was made on 8 schematic samples, while the wider draw (sigma 39 uV) was
+       extracted. If the cascodes' 75 % share holds there, cutting their Vt spread by three still
+       leaves |mean| + 3 sigma at 71.7 uV, and if the extracted excess came from elsewhere the
+       specification's 100 uV would be missed.
+     - serious
+     - The cascodes grow from W16 L4 to W96 L6 (nine times the area, about a third of the Vt
+       spread) at W/L = 16, which gives the top sources 59 to 89 mV more Vsd and cuts their gds
+       3.5 times at ss_cold. On eight samples at ss_cold (schematic) the sigma fell from 30.3 to
+       7.9 uV, and on eight samples of the second draw with the core extracted |mean| + 3 sigma
+       is 40.7 uV against the 55 uV that the review asked for. The record over both draws of 30
+       at every corner is the check.
+     - ``make mismatch`` and ``make mismatch SEED=2`` in ``doc/mismatch.md``, core extracted
+   * - DR-39
+     - Lowering the cascodes' Vsg takes the same voltage from their own Vsd, so the core's
+       branch leaves its region 40 to 50 mV higher in AVDD, inside the sensor's window.
+     - minor
+     - The sensor's threshold was set from DC sweeps of AVDD with the new cascodes.
+     - startup bench; ``make ramp``
+   * - DR-40
+     - The residual offset row held only by the draw: the 30-sample record gave a sigma of
+       22.8 uV at ss_cold, and another draw of 30 on the extracted core spanned -99.9 to
+       +95.5 uV (sigma 39 uV), so 3 sigma was over the specification's 100 uV. The breakdown
+       puts three quarters of the variance at ss_cold on the unchopped cascodes, whose Vt
+       difference holds the folding nodes apart and reaches the input as that difference times
+       (gds of the top sources and the pair) over gm1.
+     - serious
+     - The cascodes' Vt difference is cut by growing them (DR-38). Their lower gm/gds at L = 6
+       adds a systematic part: the two drains sit 0.23 V apart (ng and out1), which holds the
+       folding nodes 0.48 mV apart and moves the offset without mismatch from -7.8 to -16.8 uV
+       at ss_cold, core extracted. It is left, since it stays inside the budget.
+     - ``make mismatch`` and ``make mismatch SEED=2`` in ``doc/mismatch.md``: |mean| + 3 sigma
+       over both draws at tt, ss_cold and ff_hot against a budget of 70 uV
