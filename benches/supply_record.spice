@@ -17,6 +17,10 @@ esense_out sense_out 0 OUT 0 1
 vmeter_load sense_avdd sense_load_source 0
 xsense_load sense_out sense_vbp2 sense_load_source sense_avdd sky130_fd_pr__pfet_01v8 L=4 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 mult=1 m=1
 
+* Only what the measurement reads is kept, since a 10 ms run of every node outgrows the memory
+.save v(out) v(vref) v(inp_ideal) v(vref_ideal) v(pd) v(ready) v(dvdd) v(avdd) i(vavdd)
+.save v(xdut.bias_ok) v(xdut.chop) v(xdut.amp_hold) i(vmeter_top) i(vmeter_tail) i(vmeter_load)
+
 .control
 let sig = v(inp_ideal) - v(vref_ideal)
 let iavdd = -i(vavdd)
