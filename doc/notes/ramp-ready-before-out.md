@@ -5,3 +5,7 @@ In the ramp record (`make ramp`, AVDD and DVDD from 0 V over 1 ms with PD low, c
 With PD low the bias_ok timer runs from the first current, and it ends while AVDD is still far below its level: bias_ok rose at 594 us (AVDD 1.06 V) at tt and 734 us (1.18 V) at ss_cold, and at ff_hot it was already high when the controller's bench bridges began to switch at 500 us (0.99 V). Below about 1.5 V the bias current follows AVDD, so the bias settled only at 819 us (1.47 V), 906 us (1.46 V) and 751 us (1.48 V). The controller releases two CLK edges after bias_ok and raises READY 48 CLK cycles (200 us) after the release, while the loop still runs on a starved bias, so OUT settles late against READY. At ff_hot the timer fires earliest and the supply is furthest from its level, so the gap is largest.
 
 This is not mended yet and stands in `signoff/pending`. Until it is, PD must be held high until AVDD is within its range. The timer cannot tell a supply that is still rising, so bias_ok needs a second condition, for example an AVDD detector that trips above the bias's headroom (about 1.5 V) or a comparison of a vbn mirror against a reference current. A longer READY count would only move the problem to slower ramps.
+
+## Fix
+
+bias_ok now knows the supply. Its timer runs only while a replica headroom sensor in groca_bias shows the core's branch in its operating region, and the sensor clears the timer as soon as the branch leaves it (see the note on the headroom sensor). In the 1 ms ramp with the sensor (`make ramp`, `doc/ramp.md`) bias_ok rose at 820 us (tt), 930 us (ss_cold) and 742 us (ff_hot), with AVDD at 1.48, 1.51 and 1.47 V, and READY rose 117, 87 and 115 us after OUT had settled. The 10 ms ramp and an AVDD dip are in the same record.
