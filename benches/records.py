@@ -264,12 +264,16 @@ def crossings(runs, benches, corners, command):
 
 # Mismatch
 
-def samples_of(run, name):
-    """Sample number and value of each mismatch sample of a row, with the corner."""
+# signoff sim --seed N numbers the samples of that draw from N * 10000 + 1
+SEED_STRIDE = 10000
+
+
+def samples_of(run, name, seed=None):
+    """Sample number within its draw (1 on) and value of each mismatch sample of a row, with the corner."""
     found = {}
     for value in run.values.get(name, []):
         if match := re.fullmatch(r"(\S+) sample (\d+)", value["where"]):
-            found[int(match[2])] = (match[1], value)
+            found[int(match[2]) - (seed or 0) * SEED_STRIDE] = (match[1], value)
     return found
 
 
@@ -334,7 +338,7 @@ def mismatch(runs, samples, command, order=()):
             continue
         seed = draw_of(run.folder)
         for name, row in run.rows.items():
-            found = samples_of(run, name)
+            found = samples_of(run, name, seed)
             if not found:
                 if row["verdict"] == "failed":
                     failures.append(f"Row {name} gave no value: {row['reason'] or row['status']}")

@@ -177,6 +177,8 @@ def second_draw(runs, values=(-40.0, 10.0, 25.0)):
     for k, value in enumerate(values, start=1):
         lines = [f"offset,tt sample {k},{value},uV,schematic" if line.startswith(f"offset,tt sample {k},") else line
                  for line in lines]
+    # signoff sim --seed 2 numbers its samples from 20001
+    lines = [line.replace(" sample ", " sample 2000") for line in lines]
     csv.write_text("\n".join(lines) + "\n")
     table_md = runs / "offset.tt.seed2" / "spec" / "table.md"
     table_md.write_text("".join(line for line in table_md.read_text().splitlines(keepends=True) if "TM=01" not in line))
@@ -190,6 +192,8 @@ def test_mismatch_pools_both_draws_of_the_offset(tmp_path):
     # -20, 35, 5, -40, 10, 25: mean 2.5, sigma 28.062, |mean| + 3 sigma 86.687
     assert "| tt | fixed seeds and seed 2 | 6 | -40 | 35 | 2.5 | 28.062 | 86.687 | over 70 uV |" in text
     assert "offset, seed 2 (uV)" in text
+    assert "| 1 | 39.95 | 39.9 | -20 | 10 | -19 | -40 | 10 |" in text
+    assert "gave no value" not in text
     assert "The same mismatch was shown at 3 of 3 samples." in text
 
 
