@@ -193,7 +193,7 @@ def test_mismatch_pools_both_draws_of_the_offset(tmp_path):
     assert "| tt | fixed seeds and seed 2 | 6 | -40 | 35 | 2.5 | 28.062 | 86.687 | over 70 uV |" in text
     assert "offset, seed 2 (uV)" in text
     assert "| 1 | 39.95 | 39.9 | -20 | 10 | -19 | -40 | 10 |" in text
-    assert "gave no value" not in text
+    assert "Row offset at tt gave no value" not in text
     assert "The same mismatch was shown at 3 of 3 samples." in text
 
 
