@@ -438,5 +438,6 @@ under a degree of phase margin, since the loop crosses over near 7.5 kHz.
        adds a systematic part: the two drains sit 0.23 V apart (ng and out1), which holds the
        folding nodes 0.48 mV apart and moves the offset without mismatch from -7.8 to -16.8 uV
        at ss_cold, core extracted. It is left, since it stays inside the budget.
-     - ``make mismatch`` and ``make mismatch SEED=2`` in ``doc/mismatch.md``: |mean| + 3 sigma
-       over both draws at tt, ss_cold and ff_hot against a budget of 70 uV
+     - ``make mismatch`` and ``make mismatch SEED=2`` in ``doc/mismatch.md``, core extracted:
+       |mean| + 3 sigma over both draws of 30 is 36.6, 43.2 and 51.7 uV at tt, ss_cold and
+       ff_hot, against a budget of 70 uV
