@@ -252,7 +252,9 @@ each run on the drawn core.
      - serious
      - bias_ok knows the supply: the timer runs only while a replica headroom sensor shows the
        bias branches in their operating region, and is cleared as soon as they leave it (DR-35
-       to DR-37).
+       to DR-37). On the 1 ms ramp and the AVDD dip READY now comes after OUT has settled at
+       every corner. On the 10 ms ramp at ff_hot it still does not, because OUT follows AVDD by
+       about 4 mV/V below the supply's level; that stands in ``signoff/pending``.
      - ``make ramp``, recorded in ``doc/ramp.md`` (1 ms and 10 ms ramps, AVDD dip); startup bench
    * - DR-26
      - With AVDD at 0 V and VREF at 0.9 V, the macro takes 92 to 633 uA from VREF into AVDD

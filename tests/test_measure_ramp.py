@@ -237,3 +237,12 @@ def test_table_refuses_an_unknown_record(tmp_path):
     done = make_table(os.path.join(CASES, "ramp"), tmp_path / "ramp.md", benches="ramp brownout")
     assert done.returncode != 0
     assert "brownout" in done.stderr
+
+
+def test_table_keeps_a_note_on_how_the_runs_were_made(tmp_path):
+    done = subprocess.run([sys.executable, TABLE, os.path.join(CASES, "ramp"), str(tmp_path / "ramp.md"), "--benches", "ramp",
+                           "--corners", "tt", "--command", "make ramp", "--note", "The tt run was made again."],
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    text = (tmp_path / "ramp.md").read_text()
+    assert text.index("The tt run was made again.") < text.index("## 1 ms supply ramp")

@@ -4,7 +4,7 @@ groca is a chopper-stabilized ECG amplifier, delivered as a hard macro on SKY130
 
 The amplifier is a non-inverting stage around a two-stage chopped op-amp. The first stage chops its input (CH1), its folding nodes (CH2) and its lower mirror (CH3) at 120 kHz, so the offset and flicker noise of the input pair, its top current sources and the lower mirror are moved out of the band. The PMOS cascodes stay unchopped and are sized for their share of the residual offset. A common-source stage with Miller compensation drives OUT, and two res_high_po unit arrays set the gain to exactly 1 + 99.
 
-In power-down every bias is clamped and the controller is held in reset. Stage 2 is held at its operating point from then until the controller releases it, two CLK edges after the bias is good: a transmission gate ties OUT to VREF and out1 sits on a replica of the common-source device, so the Miller capacitor already holds its running voltage at release. OUT therefore never leaves its range at wake-up, and it only has to settle by the signal itself.
+In power-down every bias is clamped and the controller is held in reset. Stage 2 is held at its operating point from then until the controller releases it, two CLK edges after the bias is good: a transmission gate ties OUT to VREF and out1 sits on a replica of the common-source device, so the Miller capacitor already holds its running voltage at release. OUT therefore never leaves its range at wake-up, and it only has to settle by the signal itself. The bias's ready signal waits for a replica headroom sensor, which shows the core's tightest branch in its operating region, so the controller releases the amplifier only once the supply can carry it, and holds it again (READY low) when AVDD dips.
 
 ```
              +--- groca_inmux ---+           +------------------ groca_amp ------------------+
@@ -32,45 +32,48 @@ In power-down every bias is clamped and the controller is held in reset. Stage 2
 
 ## Results
 
-Every figure below, outside the parentheses, comes from the CI run of commit 7ddb821: `.ci/run` on a clean clone with an empty HOME, which runs pytest and `signoff run` on `signoff/groca.toml` and `signoff/groca_core.toml`. It took 19 min 8 s on 8 cores. The verdict was SIGNOFF PASS for both. In the groca run the core is extracted from its layout (capacitance only) and every other block is simulated from its schematic. Note that signoff's own table labels those rows "on the schematic", although the run's netlists folder holds the core as extracted by Magic. The figure in parentheses comes from the real-number model in the same run (rows model and wake) or, for the other analog rows, from `signoff sim signoff/groca.toml BENCH --schematic` with the core from its schematic too, on the design before the controller's mux handover was mended (commit 94a1b38). The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, resistors and MIM high) and ff_hot (ff, 1.98 V, 85 C, resistors and MIM low). Rows with 10 samples are the fixed-seed mismatch run at tt, given as the range or the worst sample. The noise figure is an estimate from .noise, since ngspice has no periodic noise analysis.
+Every figure below comes from the CI run of commit e5ff819: `.ci/run` on a clean clone with an empty HOME, which runs pytest and `signoff run` on every configuration in `signoff/`. It took 22 min 24 s on 8 cores, with two 10 ms ramp records running beside it for most of that time. The verdict was SIGNOFF PASS for `groca` and `groca_core`, and SIGNOFF OPEN for the six configurations of the blocks and the macro that are not drawn yet (groca_bias, groca_stage2, groca_feedback, groca_divider, groca_inmux and groca_macro), whose rows stand in `signoff/pending`. In the groca run the core is extracted from its layout (capacitance only) and every other block is simulated from its schematic. Note that signoff's own table labels those rows "on the schematic", although the run's netlists folder holds the core as extracted by Magic. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, resistors and MIM high) and ff_hot (ff, 1.98 V, 85 C, resistors and MIM low). Rows with 10 samples are the fixed-seed mismatch run at tt, given as the range or the worst sample. The noise figure is an estimate from .noise, since ngspice has no periodic noise analysis.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| noise: input noise, 0.5 to 250 Hz (estimate) | at most 1.0 uVrms | 0.536 (0.537) | 0.575 (0.575) | 0.538 (0.539) |
-| noise_stretch | at most 0.6 uVrms (stretch) | 0.536 (0.537) | 0.575 (0.575) | 0.538 (0.539) |
-| offset: residual input offset, 10 samples | within +/-100 uV | -30.2 to 20.0 (-28.4 to 24.0) |  |  |
-| ripple: chopper ripple at OUT | at most 80 mVpp | 4.1 (2.6) | 6.3 (3.1) | 3.8 (2.3) |
-| ripple_mismatch, 10 samples | at most 80 mVpp | 42.0 (20.2) |  |  |
-| ripple_stretch, 10 samples | at most 30 mVpp (stretch) | 42.0, missed (20.2) |  |  |
-| gain: external 1 mV step | 39.8 to 40.2 dB | 39.991 (39.992) | 39.988 (39.989) | 39.984 (39.986) |
-| gain_testmode: TM=10 step | 39.8 to 40.2 dB | 39.993 (39.993) | 39.995 (39.996) | 39.986 (39.987) |
-| wake: PD falling to OUT within 1 %, transistors (model) | at most 250 us | 100.2 (100.1) | 139.2 (139.1) | 74.1 (73.9) |
-| model_wake: model against transistors | at most 20 % | 0.11 | 0.09 | 0.31 |
-| ready: READY after PD falling, transistors (model) | at most 250 us | 213.3 (213.3) | 221.7 (221.7) | 209.2 (209.2) |
-| ready_after_settle: READY after OUT settled | at least 0 us | 113.1 | 82.5 | 135.0 |
-| supply_current: AVDD, running | at most 60 uA at tt | 32.1 (32.0) |  |  |
-| powerdown_current: AVDD, PD high | at most 0.5 uA | 0.0002 (0.0001) | 0.0001 (0.0001) | 0.0005 (0.0005) |
-| function_tt: gain over +/-4 mV, controller acting | 39.8 to 40.2 dB at tt | 39.991 (39.991) |  |  |
-| function: the same at every corner | 39.8 to 40.2 dB | 39.991 (39.991) | 39.988 (39.989) | 39.984 (39.985) |
-| range_high: OUT highest, +4 mV | at most 1.4 V | 1.299 (1.300) | 1.299 (1.300) | 1.298 (1.298) |
-| range_low: OUT lowest, -4 mV | at least 0.4 V | 0.496 (0.498) | 0.494 (0.497) | 0.495 (0.497) |
-| stability: phase margin, either chopper phase | at least 60 deg | 89.2 (89.2) | 89.3 (89.3) | 89.2 (89.2) |
-| startup: bias within 5 % after PD falling or a 10 us supply ramp | at most 25 us | 10.5 (10.4) | 11.7 (11.6) | 10.0 (7.4) |
-| logic_bench: failed checks of the controller bench around the model | 0 | 0 of 2561 |  |  |
+| noise: input noise, 0.5 to 250 Hz (estimate) | at most 1.0 uVrms | 0.537 | 0.573 | 0.539 |
+| noise_stretch | at most 0.6 uVrms (stretch) | 0.537 | 0.573 | 0.539 |
+| offset: residual input offset, 10 samples | within +/-100 uV | -20.3 to 4.2 |  |  |
+| ripple: chopper ripple at OUT | at most 80 mVpp | 4.4 | 6.2 | 4.1 |
+| ripple_mismatch, 10 samples | at most 80 mVpp | 26.3 |  |  |
+| ripple_stretch, 10 samples | at most 30 mVpp (stretch) | 26.3 |  |  |
+| gain: external 1 mV step | 39.8 to 40.2 dB | 39.991 | 39.990 | 39.984 |
+| gain_testmode: TM=10 step | 39.8 to 40.2 dB | 39.992 | 39.995 | 39.985 |
+| wake: PD falling to OUT within 1 % | at most 250 us | 106.6 | 141.4 | 81.3 |
+| model_wake: model against transistors | at most 20 % | 0.21 | 0.19 | 0.42 |
+| ready: READY after PD falling | at most 250 us | 221.7 | 230.0 | 217.5 |
+| ready_after_settle: READY after OUT settled | at least 0 us | 115.1 | 88.6 | 136.2 |
+| supply_current: AVDD, running | at most 60 uA at tt | 35.0 |  |  |
+| powerdown_current: AVDD, PD high | at most 0.5 uA | 0.0002 | 0.0002 | 0.0008 |
+| function_tt: gain over +/-4 mV, controller acting | 39.8 to 40.2 dB at tt | 39.991 |  |  |
+| function: the same at every corner | 39.8 to 40.2 dB | 39.991 | 39.990 | 39.984 |
+| range_high: OUT highest, +4 mV | at most 1.4 V | 1.299 | 1.299 | 1.297 |
+| range_low: OUT lowest, -4 mV | at least 0.4 V | 0.495 | 0.493 | 0.494 |
+| stability: phase margin, either chopper phase | at least 60 deg | 89.1 | 89.1 | 89.0 |
+| startup: bias within 5 % after PD falling or a 10 us supply ramp | at most 25 us | 14.1 | 16.4 | 12.2 |
+| logic_bench: failed checks of the controller bench around the model | 0 | 0 |  |  |
 | logic_reset: unknown outputs after reset | 0 | 0 |  |  |
 | flow_route: violations of the routed controller | 0 | 0 |  |  |
-| flow_setup: worst setup slack, slow and fast, 5 % derate | at least 0 ns | 2497.8 |  |  |
+| flow_setup: worst setup slack, slow and fast, 5 % derate | at least 0 ns | 2497.765 |  |  |
 | flow_hold: worst hold slack, slow and fast, 5 % derate | at least 0 ns | 0.115 |  |  |
 | ready_tm_change: READY falling after a TM change (own row) | at most 100 ns | 1.4 | 1.8 | 1.3 |
-| wake_out_high: OUT highest through the wake (own row) | at most 1.4 V | 1.001 (1.001) | 1.062 (1.061) | 0.998 (0.998) |
-| wake_out_low: OUT lowest through the wake (own row) | at least 0.4 V | 0.896 (0.896) | 0.889 (0.887) | 0.895 (0.896) |
-| entry_out_high: OUT highest after PD rises at -4 mV (own row) | at most 1.4 V | 0.900 (0.900) | 0.900 (0.900) | 0.900 (0.900) |
-| entry_out_low: OUT lowest after PD rises at -4 mV (own row) | at least 0.4 V | 0.500 (0.500) | 0.500 (0.500) | 0.499 (0.499) |
-| noise of groca_core.toml, core extracted | at most 1.0 uVrms | 0.536 | 0.575 | 0.538 |
+| wake_out_high: OUT highest through the wake (own row) | at most 1.4 V | 0.999 | 0.999 | 0.998 |
+| wake_out_low: OUT lowest through the wake (own row) | at least 0.4 V | 0.895 | 0.893 | 0.894 |
+| hold_deviation: OUT from VREF while held, PD falling to release (own row) | at most 10 mV | 1.55 | 5.53 | 1.33 |
+| entry_out_high: OUT highest after PD rises at -4 mV (own row) | at most 1.4 V | 0.900 | 0.900 | 0.900 |
+| entry_out_low: OUT lowest after PD rises at -4 mV (own row) | at least 0.4 V | 0.499 | 0.499 | 0.498 |
+| noise of groca_core.toml, core extracted | at most 1.0 uVrms | 0.537 | 0.573 | 0.539 |
 
-The model's own figures sit beside the transistor ones only where the model bench compares them (wake and READY), and the model bench's parameters at each corner are listed in the datasheet. The rows of the logic bench, the reset test and the flow run at one corner, since no transistor corner bears on them, and the flow times the controller at its own slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners. The supply current row is held at tt only, as the specification sets it; the offset bench printed 32.1 uA at tt, 24.0 uA at ss_cold and 44.7 uA at ff_hot. The ripple stretch goal is missed with the core extracted (42.0 mVpp, 3 of 10 samples over 30 mVpp). The schematic wake at ff_hot in parentheses of the earlier design was 51.8 us, because the input mux then floated for one CLK period at release and the kick happened to help (see the design note on the input mux at release), so it is not given beside the 74.1 us of this run.
+The rows of the logic bench, the reset test and the flow run at one corner, since no transistor corner bears on them, and the flow times the controller at its own slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners. The supply current row is held at tt only, as the specification sets it; the offset bench printed 35.0 uA at tt, 26.2 uA at ss_cold and 48.6 uA at ff_hot (the headroom sensor and the wider vcasp feed add about 2.9 uA at tt). The ripple stretch goal is missed in the mismatch records (up to 52.0 mVpp over 30 samples), although the 10 samples of this run stay under it. The model's wake-up agrees with the transistors' within 0.42 %.
 
-The records that are too long for CI are in `doc/`, each made by its make target with the core extracted. Over 30 samples (`doc/mismatch.md`) the gain spreads with a sigma of 0.004 dB (worst 39.980 dB) and the TM=10 gain with 0.008 dB (worst 39.976 dB); the residual offset stays within -32.4 uV at tt, -55.2 uV at ss_cold and -39.2 uV at ff_hot, and the worst ripple is 42.0, 34.6 and 53.5 mVpp. The TM=01 reading differs from the normal-mode offset by 0.13 uV on average (worst 0.22 uV) over the same samples. That record was made on commit b123801, before the mux handover was mended, which acts only in the first CLK periods after release; the nominal gain, TM=10 gain and offset of this CI run differ from those of the CI run of 94a1b38 by at most 0.001 dB and 0.1 uV. At the three crossings of the specification's ranges (`doc/crossings.md`, made after the change) every binding row is met, and only the noise stretch goal is missed (0.653 uVrms at ff, 1.98 V, 85 C with the passives high). The 1 ms supply ramp with PD low (`doc/ramp.md`, made after the change) shows READY rising 30.0 us (ss_cold) and 116.3 us (ff_hot) before OUT has settled, because bias_ok fires while AVDD is still below the bias's headroom; until that is mended, PD must be held high until AVDD is in range. This stands in `signoff/pending`. On the model at each corner's parameters (`make model-records`), the gain is linear over +/-4 mV by construction (`doc/model_linearity.md`) and a 2 s output spectrum gives an in-band noise within 0.6 % of the estimate the model was sized from (`doc/model_spectrum.md`).
+The records that are too long for CI are in `doc/`, each made by its make target with the core extracted. Over two draws of 30 samples at each corner (`doc/mismatch.md`, `make mismatch` and `make mismatch SEED=2`) the residual offset has |mean| + 3 sigma of 36.6 uV at tt, 43.2 uV at ss_cold and 51.7 uV at ff_hot, against the design budget of 70 uV and the specification's 100 uV, and its worst samples are -33.3, -38.5 and -44.3 uV. The worst ripple there is 41.4, 35.0 and 52.0 mVpp. That record was made on commit 6511fd0, with the larger cascodes and the hold mended but before the headroom sensor and the wider vcasp feed, which leave the operating point as it was: the nominal offset of this CI run is -15.9, -14.1 and -27.6 uV against -17.4, -16.8 and -28.7 uV in the record. Most of the mean is systematic and comes from the cascodes at L = 6 (see the design note on it). The gain, TM=10 gain and TM=01 records were not made again for this design. On commit b123801 (`doc/mismatch.md` of that commit) the gain spread with a sigma of 0.004 dB, the TM=10 gain with 0.008 dB, and the TM=01 reading differed from the normal-mode offset by 0.13 uV on average. The split of the residual offset by device group at ss_cold (`doc/offset_breakdown.md`, made before the change) put three quarters of its variance on the unchopped cascodes.
+
+The supply records (`doc/ramp.md`, made on the circuit of commit d93c3cd) show READY rising 87 to 117 us after OUT has settled on a 1 ms ramp of AVDD and DVDD with PD low at every corner, and 122 us (tt) and 96 us (ss_cold) after it on a 10 ms ramp. At ff_hot on the 10 ms ramp READY rose 503 us before OUT had entered its 1 % band. The sensor had let the timer run at 1.46 V and the amplifier worked, but OUT still followed AVDD by about 4 mV/V (40 uV/V at the input), and 1 % of the final step is 1 mV, so OUT was only in its band once AVDD passed about 1.6 V. This stands in `signoff/pending`. After a dip of AVDD to 1.2 V for 20 us while running, READY falls 0.8 to 1.0 us after AVDD leaves its level and rises again 89 to 136 us after OUT has settled, at every corner. The crossings of the specification's ranges (`doc/crossings.md`) were made before these changes and were not made again. On the model at each corner's parameters (`make model-records`), the gain is linear over +/-4 mV by construction (`doc/model_linearity.md`) and a 2 s output spectrum gives an in-band noise within 0.6 % of the estimate the model was sized from (`doc/model_spectrum.md`). Those records use the parameters before this change.
 
 The datasheet (`doc/datasheet.md`) gives the pins, the electrical characteristics at each corner, the power-up sequence and READY's timing, the production tester's offset and gain procedures, the model's parameters and the main curves.
 
@@ -78,7 +81,7 @@ The datasheet (`doc/datasheet.md`) gives the pins, the electrical characteristic
 
 The chopped first stage and its drivers (groca_core) are drawn by one Magic script, `layout/groca_core.tcl`, which places the kit's own device generators and draws the wires. The input pair is two rows of 18 fingers in ABBA over BAAB with a dummy at each end, the tail units sit in one row centred on the axis, and the top sources are two rows in AABBBBAA over BBAAAABB. Each chopper is built from pairs of cells, the right one mirrored, so each phase couples equally into both sides (within 0.06 fF on inp and inn in the extraction). The lower mirror is a 2 x 2 cross-coupled pair with the level-shift resistor under it, and the nonoverlap drivers sit to the left of CH1 with each phase reaching its chopper on that chopper's axis. Guard rings surround every group.
 
-The block is 108.6 x 114.8 um (12 465 um2). In the CI run it has zero DRC errors in the kit's KLayout deck and in Magic's full rules, LVS matches the schematic (81 devices, 10 ports), and the extraction (capacitance only) adds 851 fF of wiring. The blocks that are not drawn yet (bias, stage 2, gain network, divider, input mux) are simulated from their schematics with estimated wire loads.
+The block is 108.6 x 162.9 um (17 688 um2). The PMOS cascodes are W96 L6, drawn as a 2 x 2 common-centroid pair (rows B A over A B) of two W24 fingers a unit with a dummy finger at each outer end, CH2 in the gap of the lower row, and one channel between the rows in which each folding-node and drain track has its twin's neighbours, with AVDD shields between groups. In the CI run it has zero DRC errors in the kit's KLayout deck and in Magic's full rules, LVS matches the schematic (81 devices, 10 ports), and the extraction (capacitance only) adds 1 287 fF of wiring. The blocks that are not drawn yet (bias, stage 2, gain network, divider, input mux) are simulated from their schematics with estimated wire loads.
 
 ![groca_core layout](doc/groca_core_layout.png)
 
@@ -95,7 +98,7 @@ Both commands set up what they need on a fresh machine (a Python venv under `bui
 
 The model bench (`benches/model.py`, run by signoff at each corner) simulates the loop, the chopped amplifier released from its hold and the noise estimate on the corner's netlists, writes the model's parameters, runs the model's wake-up in Icarus and the transistor wake-up of the whole macro, and prints the difference. `make model-params` keeps its parameter files in `model/params/` for SoC simulations. The controller has a self-checking testbench around the model and a reset test (`benches/logic.sh`), and `make flow` runs it through the stock OpenROAD flow for sky130hd and times the routed result at the slow and fast corners with a 5 % derate (`flow/run.sh`).
 
-The records that are too long for CI are make targets that write their tables into `doc/`, failures included: `make crossings` (each block's shortest bench at the three crossings of the specification's ranges), `make mismatch` (30 samples of the gain, TM=10 gain and offset benches, and the TM=01 offset beside the offset over the same samples), `make ramp` (a 1 ms supply ramp with PD low), and, on the model at each corner's parameters, `make model-records` (the gain over the input range in 0.1 mV steps and a 2 s output spectrum with noise and ripple). `make wake-plot` draws the datasheet's wake-up plot from the last `signoff run`. The transistor records run through `benches/records.toml`, a configuration outside `signoff/` that includes the sign-off one and adds the crossing corners, so CI never runs them. `make mismatch JOBS=6` takes about two hours on 6 cores.
+The records that are too long for CI are make targets that write their tables into `doc/`, failures included: `make crossings` (each block's shortest bench at the three crossings of the specification's ranges), `make mismatch` (30 samples of the gain, TM=10 gain and offset benches, and the TM=01 offset beside the offset over the same samples; `SEED=N` adds the offset at every corner over another draw of 30 and pools both draws), `make offset-breakdown` (the residual offset of a few samples at ss_cold split by device group), `make ramp` (1 ms and 10 ms supply ramps with PD low, and a dip of AVDD to 1.2 V while running), and, on the model at each corner's parameters, `make model-records` (the gain over the input range in 0.1 mV steps and a 2 s output spectrum with noise and ripple). `make wake-plot` draws the datasheet's wake-up plot from the last `signoff run`. The transistor records run through `benches/records.toml`, a configuration outside `signoff/` that includes the sign-off one and adds the crossing corners, so CI never runs them. `make mismatch JOBS=6` takes about two hours on 6 cores, and `make ramp` about an hour on 3 cores.
 
 ## Repository
 
@@ -108,6 +111,6 @@ The records that are too long for CI are make targets that write their tables in
 | `model/` | the real-number model and its parameters at each corner (`params/`, written by `make model-params`) |
 | `flow/` | the controller's OpenROAD configuration, constraints and the script that runs the flow and times the result |
 | `benches/` | ngspice decks, `measure.py`, which reads their waveforms, the model bench (`model.py` with its block decks), the controller's testbenches, the records' configuration and table writers |
-| `signoff/` | the sign-off configurations (`groca.toml` for the whole macro, `groca_core.toml` for the drawn core), the locked limits and the pending list |
+| `signoff/` | the sign-off configurations (`groca.toml` for the whole macro on transistors, `groca_core.toml` for the drawn core, and one for each block still to be drawn and for the drawn macro), the locked limits and the pending list |
 | `tests/` | pytest of the measurement and record scripts, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `doc/` | datasheet, design review, design notes, the records and the plots |

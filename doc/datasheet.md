@@ -39,47 +39,50 @@ The amplifier is a non-inverting stage of gain 100 around a two-stage op-amp. Th
 
 ## Electrical characteristics
 
-All figures in this section come from one CI run: `.ci/run` on a clean clone of commit 7ddb821, which runs `signoff run signoff/groca.toml` (verdict SIGNOFF PASS). In it groca_core is simulated from its extracted layout (capacitance only) and every other block from its schematic with estimated wire loads, so the column "Source" says "extracted core" for those rows. The noise is an estimate from .noise, because ngspice has no periodic noise analysis. The mismatch rows are 10 fixed-seed samples at tt, and the 30-sample records in `doc/mismatch.md` (made by `make mismatch`) are quoted beside them. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, resistors and MIM high) and ff_hot (ff, 1.98 V, 85 C, resistors and MIM low).
+All figures in this section come from one CI run: `.ci/run` on a clean clone of commit e5ff819, which runs `signoff run signoff/groca.toml` (verdict SIGNOFF PASS). In it groca_core is simulated from its extracted layout (capacitance only) and every other block from its schematic with estimated wire loads, so the column "Source" says "extracted core" for those rows. The noise is an estimate from .noise, because ngspice has no periodic noise analysis. The mismatch rows are 10 fixed-seed samples at tt, and the records over two draws of 30 in `doc/mismatch.md` (made by `make mismatch` and `make mismatch SEED=2`) are quoted beside them. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, resistors and MIM high) and ff_hot (ff, 1.98 V, 85 C, resistors and MIM low).
 
 | Parameter | Condition | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|---|
-| Gain | external 1 mV step, settled | 40 +/- 0.2 dB | 39.991 | 39.988 | 39.984 | extracted core |
-| Gain in TM=10 | tap step VREF/900 | 40 +/- 0.2 dB | 39.993 | 39.995 | 39.986 | extracted core |
-| Gain over +/-4 mV | controller acting | 40 +/- 0.2 dB | 39.991 | 39.988 | 39.984 | extracted core |
-| OUT at +4 mV, highest | ripple included | at most 1.4 V | 1.299 | 1.299 | 1.298 | extracted core |
-| OUT at -4 mV, lowest | ripple included | at least 0.4 V | 0.496 | 0.494 | 0.495 | extracted core |
-| Input noise, 0.5 to 250 Hz | estimate | at most 1 uVrms | 0.536 | 0.575 | 0.538 | extracted core |
-| Residual input offset | 10 samples at tt | within +/-100 uV | -30.2 to 20.0 uV | | | extracted core |
-| Residual input offset | 30 samples (`make mismatch`, see below) | within +/-100 uV | -32.4 uV worst | -55.2 uV worst | -39.2 uV worst | extracted core |
-| Chopper ripple at OUT | nominal | at most 80 mVpp | 4.1 | 6.3 | 3.8 | extracted core |
-| Chopper ripple at OUT | 10 samples at tt | at most 80 mVpp | 42.0 worst | | | extracted core |
-| Wake-up, PD falling to OUT within 1 % | 1 mV input | at most 250 us | 100.2 | 139.2 | 74.1 | extracted core |
-| Wake-up, model | same stimulus | within 20 % of transistors | 100.1 | 139.1 | 73.9 | model (Icarus) |
-| READY after PD falling | | at most 250 us | 213.3 | 221.7 | 209.2 | extracted core |
-| READY after OUT settled | | at least 0 us | 113.1 | 82.5 | 135.0 | extracted core |
+| Gain | external 1 mV step, settled | 40 +/- 0.2 dB | 39.991 | 39.990 | 39.984 | extracted core |
+| Gain in TM=10 | tap step VREF/900 | 40 +/- 0.2 dB | 39.992 | 39.995 | 39.985 | extracted core |
+| Gain over +/-4 mV | controller acting | 40 +/- 0.2 dB | 39.991 | 39.990 | 39.984 | extracted core |
+| OUT at +4 mV, highest | ripple included | at most 1.4 V | 1.299 | 1.299 | 1.297 | extracted core |
+| OUT at -4 mV, lowest | ripple included | at least 0.4 V | 0.495 | 0.493 | 0.494 | extracted core |
+| Input noise, 0.5 to 250 Hz | estimate | at most 1 uVrms | 0.537 | 0.573 | 0.539 | extracted core |
+| Residual input offset | nominal | within +/-100 uV | -15.9 | -14.1 | -27.6 | extracted core |
+| Residual input offset | 10 samples at tt | within +/-100 uV | -20.3 to 4.2 uV | | | extracted core |
+| Residual input offset | two draws of 30 (`make mismatch`), abs(mean) + 3 sigma | within 100 uV | 36.6 uV | 43.2 uV | 51.7 uV | extracted core |
+| Chopper ripple at OUT | nominal | at most 80 mVpp | 4.4 | 6.2 | 4.1 | extracted core |
+| Chopper ripple at OUT | 10 samples at tt | at most 80 mVpp | 26.3 worst | | | extracted core |
+| Chopper ripple at OUT | two draws of 30 | at most 80 mVpp | 41.4 worst | 35.0 worst | 52.0 worst | extracted core |
+| Wake-up, PD falling to OUT within 1 % | 1 mV input | at most 250 us | 106.6 | 141.4 | 81.3 | extracted core |
+| Wake-up, model | same stimulus | within 20 % of transistors | 106.3 | 141.1 | 81.0 | model (Icarus) |
+| READY after PD falling | | at most 250 us | 221.7 | 230.0 | 217.5 | extracted core |
+| READY after OUT settled | | at least 0 us | 115.1 | 88.6 | 136.2 | extracted core |
+| OUT from VREF while held | PD falling to release | at most 10 mV | 1.55 | 5.53 | 1.33 | extracted core |
 | READY falling after a TM change | | at most 100 ns | 1.4 ns | 1.8 ns | 1.3 ns | interface cells, controller in d_cosim |
-| AVDD current, running | 1 mV input | at most 60 uA at tt | 32.1 | 24.0 | 44.7 | extracted core |
-| AVDD current, power-down | divider off | at most 0.5 uA | 0.16 nA | 0.13 nA | 0.51 nA | extracted core |
-| Phase margin | choppers static, either phase | at least 60 deg | 89.2 | 89.3 | 89.2 | extracted core |
-| Bias start-up | PD falling or 10 us supply ramp | at most 25 us | 10.5 | 11.7 | 10.0 | extracted core |
-| OUT through the wake-up | highest, lowest | 0.4 to 1.4 V | 0.896 to 1.001 | 0.889 to 1.062 | 0.895 to 0.998 | extracted core |
-| OUT after PD rises at -4 mV | lowest, highest | 0.4 to 1.4 V | 0.500 to 0.900 | 0.500 to 0.900 | 0.499 to 0.900 | extracted core |
+| AVDD current, running | 1 mV input | at most 60 uA at tt | 35.0 | 26.2 | 48.6 | extracted core |
+| AVDD current, power-down | divider off | at most 0.5 uA | 0.20 nA | 0.16 nA | 0.77 nA | extracted core |
+| Phase margin | choppers static, either phase | at least 60 deg | 89.1 | 89.1 | 89.0 | extracted core |
+| Bias start-up | PD falling or 10 us supply ramp | at most 25 us | 14.1 | 16.4 | 12.2 | extracted core |
+| OUT through the wake-up | lowest, highest | 0.4 to 1.4 V | 0.895 to 0.999 | 0.893 to 0.999 | 0.894 to 0.998 | extracted core |
+| OUT after PD rises at -4 mV | lowest, highest | 0.4 to 1.4 V | 0.499 to 0.900 | 0.499 to 0.900 | 0.498 to 0.900 | extracted core |
 
-The AVDD current at ss_cold and ff_hot is printed by the offset bench of the same run and held to no limit, since the specification sets the supply current at typical only. The 30-sample records were made on commit b123801, before the controller's handover of the input mux at release was mended. That change acts only in the first CLK periods after release, and the nominal gain, TM=10 gain and offset of the CI run above differ from those of the earlier CI run of commit 94a1b38 by at most 0.001 dB and 0.1 uV. The power-down current is printed by signoff to four decimals of a microampere (0.0002, 0.0001 and 0.0005 uA), and the table gives the values that the powerdown runs printed, in nanoamperes.
+The AVDD current at ss_cold and ff_hot is printed by the offset bench of the same run and held to no limit, since the specification sets the supply current at typical only. The records over two draws were made on commit 6511fd0, before the headroom sensor and the wider vcasp feed, which leave the operating point as it was (the nominal offsets of that record are -17.4, -16.8 and -28.7 uV). The power-down current is printed by signoff to four decimals of a microampere (0.0002, 0.0002 and 0.0008 uA), and the table gives the values that the powerdown runs printed, in nanoamperes.
 
 ## Power-up and power-down
 
-Hold PD high while the supplies ramp, and apply VREF only once AVDD is up. Release PD only once AVDD and DVDD are within 1.62 to 1.98 V. The bias's ready signal is a timer that does not watch the supply, so with PD low during a slow ramp READY can rise before OUT has settled (DR-25 in the design review, recorded by `make ramp`). With AVDD at 0 V and VREF at 0.9 V, VREF feeds AVDD through forward-biased junctions (92 to 633 uA, DR-26), so VREF must follow AVDD.
+Apply VREF only once AVDD is up: with AVDD at 0 V and VREF at 0.9 V, VREF feeds AVDD through forward-biased junctions (92 to 633 uA, DR-26 in the design review). PD may be low or high while the supplies ramp. The bias's ready signal (bias_ok) waits for a replica headroom sensor, which shows the amplifier's tightest branch (the core's top source and cascode) in its operating region once AVDD has risen above 1.50 to 1.58 V, and which drops it again when AVDD falls below 1.48 to 1.56 V (slow sweeps of AVDD at the three corners and the crossings, schematic). The timer that delays bias_ok runs only while the sensor is satisfied. So on a supply ramp with PD low the controller releases the amplifier only once the supply can carry it, and READY rises after OUT has settled: on a 1 ms ramp 87 to 117 us after it at every corner, and on a 10 ms ramp 122 us (tt) and 96 us (ss_cold) after it (`make ramp`, recorded in `doc/ramp.md`). On the 10 ms ramp at ff_hot READY rose 503 us before OUT had entered its 1 % band, because OUT follows AVDD by about 4 mV/V (40 uV/V at the input) while AVDD is still below its level. Where a slow ramp must not show READY before OUT has reached its final value within 1 mV, hold PD high until AVDD is within 1.62 to 1.98 V. If AVDD dips below the sensor's level while running, bias_ok falls, the controller holds the amplifier, and READY falls within a microsecond (0.8 to 1.0 us after AVDD starts to fall in a dip to 1.2 V for 20 us). READY rises again only after a whole wake-up, 89 to 136 us after OUT has settled again.
 
-After PD falls the bias starts, and its ready signal rises 4.4 to 15.9 us later (the model bench's bias start-up block at ff_hot and ss_cold). The controller releases the amplifier on the second CLK edge after that. Until release, stage 2 is held at its operating point with OUT tied to VREF, so OUT never leaves its range during the wake-up and only has to settle by the signal. The chopper starts at release, and READY rises exactly 48 CLK cycles (200 us) after release. At 240 kHz READY therefore comes 209 to 222 us after PD falls, and OUT has settled 82 to 135 us before it.
+After PD falls the bias starts, and its ready signal rises 10.4 to 25.5 us later (the model bench's release block at ff_hot and ss_cold). The controller releases the amplifier on the second CLK edge after that. Until release, stage 2 is held at its operating point with OUT tied to VREF, so OUT never leaves its range during the wake-up and only has to settle by the signal. The chopper starts at release, and READY rises exactly 48 CLK cycles (200 us) after release. At 240 kHz READY therefore comes 217.5 to 230.0 us after PD falls, and OUT has settled 88.6 to 136.2 us before it.
 
 | Event | Timing |
 |---|---|
-| PD falling to bias ready | 4.4 to 15.9 us (corner dependent) |
+| PD falling to bias ready | 10.4 to 25.5 us (corner dependent) |
 | bias ready to release | two CLK rising edges (4.2 to 8.3 us) |
 | release to READY rising | 48 CLK cycles (200 us) |
-| PD falling to OUT within 1 % | 74.1 to 139.2 us |
-| PD falling to READY rising | 209.2 to 221.7 us |
+| PD falling to OUT within 1 % | 81.3 to 141.4 us |
+| PD falling to READY rising | 217.5 to 230.0 us |
 | TM pin change to READY falling | within gate delays (1.3 to 1.8 ns at the three corners) |
 | TM pin change to READY rising | on the 52nd CLK rising edge (212.5 to 216.7 us) |
 | PD rising to OUT tied to VREF, READY low | within gate delays |
@@ -90,7 +93,7 @@ A TM change is taken through a two-stage synchronizer. READY is gated by the raw
 
 ![Wake-up, transistors and model](wake.png)
 
-The wake-up at the three corners, from the same CI run: OUT's chopper-period mean for the whole macro on transistors (core extracted) and for the model with that corner's parameters, both for 1 mV at INP, with READY's rise marked. The narrow spike at PD falling is the first nanoseconds before stage 2's hold switch closes (at most 1.062 V, at ss_cold). Made by `make wake-plot` (`benches/plot_wake.py`) from that run's folder.
+The wake-up at the three corners, from the CI run of commit e5ff819: OUT's chopper-period mean for the whole macro on transistors (core extracted) and for the model with that corner's parameters, both for 1 mV at INP, with READY's rise marked. While stage 2 is held, OUT stays within 5.5 mV of VREF (row hold_deviation). Made by `make wake-plot` (`benches/plot_wake.py`) from that run's folder.
 
 ## Production test
 
@@ -99,12 +102,12 @@ Both procedures run with PD low, CLK at 240 kHz and VREF at 0.9 V, and read OUT 
 ### Offset (TM=01)
 
 1. Set TM = 01. The amplifier's input is tied to VREF through the input mux.
-2. Wait for READY to rise. It rises on the 52nd CLK edge after the TM change, or 48 CLK cycles after release if TM was set before PD fell (222 us after PD at ss_cold).
+2. Wait for READY to rise. It rises on the 52nd CLK edge after the TM change, or 48 CLK cycles after release if TM was set before PD fell (230 us after PD at ss_cold).
 3. Average OUT over 12 whole chopper periods (100 us, 24 CLK cycles) while READY is high: V01.
 4. The input offset is Vos = (V01 - VREF) / 100. With the gain measured below, divide by that gain instead.
 5. Limit: |Vos| at most 100 uV, so |V01 - VREF| at most 10 mV.
 
-Over the 30-sample mismatch record (`doc/mismatch.md`) the TM=01 reading agrees with the offset in normal mode within 0.22 uV, so the test mode reads the true offset.
+Over the 30-sample mismatch record of commit b123801 the TM=01 reading agreed with the offset in normal mode within 0.22 uV, so the test mode reads the true offset. That record was not made again for the present design.
 
 ### Gain (TM=10)
 
@@ -128,7 +131,7 @@ The model's output spectrum over 2 s at each corner's parameters, referred to th
 
 ![groca_core layout](groca_core_layout.png)
 
-The chopped first stage and its drivers (groca_core), drawn by `layout/groca_core.tcl`: 108.6 x 114.8 um, the input pair common-centroid in ABBA over BAAB with dummies, the choppers mirrored, and the lower mirror cross-coupled. Rendered by `make plots`.
+The chopped first stage and its drivers (groca_core), drawn by `layout/groca_core.tcl`: 108.6 x 162.9 um, the input pair common-centroid in ABBA over BAAB with dummies, the PMOS cascodes a 2 x 2 common-centroid pair with end dummies, the choppers mirrored, and the lower mirror cross-coupled. Rendered by `make plots`.
 
 ## Model
 
@@ -146,22 +149,22 @@ groca #(`GROCA_PARAMS, .NOISE_NV_RTHZ(`GROCA_NOISE_NV_RTHZ), .SEED(7)) u_groca (
 
 Without parameters the model is at typical. A supply below 1.62 V is taken as power-down.
 
-The model bench runs at every corner in CI and prints the parameters it writes. From the run of commit 7ddb821:
+The model bench runs at every corner in CI and prints the parameters it writes. From the CI run of commit e5ff819, whose files are in `model/params/`:
 
 | Parameter | tt | ss_cold | ff_hot | Block run |
 |---|---|---|---|---|
 | GAIN (V/V) | 99.95 | 99.96 | 99.88 | loop, AC at 10 Hz, choppers static |
-| closed-loop bandwidth (kHz, printed only) | 9.02 | 6.65 | 12.21 | loop, AC |
-| SLEW_V_PER_US | 0.203 | 0.148 | 0.283 | loop, 40 mV steps |
-| OUT_MIN_V, OUT_MAX_V | 0.003, 1.796 | 0.002, 1.617 | 0.004, 1.968 | loop, 40 mV steps |
-| BIAS_OK_US | 8.39 | 15.86 | 4.35 | release block, PD falling to bias_ok |
-| TAU_US | 17.98 | 24.66 | 13.23 | release block, fit of the settling after release |
-| RELEASE_LEAD_US | 0.13 | 0.10 | 0.27 | release block, fit |
-| OFFSET_UV | -9.5 | -8.2 | -21.1 | release block, nominal circuit at 0 V input |
-| RIPPLE_MVPP | 4.07 | 6.28 | 3.82 | release block, nominal circuit |
-| RUN_UA | 32.1 | 24.0 | 44.7 | release block |
-| POWERDOWN_NA | 0.16 | 0.13 | 0.51 | release block, before PD falls |
-| NOISE_NV_RTHZ | 34.0 | 36.4 | 34.1 | noise estimate, divided by the square root of 249.5 Hz |
-| wake-up, model against transistors | 100.1 / 100.2 us | 139.1 / 139.2 us | 73.9 / 74.1 us | model_wake: 0.11, 0.09, 0.31 % |
+| closed-loop bandwidth (kHz, printed only) | 9.28 | 7.07 | 12.48 | loop, AC |
+| SLEW_V_PER_US | 0.205 | 0.152 | 0.287 | loop, 40 mV steps |
+| OUT_MIN_V, OUT_MAX_V | 0.003, 1.796 | 0.002, 1.617 | 0.004, 1.953 | loop, 40 mV steps |
+| BIAS_OK_US | 15.89 | 25.49 | 10.39 | release block, PD falling to bias_ok |
+| TAU_US | 17.58 | 23.37 | 13.00 | release block, fit of the settling after release |
+| RELEASE_LEAD_US | 0.29 | 0.33 | 0.39 | release block, fit |
+| OFFSET_UV | -16.5 | -14.4 | -28.1 | release block, nominal circuit at 0 V input |
+| RIPPLE_MVPP | 4.40 | 6.16 | 4.08 | release block, nominal circuit |
+| RUN_UA | 35.0 | 26.2 | 48.6 | release block |
+| POWERDOWN_NA | 0.20 | 0.16 | 0.77 | release block, before PD falls |
+| NOISE_NV_RTHZ | 34.0 | 36.3 | 34.1 | noise estimate, divided by the square root of 249.5 Hz |
+| wake-up, model against transistors | 106.3 / 106.6 us | 141.1 / 141.4 us | 81.0 / 81.3 us | model_wake: 0.21, 0.19, 0.42 % |
 
-The offset and ripple parameters are those of the nominal circuit. A mismatched part has more of both (up to 42 mVpp and 55 uV over the mismatch records), and an SoC simulation that needs a worst case should set them itself.
+The offset and ripple parameters are those of the nominal circuit. A mismatched part has more of both (up to 52 mVpp and 44 uV over the mismatch records), and an SoC simulation that needs a worst case should set them itself.

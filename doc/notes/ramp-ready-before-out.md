@@ -8,4 +8,4 @@ This is not mended yet and stands in `signoff/pending`. Until it is, PD must be 
 
 ## Fix
 
-bias_ok now knows the supply. Its timer runs only while a replica headroom sensor in groca_bias shows the core's branch in its operating region, and the sensor clears the timer as soon as the branch leaves it (see the note on the headroom sensor). In the 1 ms ramp with the sensor (`make ramp`, `doc/ramp.md`) bias_ok rose at 820 us (tt), 930 us (ss_cold) and 742 us (ff_hot), with AVDD at 1.48, 1.51 and 1.47 V, and READY rose 117, 87 and 115 us after OUT had settled. The 10 ms ramp and an AVDD dip are in the same record.
+bias_ok now knows the supply. Its timer runs only while a replica headroom sensor in groca_bias shows the core's branch in its operating region, and the sensor clears the timer as soon as the branch leaves it (see the note on the headroom sensor). In the 1 ms ramp with the sensor (`make ramp`, `doc/ramp.md`) bias_ok rose at 820 us (tt), 930 us (ss_cold) and 742 us (ff_hot), with AVDD at 1.48, 1.51 and 1.47 V, and READY rose 117, 87 and 115 us after OUT had settled. On the 10 ms ramp READY rose after OUT had settled at tt and ss_cold but not at ff_hot, for a different reason (see the note on the 10 ms ramp at ff_hot).
