@@ -32,7 +32,7 @@ In power-down every bias is clamped and the controller is held in reset. Stage 2
 
 ## Results
 
-Every figure below comes from the CI run of commit e5ff819: `.ci/run` on a clean clone with an empty HOME, which runs pytest and `signoff run` on every configuration in `signoff/`. It took 22 min 24 s on 8 cores, with two 10 ms ramp records running beside it for most of that time. The verdict was SIGNOFF PASS for `groca` and `groca_core`, and SIGNOFF OPEN for the six configurations of the blocks and the macro that are not drawn yet (groca_bias, groca_stage2, groca_feedback, groca_divider, groca_inmux and groca_macro), whose rows stand in `signoff/pending`. In the groca run the core is extracted from its layout (capacitance only) and every other block is simulated from its schematic. Note that signoff's own table labels those rows "on the schematic", although the run's netlists folder holds the core as extracted by Magic. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, resistors and MIM high) and ff_hot (ff, 1.98 V, 85 C, resistors and MIM low). Rows with 10 samples are the fixed-seed mismatch run at tt, given as the range or the worst sample. The noise figure is an estimate from .noise, since ngspice has no periodic noise analysis.
+Every figure below comes from the CI run of commit e5ff819: `.ci/run` on a clean clone with an empty HOME, which runs pytest and `signoff run` on every configuration in `signoff/`. It took 22 min 24 s on 8 cores, with two 10 ms ramp records running beside it for most of that time. The same command on a clean clone of 8fe3e5e, which changes only docs, record scripts and the model's default parameters, took 19 min 17 s on an otherwise idle machine with the same verdicts (29 of 29 rows of groca). The verdict was SIGNOFF PASS for `groca` and `groca_core`, and SIGNOFF OPEN for the six configurations of the blocks and the macro that are not drawn yet (groca_bias, groca_stage2, groca_feedback, groca_divider, groca_inmux and groca_macro), whose rows stand in `signoff/pending`. In the groca run the core is extracted from its layout (capacitance only) and every other block is simulated from its schematic. Note that signoff's own table labels those rows "on the schematic", although the run's netlists folder holds the core as extracted by Magic. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, resistors and MIM high) and ff_hot (ff, 1.98 V, 85 C, resistors and MIM low). Rows with 10 samples are the fixed-seed mismatch run at tt, given as the range or the worst sample. The noise figure is an estimate from .noise, since ngspice has no periodic noise analysis.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
