@@ -144,30 +144,21 @@ proc jstub {name j key} {
 # Guard rings on local interconnect, tied to their supply where a track crosses them
 proc pring {x1 y1 x2 y2} { b $x1 $y1 $x2 $y2; sky130::subconn_guard_draw }
 proc nring {x1 y1 x2 y2} { b $x1 $y1 $x2 $y2; sky130::nwell_draw }
-# A straight tap across a wide array, ending on the ring's sides, for the latch-up distance
-proc tapline {type x1 x2 y} {
-    b $x1 $y $x2 $y
+# A straight tap strip, its contacts kept 0.3 um from both ends
+proc tapstrip {type x1 y1 x2 y2 ends} {
+    b $x1 $y1 $x2 $y2
     box grow c 0.085um
     paint li
     pushbox
-    box grow e -0.3um
-    box grow w -0.3um
+    foreach side $ends { box grow $side -0.3um }
     paint [expr {$type eq "p" ? "psc" : "nsc"}]
     popbox
     paint [expr {$type eq "p" ? "psd" : "nsd"}]
 }
-# The same tap up a gap between two devices
-proc tapcol {type x y1 y2} {
-    b $x $y1 $x $y2
-    box grow c 0.085um
-    paint li
-    pushbox
-    box grow n -0.3um
-    box grow s -0.3um
-    paint [expr {$type eq "p" ? "psc" : "nsc"}]
-    popbox
-    paint [expr {$type eq "p" ? "psd" : "nsd"}]
-}
+# Across a wide array, ending on the ring's sides, for the latch-up distance
+proc tapline {type x1 x2 y} { tapstrip $type $x1 $y $x2 $y {e w} }
+# Up a gap between two devices
+proc tapcol {type x y1 y2} { tapstrip $type $x $y1 $x $y2 {n s} }
 proc rtie {x y key} {
     sq mcon $x $y 0.085 0.085
     sq m1 $x $y 0.145 0.2
