@@ -24,7 +24,7 @@ C {lab_pin.sym} 180 -30 0 1 {name=l5 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 140 0 2 0 {name=l6 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 180 30 0 1 {name=l7 sig_type=std_logic lab=nr}
 C {lab_pin.sym} 180 0 0 1 {name=l8 sig_type=std_logic lab=VSS}
-T {K = 4 units, I = n UT ln K / R in weak inversion} 120 45 0 0 0.2 0.2 {}
+T {K = 16 units (MN2a to MN2p): twice the ln K of K = 4 halves the current spread} 120 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 320 0 0 0 {name=MN2b L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 340 -30 0 1 {name=l9 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 300 0 2 0 {name=l10 sig_type=std_logic lab=vbn}
@@ -52,12 +52,12 @@ C {lab_pin.sym} 300 160 2 0 {name=l26 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 340 130 0 1 {name=l27 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 340 160 0 1 {name=l28 sig_type=std_logic lab=AVDD}
 T {unit diode, the vbp reference} 280 205 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 480 160 0 0 {name=R1 L=70 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 480 160 0 0 {name=R1 L=125 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {lab_pin.sym} 480 130 0 1 {name=l29 sig_type=std_logic lab=nr}
 C {lab_pin.sym} 480 190 0 1 {name=l30 sig_type=std_logic lab=nrm}
 C {lab_pin.sym} 460 160 0 1 {name=l31 sig_type=std_logic lab=VSS}
-T {2 x 35 kOhm, 1 uA at tt} 440 205 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 0 320 0 0 {name=R2 L=70 model=res_high_po_0p69 spiceprefix=X mult=1}
+T {2 x 62 kOhm, 1 uA at tt} 440 205 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 0 320 0 0 {name=R2 L=125 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {lab_pin.sym} 0 290 0 1 {name=l32 sig_type=std_logic lab=nrm}
 C {lab_pin.sym} 0 350 0 1 {name=l33 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -20 320 0 1 {name=l34 sig_type=std_logic lab=VSS}
@@ -268,38 +268,38 @@ C {capa.sym} 480 1080 0 0 {name=cw_tm m=1 value=2f footprint=1206 device="cerami
 C {lab_pin.sym} 480 1050 0 1 {name=l171 sig_type=std_logic lab=tm}
 C {lab_pin.sym} 480 1110 0 1 {name=l172 sig_type=std_logic lab=VSS}
 T {headroom sensor for bias_ok} -60 1280 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1400 0 0 {name=MR1 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1400 0 0 {name=MR1 L=8 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1370 0 1 {name=l177 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} -20 1400 2 0 {name=l178 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 20 1430 0 1 {name=l179 sig_type=std_logic lab=rs}
 C {lab_pin.sym} 20 1400 0 1 {name=l180 sig_type=std_logic lab=AVDD}
-T {vbp unit, replica top source} -40 1445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 160 1400 0 0 {name=MR2 L=6 W=3.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {vbp unit, replica top source; W8 L8 and MR5 alike for matching} -40 1445 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 160 1400 0 0 {name=MR2 L=12 W=1.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 180 1370 0 1 {name=l181 sig_type=std_logic lab=rs}
 C {lab_pin.sym} 140 1400 2 0 {name=l182 sig_type=std_logic lab=vcasp}
 C {lab_pin.sym} 180 1430 0 1 {name=l183 sig_type=std_logic lab=rd}
 C {lab_pin.sym} 180 1400 0 1 {name=l184 sig_type=std_logic lab=AVDD}
 T {narrow replica cascode: its larger Vsg leaves MR1} 120 1445 0 0 0.2 0.2 {}
 T {less Vsd than the core's top sources, so it starves first} 120 1465 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 320 1400 0 0 {name=MR3 L=10 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 320 1400 0 0 {name=MR3a L=20 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 340 1370 0 1 {name=l185 sig_type=std_logic lab=rd}
 C {lab_pin.sym} 300 1400 2 0 {name=l186 sig_type=std_logic lab=rd}
 C {lab_pin.sym} 340 1430 0 1 {name=l187 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 340 1400 0 1 {name=l188 sig_type=std_logic lab=VSS}
-T {replica diode} 280 1445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 480 1400 0 0 {name=MR4 L=10 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {replica diode, two W2 L20 units (MR3a, MR3b)} 280 1445 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 480 1400 0 0 {name=MR4a L=20 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 500 1370 0 1 {name=l189 sig_type=std_logic lab=sn}
 C {lab_pin.sym} 460 1400 2 0 {name=l190 sig_type=std_logic lab=rd}
 C {lab_pin.sym} 500 1430 0 1 {name=l191 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 500 1400 0 1 {name=l192 sig_type=std_logic lab=VSS}
-T {1:1 mirror pulls sn down} 440 1445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 640 1400 0 0 {name=MR5 L=4 W=3.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {three units (MR4a to MR4c) pull sn down with 1.5 x the replica} 440 1445 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 640 1400 0 0 {name=MR5 L=8 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 660 1370 0 1 {name=l193 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 620 1400 2 0 {name=l194 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 660 1430 0 1 {name=l195 sig_type=std_logic lab=sn}
 C {lab_pin.sym} 660 1400 0 1 {name=l196 sig_type=std_logic lab=AVDD}
-T {unstarved 0.93 unit pulls sn up: trips} 600 1445 0 0 0.2 0.2 {}
-T {28 to 86 mV above the core cascodes' 5 % knee} 600 1465 0 0 0.2 0.2 {}
+T {one unit pulls sn up: trips where the replica is starved to 0.67,} 600 1445 0 0 0.2 0.2 {}
+T {where its current falls 6 mV of AVDD per percent, not 17 as at 0.93} 600 1465 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 1400 0 0 {name=MR6 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 1370 0 1 {name=l197 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} 780 1400 2 0 {name=l198 sig_type=std_logic lab=pdb}
@@ -311,8 +311,8 @@ C {lab_pin.sym} 20 1530 0 1 {name=l201 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} -20 1560 2 0 {name=l202 sig_type=std_logic lab=sn}
 C {lab_pin.sym} 20 1590 0 1 {name=l203 sig_type=std_logic lab=rp}
 C {lab_pin.sym} 20 1560 0 1 {name=l204 sig_type=std_logic lab=AVDD}
-T {6T Schmitt: sn moves 20 V/V with AVDD,} -40 1605 0 0 0.2 0.2 {}
-T {so its window is 24 to 48 mV of AVDD} -40 1625 0 0 0.2 0.2 {}
+T {6T Schmitt: sn moves about 100 V/V with AVDD,} -40 1605 0 0 0.2 0.2 {}
+T {so its window is 10 to 15 mV of AVDD} -40 1625 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 160 1560 0 0 {name=MR8 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 180 1530 0 1 {name=l205 sig_type=std_logic lab=rp}
 C {lab_pin.sym} 140 1560 2 0 {name=l206 sig_type=std_logic lab=sn}
@@ -361,3 +361,78 @@ C {lab_pin.sym} 460 1720 2 0 {name=l238 sig_type=std_logic lab=ok}
 C {lab_pin.sym} 500 1750 0 1 {name=l239 sig_type=std_logic lab=tm}
 C {lab_pin.sym} 500 1720 0 1 {name=l240 sig_type=std_logic lab=AVDD}
 T {stops the timer feed while not ok} 440 1765 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -480 0 0 {name=MN2e L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 -510 0 1 {name=l1001 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} -20 -480 2 0 {name=l1002 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 20 -450 0 1 {name=l1003 sig_type=std_logic lab=nr}
+C {lab_pin.sym} 20 -480 0 1 {name=l1004 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 160 -480 0 0 {name=MN2f L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 180 -510 0 1 {name=l1005 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 140 -480 2 0 {name=l1006 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 180 -450 0 1 {name=l1007 sig_type=std_logic lab=nr}
+C {lab_pin.sym} 180 -480 0 1 {name=l1008 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 320 -480 0 0 {name=MN2g L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 340 -510 0 1 {name=l1009 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 300 -480 2 0 {name=l1010 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 340 -450 0 1 {name=l1011 sig_type=std_logic lab=nr}
+C {lab_pin.sym} 340 -480 0 1 {name=l1012 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 480 -480 0 0 {name=MN2h L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 500 -510 0 1 {name=l1013 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 460 -480 2 0 {name=l1014 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 500 -450 0 1 {name=l1015 sig_type=std_logic lab=nr}
+C {lab_pin.sym} 500 -480 0 1 {name=l1016 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 640 -480 0 0 {name=MN2i L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 660 -510 0 1 {name=l1017 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 620 -480 2 0 {name=l1018 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 660 -450 0 1 {name=l1019 sig_type=std_logic lab=nr}
+C {lab_pin.sym} 660 -480 0 1 {name=l1020 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 800 -480 0 0 {name=MN2j L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 -510 0 1 {name=l1021 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 780 -480 2 0 {name=l1022 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 820 -450 0 1 {name=l1023 sig_type=std_logic lab=nr}
+C {lab_pin.sym} 820 -480 0 1 {name=l1024 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -320 0 0 {name=MN2k L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 -350 0 1 {name=l1025 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} -20 -320 2 0 {name=l1026 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 20 -290 0 1 {name=l1027 sig_type=std_logic lab=nr}
+C {lab_pin.sym} 20 -320 0 1 {name=l1028 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 160 -320 0 0 {name=MN2l L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 180 -350 0 1 {name=l1029 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 140 -320 2 0 {name=l1030 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 180 -290 0 1 {name=l1031 sig_type=std_logic lab=nr}
+C {lab_pin.sym} 180 -320 0 1 {name=l1032 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 320 -320 0 0 {name=MN2m L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 340 -350 0 1 {name=l1033 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 300 -320 2 0 {name=l1034 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 340 -290 0 1 {name=l1035 sig_type=std_logic lab=nr}
+C {lab_pin.sym} 340 -320 0 1 {name=l1036 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 480 -320 0 0 {name=MN2n L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 500 -350 0 1 {name=l1037 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 460 -320 2 0 {name=l1038 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 500 -290 0 1 {name=l1039 sig_type=std_logic lab=nr}
+C {lab_pin.sym} 500 -320 0 1 {name=l1040 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 640 -320 0 0 {name=MN2o L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 660 -350 0 1 {name=l1041 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 620 -320 2 0 {name=l1042 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 660 -290 0 1 {name=l1043 sig_type=std_logic lab=nr}
+C {lab_pin.sym} 660 -320 0 1 {name=l1044 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 800 -320 0 0 {name=MN2p L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 -350 0 1 {name=l1045 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 780 -320 2 0 {name=l1046 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 820 -290 0 1 {name=l1047 sig_type=std_logic lab=nr}
+C {lab_pin.sym} 820 -320 0 1 {name=l1048 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 960 1400 0 0 {name=MR3b L=20 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 980 1370 0 1 {name=l1049 sig_type=std_logic lab=rd}
+C {lab_pin.sym} 940 1400 2 0 {name=l1050 sig_type=std_logic lab=rd}
+C {lab_pin.sym} 980 1430 0 1 {name=l1051 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 980 1400 0 1 {name=l1052 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1120 1400 0 0 {name=MR4b L=20 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1140 1370 0 1 {name=l1053 sig_type=std_logic lab=sn}
+C {lab_pin.sym} 1100 1400 2 0 {name=l1054 sig_type=std_logic lab=rd}
+C {lab_pin.sym} 1140 1430 0 1 {name=l1055 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1140 1400 0 1 {name=l1056 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1280 1400 0 0 {name=MR4c L=20 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1300 1370 0 1 {name=l1057 sig_type=std_logic lab=sn}
+C {lab_pin.sym} 1260 1400 2 0 {name=l1058 sig_type=std_logic lab=rd}
+C {lab_pin.sym} 1300 1430 0 1 {name=l1059 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1300 1400 0 1 {name=l1060 sig_type=std_logic lab=VSS}

@@ -45,3 +45,5 @@ In the dip record READY falls 0.66 to 0.91 us after AVDD leaves its level, and b
 Note that the levels hold for the W96 L6 cascodes only. With the W16 L4 cascodes the core's knee is 1.516 V (tt), 1.504 V (ss_cold) and 1.534 V (ff_hot), above the trip at tt and ff_hot.
 
 The sensor waits for vcasp after PD falls, since the replica cascode sits on it. With the W16 L4 cascodes vcasp settles in 5 to 7.5 us, and bias_ok rises 10 to 26 us after PD (start-up bench, runs `build/runs/startup_s_*`). The quarter-unit sink (MA1) has to slew the W96 L6 gates (several pF) from AVDD, so with those cascodes vcasp takes 16 to 29 us and bias_ok rises 20 to 49 us after PD (ss_cold the latest). That is about 22 us more READY at ss_cold, against 234.2 us today. Before the core change lands, vcasp needs to start closer to its level, or the timer a smaller CT1. Clamping vcasp to VSS in PD in place of AVDD brought bias_ok back to 18, 33 and 12 us (tt, ss_cold, ff_hot) in a scratch deck (power-down current and the hold not checked), which still leaves READY about 7 us later than today at ss_cold.
+
+The comparison was later moved and its devices resized, after 30 mismatch samples showed parts whose sensor never released (see the note on the sensor's mismatch).
