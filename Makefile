@@ -9,7 +9,7 @@ VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists sim test pytest signoff pending venv clean crossings mismatch offset-breakdown layout plots ramp flow model-params model-records wake-plot
+.PHONY: all netlists sim test pytest signoff pending venv clean crossings mismatch offset-breakdown headroom layout plots ramp flow model-params model-records wake-plot
 all: netlists rtl layout sim
 
 netlists: $(NETLISTS)
@@ -91,12 +91,13 @@ crossings: netlists rtl venv build/layout/groca_core.gds
 	  --benches "$(CROSSING_BENCHES)" --corners "$(CROSSING_CORNERS)"
 
 # The fixed-seed draw empties the record's folder and makes every run of MISMATCH_RUNS (tm01.tt is
-# the offset and TM=01 benches together at tt, offset.CORNER the offset alone); SEED=N adds the
-# offset at each corner over another draw (signoff sim --seed N) beside it, and the table pools
-# both draws of the offset.
+# the offset and TM=01 benches together at tt, offset.CORNER the offset alone, startup.CORNER the
+# start-up bench); SEED=N adds the offset and the start-up at each corner over another draw
+# (signoff sim --seed N) beside it, and the table pools both draws of each.
 SEED ?=
-MISMATCH_RUNS ?= gain.tt tm01.tt offset.ss_cold offset.ff_hot
-OFFSET_CORNERS := tt ss_cold ff_hot
+MISMATCH_RUNS ?= gain.tt tm01.tt offset.ss_cold offset.ff_hot startup.tt startup.ss_cold startup.ff_hot
+OFFSET_CORNERS ?= tt ss_cold ff_hot
+STARTUP_CORNERS ?= tt ss_cold ff_hot
 
 mismatch: netlists rtl venv build/layout/groca_core.gds
 	@run() { out=$(RECORDS)/mismatch/$$1; shift; \
@@ -107,15 +108,29 @@ mismatch: netlists rtl venv build/layout/groca_core.gds
 	    gain.tt) run gain.tt gain testmode --corner tt;; \
 	    tm01.tt) run tm01.tt offset offset_tm01 --corner tt;; \
 	    offset.*) run $$name offset --corner $${name#offset.};; \
+	    startup.*) run $$name startup --corner $${name#startup.};; \
 	    *) echo "no such mismatch run: $$name"; exit 1;; \
 	  esac; done; \
 	else \
 	  mkdir -p $(RECORDS)/mismatch && rm -rf $(RECORDS)/mismatch/*.seed$(SEED) $(RECORDS)/mismatch/*.seed$(SEED).log; \
 	  for corner in $(OFFSET_CORNERS); do run offset.$$corner.seed$(SEED) offset --corner $$corner --seed $(SEED); done; \
+	  for corner in $(STARTUP_CORNERS); do run startup.$$corner.seed$(SEED) startup --corner $$corner --seed $(SEED); done; \
 	fi
 	python3 benches/records.py mismatch $(RECORDS)/mismatch $(RECORDS_DOC)/mismatch.md --samples $(SAMPLES) \
-	  --order "gain.tt tm01.tt $(foreach corner,$(OFFSET_CORNERS),offset.$(corner) $(if $(SEED),offset.$(corner).seed$(SEED)))" \
+	  --order "gain.tt tm01.tt $(foreach corner,$(OFFSET_CORNERS),offset.$(corner) $(if $(SEED),offset.$(corner).seed$(SEED))) $(foreach corner,$(STARTUP_CORNERS),startup.$(corner) $(if $(SEED),startup.$(corner).seed$(SEED)))" \
 	  --command "make mismatch SAMPLES=$(SAMPLES)$(if $(SEED), SEED=$(SEED))"
+
+# Headroom sensor over the fixed-seed samples: a slow AVDD sweep with PD low at each corner,
+# about 12 s of one core a sample
+SENSOR_CORNERS := tt ss_cold ff_hot
+
+.PHONY: sensor
+sensor: netlists venv build/layout/groca_core.gds
+	@rm -rf $(RECORDS)/sensor && mkdir -p $(RECORDS)
+	@signoff sim benches/records.toml sensor --corner $$(echo $(SENSOR_CORNERS) | tr ' ' ,) --samples $(SAMPLES) -j $(JOBS) \
+	  --out $(RECORDS)/sensor > $(RECORDS)/sensor.log 2>&1; echo "$(RECORDS)/sensor: exit $$?"
+	python3 benches/records.py sensor $(RECORDS)/sensor $(RECORDS_DOC)/sensor.md --corners "$(SENSOR_CORNERS)" \
+	  --samples $(SAMPLES) --command "make sensor SAMPLES=$(SAMPLES)"
 
 # Residual offset split by device group at ss_cold, on the schematics since the extracted core's
 # devices are renumbered; fifteen 300 us runs a sample
@@ -127,6 +142,17 @@ offset-breakdown: netlists rtl venv
 	  -j $(JOBS) --out $(RECORDS)/breakdown > $(RECORDS)/breakdown.log 2>&1; echo "$(RECORDS)/breakdown: exit $$?"
 	python3 benches/offset_breakdown.py $(RECORDS)/breakdown $(RECORDS_DOC)/offset_breakdown.md --corner ss_cold \
 	  --command "make offset-breakdown BREAKDOWN_SAMPLES=$(BREAKDOWN_SAMPLES)"
+
+# Vgs - Vth and Vds - Vdsat of every device in the bias at the start-up bench's settled point, on
+# the schematics since only a schematic's devices keep their names
+HEADROOM_CORNERS := tt ss_cold ff_hot
+
+headroom: netlists venv
+	@rm -rf $(RECORDS)/headroom && mkdir -p $(RECORDS)
+	@signoff sim benches/records.toml headroom --corner $$(echo $(HEADROOM_CORNERS) | tr ' ' ,) --schematic --samples 0 \
+	  -j $(JOBS) --out $(RECORDS)/headroom > $(RECORDS)/headroom.log 2>&1; echo "$(RECORDS)/headroom: exit $$?"
+	python3 benches/headroom.py $(RECORDS)/headroom $(RECORDS_DOC)/bias_headroom.md --corners "$(HEADROOM_CORNERS)" \
+	  --command "make headroom"
 
 # Supply records, the whole macro with the controller acting: 1 ms and 10 ms ramps of AVDD and
 # DVDD with PD low, and a dip of AVDD while running. A failed or missed run still gets its row,

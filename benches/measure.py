@@ -27,7 +27,7 @@ class BadWaves(Exception):
 
 # Reading
 
-def read_waves(path):
+def read_waves(path, columns=COLUMNS):
     """ngspice wrdata output with one time column and a header of vector names."""
     if not os.path.isfile(path):
         raise BadWaves(f"{path}: no such file")
@@ -45,7 +45,7 @@ def read_waves(path):
             except ValueError:
                 raise BadWaves(f"{path}:{number}: not a number: {line.strip()[:60]}") from None
     names = [name.lower().removeprefix("v(").removesuffix(")") for name in header]
-    if absent := [name for name in COLUMNS if name not in names]:
+    if absent := [name for name in columns if name not in names]:
         raise BadWaves(f"{path}: no column {', '.join(absent)}")
     if len(rows) < 10:
         raise BadWaves(f"{path}: only {len(rows)} rows")
@@ -53,7 +53,7 @@ def read_waves(path):
     if not np.all(np.isfinite(table)):
         raise BadWaves(f"{path}: a value is not finite")
     # a bench's own columns come along with the common ones
-    waves = {name: table[:, names.index(name)] for name in COLUMNS}
+    waves = {name: table[:, names.index(name)] for name in columns}
     waves |= {name: table[:, index] for index, name in enumerate(names) if name not in waves}
     intervals = np.diff(waves["time"])
     if np.any(intervals < 0):
@@ -466,8 +466,98 @@ def dip(waves):
     return dip_figures(supply_columns(waves))
 
 
+# Headroom sensor sweep
+
+SENSOR_COLUMNS = ("time", "avdd", "vdd_level", "ok", "bias_ok", "icas")
+# as benches/sensor_sweep.sp drives AVDD
+SENSOR_TOP = 1.98
+SENSOR_BOTTOM = 1.2
+KNEE_DROP = 0.05
+# ok clears bias_ok's timer within nanoseconds; the window allows for the crossings' interpolation
+BIAS_OK_LEAD = 1e-6
+BIAS_OK_FOLLOW = 5e-6
+# When bias_ok falls, the stand-in holds stage 2 again, and that kicks the core's meter current
+# for under a microsecond. A running median over 4 us (4 mV of AVDD) drops the kick.
+KNEE_MEDIAN = 4e-6
+KNEE_STEP = 50e-9
+
+
+def running_median(time, value, start, stop, window=KNEE_MEDIAN, step=KNEE_STEP):
+    """Centred running median on a uniform grid from start to stop."""
+    grid = np.arange(start, stop, step)
+    half = int(round(window / step / 2))
+    samples = np.pad(np.interp(grid, time, value), half, mode="edge")
+    return grid, np.median(np.lib.stride_tricks.sliding_window_view(samples, 2 * half + 1), axis=1)
+
+
+def sensor_figures(waves):
+    """AVDD where the sensor's ok falls as AVDD falls (trip) and rises as it rises (release), and the
+    core cascode branch's knee, where its current first falls 5 % below its value at the corner's
+    supply level (vdd_level, which the deck holds at {vdd}).
+
+    ok and bias_ok swing with AVDD, so both are read at half of AVDD. The sensor must give exactly
+    one edge each way, and bias_ok must fall with ok and rise again only after it."""
+    time, avdd = waves["time"], waves["avdd"]
+    turn = int(np.argmin(avdd))
+    if max(abs(avdd[0] - SENSOR_TOP), abs(avdd[-1] - SENSOR_TOP), abs(avdd[turn] - SENSOR_BOTTOM)) > 0.01:
+        raise BadWaves(f"AVDD runs {avdd[0]:.3f}, {avdd[turn]:.3f}, {avdd[-1]:.3f} V, "
+                       f"not {SENSOR_TOP}, {SENSOR_BOTTOM}, {SENSOR_TOP} V")
+    vdd = float(waves["vdd_level"][0])
+    if np.ptp(waves["vdd_level"]) > 1e-6 or not SENSOR_BOTTOM < vdd <= SENSOR_TOP + 1e-3:
+        raise BadWaves(f"the corner's level runs from {waves['vdd_level'].min():.4g} to "
+                       f"{waves['vdd_level'].max():.4g} V, not within the sweep")
+    start = float(time[np.nonzero(avdd[:turn + 1] >= avdd[0] - 1e-3)[0][-1]])
+    bottom = float(time[turn])
+
+    ok = waves["ok"] - avdd / 2
+    if np.interp(start, time, ok) < 0:
+        raise DeadCircuit(f"ok never rose in the hold at {SENSOR_TOP} V, the sensor never showed ok")
+    rises = crossings(time, ok, 0.0, rising=True)
+    falls = crossings(time, ok, 0.0, rising=False)
+    down_falls, down_rises = [t for t in falls if start <= t <= bottom], [t for t in rises if start <= t <= bottom]
+    up_rises, up_falls = [t for t in rises if t > bottom], [t for t in falls if t > bottom]
+    if not down_falls:
+        raise DeadCircuit(f"ok never fell as AVDD fell to {SENSOR_BOTTOM} V")
+    if len(down_falls) > 1 or down_rises:
+        raise DeadCircuit(f"ok fell {len(down_falls)} and rose {len(down_rises)} times as AVDD fell")
+    if not up_rises:
+        raise DeadCircuit(f"ok never rose again as AVDD rose to {SENSOR_TOP} V, the sensor never released")
+    if len(up_rises) > 1 or up_falls:
+        raise DeadCircuit(f"ok rose {len(up_rises)} and fell {len(up_falls)} times as AVDD rose")
+    trip, release = down_falls[0], up_rises[0]
+
+    level = waves["bias_ok"] - avdd / 2
+    if np.interp(start, time, level) < 0:
+        raise DeadCircuit(f"bias_ok never rose in the hold at {SENSOR_TOP} V")
+    ok_falls = [t for t in crossings(time, level, 0.0, rising=False) if t > start]
+    ok_rises = [t for t in crossings(time, level, 0.0, rising=True) if t > start]
+    if not ok_falls or not trip - BIAS_OK_LEAD <= ok_falls[0] <= trip + BIAS_OK_FOLLOW:
+        raise DeadCircuit("bias_ok did not fall with ok")
+    if not ok_rises or ok_rises[0] < release or level[-1] < 0:
+        raise DeadCircuit("bias_ok did not rise again after ok")
+    if len(ok_falls) > 1 or len(ok_rises) > 1:
+        raise DeadCircuit(f"bias_ok fell {len(ok_falls)} and rose {len(ok_rises)} times in the sweep")
+
+    # AVDD falls monotonically from start to bottom, so the current is read against it there
+    grid, current = running_median(time, waves["icas"], start, bottom)
+    level = np.interp(grid, time, avdd)
+    reference = float(np.interp(vdd, level[::-1], current[::-1]))
+    if not reference > 0:
+        raise DeadCircuit(f"the core's cascode branch carries {reference * 1e6:.4f} uA at {vdd} V")
+    drops = crossings(grid, np.where(level <= vdd, current, reference), (1 - KNEE_DROP) * reference, rising=False)
+    if not drops:
+        raise BadWaves(f"the cascode current never fell {KNEE_DROP:.0%} below its value at {vdd} V, "
+                       "so the sweep does not reach the knee")
+    knee = float(np.interp(drops[0], time, avdd))
+    trip_v, release_v = float(np.interp(trip, time, avdd)), float(np.interp(release, time, avdd))
+    return {"trip_v": trip_v, "release_v": release_v, "knee_v": knee, "trip_margin_mv": (trip_v - knee) * 1e3}
+
+
+# make sim-sensor_sweep runs the deck by its file name
 BENCHES = {"offset": offset, "gain": gain, "function": function, "wake": wake, "testmode": testmode,
-           "offset_tm01": offset_tm01, "ramp": ramp, "ramp_slow": ramp_slow, "dip": dip}
+           "offset_tm01": offset_tm01, "ramp": ramp, "ramp_slow": ramp_slow, "dip": dip,
+           "sensor": sensor_figures, "sensor_sweep": sensor_figures}
+WAVE_COLUMNS = {"sensor": SENSOR_COLUMNS, "sensor_sweep": SENSOR_COLUMNS}
 
 
 def main(argv):
@@ -476,7 +566,7 @@ def main(argv):
         return 2
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
-        figures = BENCHES[argv[1]](read_waves(os.path.join(folder, "waves.txt")))
+        figures = BENCHES[argv[1]](read_waves(os.path.join(folder, "waves.txt"), WAVE_COLUMNS.get(argv[1], COLUMNS)))
     except (DeadCircuit, BadWaves) as error:
         print(f"{argv[1]}: {type(error).__name__}: {error}", file=sys.stderr)
         return 1

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Record tables (crossings, mismatch) from the folders that signoff sim leaves."""
+"""Record tables (crossings, mismatch, sensor) from the folders that signoff sim leaves."""
 
 import argparse
 import math
@@ -24,6 +24,8 @@ SAME_SAMPLE_UV = 0.5
 # The design budget for the residual offset over both draws, |mean| + 3 sigma, against the
 # specification's 100 uV
 OFFSET_BUDGET_UV = 70.0
+# signoff keeps no value of a row in which any sample gave none, so the samples of the start-up
+# and sensor benches are read from each sample's own log
 
 
 class RecordsError(Exception):
@@ -341,7 +343,8 @@ def mismatch(runs, samples, command, order=()):
             found = samples_of(run, name, seed)
             if not found:
                 if row["verdict"] == "failed":
-                    failures.append(f"Row {name} gave no value: {row['reason'] or row['status']}")
+                    failures.append(f"Row {name} in the run `{os.path.basename(run.folder)}` gave no value: "
+                                    f"{row['reason'] or row['status']}")
                 continue
             corners = sorted({corner for corner, _ in found.values()})
             values = [found[k][1]["value"] for k in sorted(found)]
@@ -355,7 +358,7 @@ def mismatch(runs, samples, command, order=()):
             label = name if seed is None else f"{name}, seed {seed}"
             summary.append([label, ", ".join(corners), f"{row['limit']} {row['unit']}", f"{len(values)} of {samples}",
                             number(worst(values, low, high)), number(mean), number(sigma), row["status"]])
-            if row["stretch"]:
+            if row["stretch"] or is_startup(run):
                 continue
             for corner in corners:
                 columns = per_corner.setdefault(corner, {})
@@ -372,9 +375,9 @@ def mismatch(runs, samples, command, order=()):
         "",
         "Each record runs the bench over the fixed-seed mismatch samples of `signoff sim benches/records.toml "
         f"BENCH --corner CORNER --samples {samples}`, made by `{command}`. The gain network and divider are "
-        "judged at tt, and the residual offset and ripple at tt, ss_cold and ff_hot. Met and missed are the "
-        f"run's own verdict, which every sample must hold. Worst is the sample closest to its limit, and sigma "
-        f"is the sample standard deviation. {netlist_sentence(netlists, 'The status names the netlist of each row')}",
+        "judged at tt, and the residual offset, ripple and start-up time at tt, ss_cold and ff_hot. Met and "
+        "missed are the run's own verdict, which every sample must hold. Worst is the sample closest to its "
+        f"limit, and sigma is the sample standard deviation. {netlist_sentence(netlists, 'The status names the netlist of each row')}",
         "",
         table(["Row", "Corner", "Limit", "Samples", "Worst", "Mean", "Sigma", "Status"], summary),
         "",
@@ -383,6 +386,9 @@ def mismatch(runs, samples, command, order=()):
         lines += ["## Failures", ""] + [f"- {failure}" for failure in failures] + [""]
     if any(len(found) > 1 for found in draws.values()):
         lines += both_draws(draws)
+    started = [run for run in done if is_startup(run)]
+    if started:
+        lines += startup_section(started, samples, per_corner)
     for corner, columns in per_corner.items():
         rows = [[str(k)] + [number(column[k]) if k in column else "failed" for column in columns.values()]
                 for k in range(1, samples + 1)]
@@ -417,6 +423,108 @@ def both_draws(draws):
             "does not hold only by the draw.", "",
             table(["Corner", "Draws", "Samples", "Least (uV)", "Greatest (uV)", "Mean (uV)", "Sigma (uV)",
                    "abs(mean) + 3 sigma (uV)", "Budget"], rows), ""]
+
+
+# Start-up
+
+def is_startup(run):
+    """A run of the start-up bench, whose samples come from their logs and not from its rows."""
+    return os.path.basename(run.folder).startswith("startup.") or os.path.isdir(os.path.join(run.folder, "spec", "startup"))
+
+
+def sample_folders(folder, bench, seed=None):
+    """Each sample's run folder by its number within its draw, with its corner, by the names that signoff gives them."""
+    root = os.path.join(folder, "spec", bench)
+    found = {}
+    for name in sorted(os.listdir(root)) if os.path.isdir(root) else []:
+        if match := re.fullmatch(r"(\S+)_sample_(\d+)", name):
+            found[int(match[2]) - (seed or 0) * SEED_STRIDE] = (match[1], os.path.join(root, name))
+    return found
+
+
+def last_line(lines, empty):
+    return next((line.strip() for line in reversed(lines or []) if line.strip()), empty)
+
+
+# what the start-up deck's checks line says where a check fails
+STARTUP_CHECKS = [("alive", "a unit current outside 0.6 to 1.6 uA"),
+                  ("bias_ok low before PD", "bias_ok high before PD fell"),
+                  ("high at end", "bias_ok not high at the end"),
+                  ("after settling", "bias_ok high before the currents had settled")]
+# the deck reads a bias_ok that never rose as rising at 1 s
+NEVER_ROSE_US = 1e5
+
+
+def startup_sample(folder):
+    """The sample's start-up time from its deck's log, or None and why the deck printed none."""
+    lines = read_lines(os.path.join(folder, "run.log"))
+    if lines is None:
+        return None, "no run log"
+    for line in lines:
+        if match := re.fullmatch(r"start_us = (\S+)\s*", line):
+            try:
+                return float(match[1]), ""
+            except ValueError:
+                raise RecordsError(f"{folder}/run.log: not a number: {line}") from None
+    checks = next((line for line in lines if line.startswith("checks:")), None)
+    if checks is None:
+        return None, f"the simulation failed: {last_line(lines, 'the run log is empty')}"
+    never = []
+    for case, prefix in (("after PD fell", "settled after PD:"), ("on the supply ramp", "settled after ramp start:")):
+        line = next((line for line in lines if line.startswith(prefix)), "")
+        if (match := re.search(r"bias_ok (\S+) us", line)) and float(match[1]) > NEVER_ROSE_US:
+            never.append(case)
+    faults = [text for label, text in STARTUP_CHECKS if re.search(rf"\b{label} 0\b", checks)
+              and not (never and label == "high at end")]
+    if never:
+        faults.insert(0, f"bias_ok never rose {' or '.join(never)}")
+    return None, ", ".join(faults) or "no start_us in the log"
+
+
+def startup_section(runs, samples, per_corner):
+    """Start-up time over each draw at each corner, and every sample that printed none."""
+    draws, silent = {}, []
+    for run in runs:
+        seed = draw_of(run.folder)
+        folders = sample_folders(run.folder, "startup", seed)
+        corners = sorted({corner for corner, _ in folders.values()})
+        if not corners:
+            corners = [os.path.basename(run.folder).removeprefix("startup.").removesuffix(f".seed{seed}")]
+        label = "fixed seeds" if seed is None else f"seed {seed}"
+        for corner in corners:
+            times = {}
+            for k in range(1, samples + 1):
+                at, folder = folders.get(k, (corner, None))
+                if at != corner:
+                    continue
+                value, reason = startup_sample(folder) if folder else (None, run.error or "no run")
+                if value is None:
+                    silent.append(f"{corner}, {label}, sample {k}: {reason}")
+                else:
+                    times[k] = value
+            draws.setdefault(corner, []).append((label, times))
+            heading = "start-up (us)" if seed is None else f"start-up, seed {seed} (us)"
+            per_corner.setdefault(corner, {})[heading] = times
+
+    rows = []
+    for corner, found in draws.items():
+        groups = [(label, list(times.values()), samples) for label, times in found]
+        if len(groups) > 1:
+            groups.append(("both draws", [value for _, values, _ in groups for value in values], samples * len(groups)))
+        for label, values, count in groups:
+            rows.append([corner, label, f"{len(values)} of {count}", number(min(values, default=math.nan)),
+                         number(max(values, default=math.nan))])
+    lines = ["## Start-up", "",
+             "The start-up bench is run over the fixed-seed samples at each corner, and over the second draw where "
+             "there is one. A sample woke where the bench printed start_us, which it does only once bias_ok has "
+             "risen both after PD falls and on the 10 us supply ramp, after the currents have settled, and stays "
+             "high. The time is the later of the two cases.", "",
+             table(["Corner", "Draw", "Woke", "Least (us)", "Greatest (us)"], rows), ""]
+    if silent:
+        lines += ["These samples never woke:", ""] + [f"- {part}" for part in silent] + [""]
+    else:
+        lines += ["Every sample woke.", ""]
+    return lines
 
 
 def tm01_section(run, tested, samples):
@@ -455,15 +563,164 @@ def tm01_section(run, tested, samples):
     return lines
 
 
+# Headroom sensor
+
+SENSOR_FIGURES = ["trip_v", "release_v", "knee_v", "trip_margin_mv"]
+SENSOR_ROWS = {"sensor_release": "release_v", "sensor_trip_margin": "trip_margin_mv"}
+# the specification's lowest AVDD, which the release must clear by the spread of the parts
+SUPPLY_LOW_V = 1.62
+RELEASE_SIGMAS = 4
+
+
+def post_figures(folder):
+    """The figures that a sample's post printed, or None and the reason that it printed none."""
+    post = os.path.join(folder, "post.log")
+    lines = read_lines(post)
+    if lines is None:
+        run_log = read_lines(os.path.join(folder, "run.log"))
+        if run_log is None:
+            return None, "no run"
+        return None, f"the simulation gave no waves: {last_line(run_log, 'the run log is empty')}"
+    figures = {}
+    for line in lines:
+        if match := re.fullmatch(r"([a-z_]+) = (\S+)\s*", line):
+            try:
+                value = float(match[2])
+            except ValueError:
+                raise RecordsError(f"{post}: not a number: {line}") from None
+            if not math.isfinite(value):
+                raise RecordsError(f"{post}: not finite: {line}")
+            figures[match[1]] = value
+    if not figures:
+        return None, last_line(lines, "post.log is empty")
+    if absent := [name for name in SENSOR_FIGURES if name not in figures]:
+        raise RecordsError(f"{post}: no figure {', '.join(absent)}")
+    return figures, ""
+
+
+def sensor_samples(run, corner, samples):
+    """Each sample's figures at a corner, or the reason it has none, checked against values.csv where it has them."""
+    judged = {(name, value["where"]): value["value"] for name in SENSOR_ROWS for value in run.values.get(name, [])}
+    found = {}
+    for k in range(1, samples + 1):
+        place = os.path.join(run.folder, "spec", "sensor", f"{corner}_sample_{k}")
+        if not os.path.isdir(place):
+            found[k] = None, run.error or "no run"
+            continue
+        figures, reason = post_figures(place)
+        found[k] = figures, reason
+        for name, figure in SENSOR_ROWS.items():
+            value = judged.get((name, f"{corner} sample {k}"))
+            if figures and value is not None and not math.isclose(value, figures[figure], rel_tol=1e-5, abs_tol=1e-6):
+                raise RecordsError(f"{place}: post.log gives {figure} = {figures[figure]:g}, values.csv {value:g}")
+    return found
+
+
+def volts(value):
+    return "n/a" if math.isnan(value) else f"{value:.4f}"
+
+
+def millivolts(value):
+    return "n/a" if math.isnan(value) else f"{value:.1f}"
+
+
+def sensor(folder, corners, samples, command):
+    run = Run(folder)
+    results = {corner: sensor_samples(run, corner, samples) for corner in corners}
+    drawn = drawn_cells(folder)
+    netlists = "the netlists that signoff chose"
+    if os.path.isdir(os.path.join(folder, "netlists")):
+        netlists = "the schematic netlists" + (f" except {', '.join(drawn)}, which is drawn and extracted" if drawn else "")
+
+    levels, conditions = [], []
+    for corner in corners:
+        measured = [figures for figures, _ in results[corner].values() if figures]
+        failed = samples - len(measured)
+        trips, releases, knees = ([figures[name] for figures in measured] for name in ("trip_v", "release_v", "knee_v"))
+        trip_mean, trip_sigma = spread(trips) if trips else (math.nan, math.nan)
+        release_mean, release_sigma = spread(releases) if releases else (math.nan, math.nan)
+        levels.append([corner, f"{len(measured)} of {samples}",
+                       volts(min(trips, default=math.nan)), volts(max(trips, default=math.nan)), volts(trip_mean),
+                       millivolts(trip_sigma * 1e3), volts(min(releases, default=math.nan)),
+                       volts(max(releases, default=math.nan)), volts(release_mean), millivolts(release_sigma * 1e3),
+                       volts(min(knees, default=math.nan)), volts(max(knees, default=math.nan))])
+        reach = release_mean + RELEASE_SIGMAS * release_sigma
+        room = (min(trips, default=math.nan) - max(knees, default=math.nan)) * 1e3
+
+        def verdict(holds):
+            if failed:
+                return f"no, {failed} of {samples} samples gave no figure"
+            return "yes" if holds else "no"
+
+        conditions.append([corner, volts(reach), verdict(reach < SUPPLY_LOW_V), millivolts(room), verdict(room > 0)])
+
+    rows = []
+    for name in SENSOR_ROWS:
+        row = run.rows.get(name)
+        if row is None:
+            rows.append([name, "", "failed: " + (run.error or f"the run judged no row {name}")])
+        else:
+            status = row["status"] + (f": {row['reason']}" if row["reason"] else "")
+            rows.append([name, f"{row['limit']} {row['unit']}", status])
+
+    lines = [
+        generated(command),
+        "",
+        "# Headroom sensor over mismatch",
+        "",
+        "The sensor's ok is read on a slow sweep of AVDD with PD low (`benches/sensor_sweep.sp`). AVDD is held at "
+        "1.98 V for 60 us, falls to 1.2 V over 0.8 ms, rises back over 0.8 ms and is held again, at every corner. The "
+        "trip is the AVDD at which ok falls and the release the AVDD at which it rises again. The knee is the AVDD at "
+        "which the current of a core cascode first falls 5 % below its value at the corner's own supply (1.8, 1.62 "
+        "and 1.98 V at tt, ss_cold and ff_hot), so a trip above the knee stops the timer while the core is still in "
+        "its operating region. The current is read through a 4 us running median, which drops the kick that "
+        "stage 2's hold gives the core's meter when bias_ok falls. A sample whose sensor never showed ok, gave "
+        "more than one edge each way, or whose bias_ok did not follow gives no figure.",
+        "",
+        f"Each corner runs the fixed-seed samples of `signoff sim benches/records.toml sensor --corner CORNER "
+        f"--samples {samples}`, made by `{command}` on {netlists}. Sigma is the sample standard deviation.",
+        "",
+        "## Levels",
+        "",
+        table(["Corner", "Samples", "Trip least (V)", "Trip greatest (V)", "Trip mean (V)", "Trip sigma (mV)",
+               "Release least (V)", "Release greatest (V)", "Release mean (V)", "Release sigma (mV)",
+               "Knee least (V)", "Knee greatest (V)"], levels),
+        "",
+        "## Conditions",
+        "",
+        f"The release must lie below {SUPPLY_LOW_V} V with {RELEASE_SIGMAS} sigma to spare, and the least trip above "
+        "the greatest knee. A corner at which any sample gave no figure does not hold either condition.",
+        "",
+        table(["Corner", f"Mean release + {RELEASE_SIGMAS} sigma (V)", f"Below {SUPPLY_LOW_V} V",
+               "Least trip - greatest knee (mV)", "Trip above knee"], conditions),
+        "",
+        "The run's own verdicts on its rows, which every sample must hold:",
+        "",
+        table(["Row", "Limit", "Status"], rows),
+        "",
+    ]
+    for corner in corners:
+        sample_rows = []
+        for k, (figures, reason) in results[corner].items():
+            if figures:
+                sample_rows.append([str(k), volts(figures["trip_v"]), volts(figures["release_v"]),
+                                    volts(figures["knee_v"]), millivolts(figures["trip_margin_mv"]), ""])
+            else:
+                sample_rows.append([str(k), "", "", "", "", f"failed: {reason}"])
+        header = ["Sample", "Trip (V)", "Release (V)", "Knee (V)", "Trip above knee (mV)", "Failure"]
+        lines += [f"## Samples at {corner}", "", table(header, sample_rows), ""]
+    return "\n".join(lines)
+
+
 def main(argv):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("record", choices=["crossings", "mismatch"])
+    parser.add_argument("record", choices=["crossings", "mismatch", "sensor"])
     parser.add_argument("runs", help="folder of the signoff sim out folders and their logs")
     parser.add_argument("output")
     parser.add_argument("--command", required=True, help="the command that made the runs, for the first line")
     parser.add_argument("--benches", default="", help="crossings: benches, in the table's order")
-    parser.add_argument("--corners", default="", help="crossings: corners, in the table's order")
-    parser.add_argument("--samples", type=int, default=30, help="mismatch: samples in each run")
+    parser.add_argument("--corners", default="", help="crossings, sensor: corners, in the table's order")
+    parser.add_argument("--samples", type=int, default=30, help="mismatch, sensor: samples in each run")
     parser.add_argument("--order", dest="runs_order", default="", help="mismatch: the runs' folder names in the table's order")
     arguments = parser.parse_args(argv[1:])
     try:
@@ -472,6 +729,10 @@ def main(argv):
             if not benches or not corners:
                 raise RecordsError("crossings needs --benches and --corners")
             text = crossings(arguments.runs, benches, corners, arguments.command)
+        elif arguments.record == "sensor":
+            if not arguments.corners.split():
+                raise RecordsError("sensor needs --corners")
+            text = sensor(arguments.runs, arguments.corners.split(), arguments.samples, arguments.command)
         else:
             text = mismatch(arguments.runs, arguments.samples, arguments.command, arguments.runs_order.split())
     except RecordsError as error:
