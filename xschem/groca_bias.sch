@@ -281,13 +281,13 @@ C {lab_pin.sym} 180 1430 0 1 {name=l183 sig_type=std_logic lab=rd}
 C {lab_pin.sym} 180 1400 0 1 {name=l184 sig_type=std_logic lab=AVDD}
 T {narrow replica cascode: its larger Vsg leaves MR1} 120 1445 0 0 0.2 0.2 {}
 T {less Vsd than the core's top sources, so it starves first} 120 1465 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 320 1400 0 0 {name=MR3a L=20 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 320 1400 0 0 {name=MR3a L=15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 340 1370 0 1 {name=l185 sig_type=std_logic lab=rd}
 C {lab_pin.sym} 300 1400 2 0 {name=l186 sig_type=std_logic lab=rd}
 C {lab_pin.sym} 340 1430 0 1 {name=l187 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 340 1400 0 1 {name=l188 sig_type=std_logic lab=VSS}
-T {replica diode, two W2 L20 units (MR3a, MR3b)} 280 1445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 480 1400 0 0 {name=MR4a L=20 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {replica diode, two W1.5 L15 units (MR3a, MR3b)} 280 1445 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 480 1400 0 0 {name=MR4a L=15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 500 1370 0 1 {name=l189 sig_type=std_logic lab=sn}
 C {lab_pin.sym} 460 1400 2 0 {name=l190 sig_type=std_logic lab=rd}
 C {lab_pin.sym} 500 1430 0 1 {name=l191 sig_type=std_logic lab=VSS}
@@ -421,17 +421,17 @@ C {lab_pin.sym} 820 -350 0 1 {name=l1045 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 780 -320 2 0 {name=l1046 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 820 -290 0 1 {name=l1047 sig_type=std_logic lab=nr}
 C {lab_pin.sym} 820 -320 0 1 {name=l1048 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 960 1400 0 0 {name=MR3b L=20 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 960 1400 0 0 {name=MR3b L=15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 980 1370 0 1 {name=l1049 sig_type=std_logic lab=rd}
 C {lab_pin.sym} 940 1400 2 0 {name=l1050 sig_type=std_logic lab=rd}
 C {lab_pin.sym} 980 1430 0 1 {name=l1051 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 980 1400 0 1 {name=l1052 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1120 1400 0 0 {name=MR4b L=20 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1120 1400 0 0 {name=MR4b L=15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1140 1370 0 1 {name=l1053 sig_type=std_logic lab=sn}
 C {lab_pin.sym} 1100 1400 2 0 {name=l1054 sig_type=std_logic lab=rd}
 C {lab_pin.sym} 1140 1430 0 1 {name=l1055 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1140 1400 0 1 {name=l1056 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1280 1400 0 0 {name=MR4c L=20 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1280 1400 0 0 {name=MR4c L=15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1300 1370 0 1 {name=l1057 sig_type=std_logic lab=sn}
 C {lab_pin.sym} 1260 1400 2 0 {name=l1058 sig_type=std_logic lab=rd}
 C {lab_pin.sym} 1300 1430 0 1 {name=l1059 sig_type=std_logic lab=VSS}
