@@ -443,3 +443,70 @@ under a degree of phase margin, since the loop crosses over near 7.5 kHz.
      - ``make mismatch`` and ``make mismatch SEED=2`` in ``doc/mismatch.md``, core extracted:
        |mean| + 3 sigma over both draws of 30 is 36.6, 43.2 and 51.7 uV at tt, ss_cold and
        ff_hot, against a budget of 70 uV
+
+The sensor over mismatch
+------------------------
+
+The landing of the three changes was then tried as a review would: its CI run, the netlists, the
+waveforms of the sign-off benches, and runs that the project had not made (shallow AVDD dips to
+1.50 and 1.40 V, PD pulses, overload, an ECG slice against the model, the offset bench over 30
+samples of another draw at each corner). The hold, the dips, the PD pulses, the overload, the ECG
+slice and the offset's margin held. Four cases did not.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 16
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-41
+     - Over 30 samples of a draw never run before, at ss_cold, 4 parts never wake: the sensor
+       node sn stays near 1.09 V (not ok) at 1.62 V, the timer is held cleared, bias_ok and
+       READY never rise. The comparison of the replica with 0.93 of a unit, through small
+       devices, leaves about 1.5 sigma of its own mismatch. The start-up bench over its own 30
+       samples finds bias_ok never rising in 7 parts at ss_cold, 2 at tt and 1 at ff_hot.
+     - serious
+     - The comparison moved to where the replica has lost a third of its current (MR3, two
+       W1.5 L15 units, mirrored onto three against one unit), where its current falls a percent
+       every 6 mV of AVDD instead of 17. MR1 and MR5 are one geometry, W8 L8, and the replica
+       cascode is W1.2 L12. The beta multiplier went from K = 4 to K = 16, which halves the unit
+       current's spread, since that spread moved the sensor about 3 mV per percent. Over 30
+       samples (slow sweeps, core extracted) the mean release plus 4 sigma is 1.567, 1.556 and
+       1.605 V at tt, ss_cold and ff_hot, and the least trip lies 50, 32 and 96 mV above the
+       greatest knee of the core's cascode branch (note on the sensor's mismatch). Mirror units
+       of W2 L20 slowed READY's fall in the AVDD dip to 2.1 us at ss_cold (note on the sensor
+       after a dip).
+     - ``make sensor`` in ``doc/sensor.md``; own row startup_mismatch (start-up bench over 30
+       samples at ss_cold) in CI; the start-up bench over both draws of 30 at every corner in
+       ``doc/mismatch.md``
+   * - DR-42
+     - vcasp sits at 0.060 V at ss_cold (0.139 V at tt, 0.241 V at ff_hot): its generator's
+       sink is in triode, so the cascodes' gates, the replica's among them, are set by VSS.
+     - minor
+     - Kept, with the reason in the note on vcasp on the rail: at 1.62 V and ss_cold the
+       core's top sources keep 0.32 V of Vsd against a Vdsat of 0.13 V and its tighter cascode
+       0.42 V against 0.07 V. A generator that sets vcasp at every corner took Vsd from the top
+       sources at every corner, moved the offset's DC residue at ff_hot by 7 uV and its spread
+       by about 15 %, and cut the offset's supply dependence there by only a fifth.
+     - ``make headroom`` in ``doc/bias_headroom.md``; ``make ramp``; ``make mismatch``
+   * - DR-43
+     - groca_core's 108.6 x 162.9 um outline holds about 4 000 um2 of device cells, and about a
+       third of its 5 um tiles are empty, so in a hard macro the outline wastes area.
+     - minor
+     - Compact the core's outline when the macro is floorplanned, or give the floorplan a
+       reason for it, and give each block's utilisation beside its area.
+     - open: the macro's area figure and the layout table in the README
+   * - DR-44
+     - CLK stops while PD is low (gated by the SoC, or lost): with CLK stopped at 352 us in four
+       mismatch samples at tt, the choppers freeze in one phase, OUT moves 51 to 198 mV from
+       VREF (the unchopped offset, 0.5 to 2 mV at the input) and READY stays high, since the
+       controller cannot count without its clock.
+     - minor
+     - The datasheet requires CLK to run whenever PD is low, and says what OUT and READY do if
+       it stops. A clock-loss detector (a capacitor that each CLK edge resets, read by a
+       Schmitt, which drops READY and holds stage 2 within about 20 us of the last edge) is
+       planned as a mode beyond the specification.
+     - the datasheet; open: the clock-loss detector, in ``signoff/pending``
