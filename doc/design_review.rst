@@ -252,10 +252,18 @@ each run on the drawn core.
      - serious
      - bias_ok knows the supply: the timer runs only while a replica headroom sensor shows the
        bias branches in their operating region, and is cleared as soon as they leave it (DR-35
-       to DR-37). On the 1 ms ramp and the AVDD dip READY now comes after OUT has settled at
-       every corner. On the 10 ms ramp at ff_hot it still does not, because OUT follows AVDD by
-       about 4 mV/V below the supply's level; that stands in ``signoff/pending``.
-     - ``make ramp``, recorded in ``doc/ramp.md`` (1 ms and 10 ms ramps, AVDD dip); startup bench
+       to DR-37). On the first attempt the 10 ms ramp at ff_hot still showed READY 503 us
+       before OUT had settled, because OUT follows AVDD below its level through the lower
+       mirror's I R level shift (note on the 10 ms ramp). With the sensor resized for its
+       mismatch (DR-41), which releases at 1.55 V at ff_hot, READY comes after OUT has settled
+       on both ramps at every corner: 117, 91 and 127 us after it on the 1 ms ramp and 122, 98
+       and 108 us on the 10 ms ramp at tt, ss_cold and ff_hot. In the AVDD dip READY falls
+       1.3, 1.5 and 1.1 us after AVDD starts to fall and rises again 116, 91 and 136 us after
+       OUT has settled. The margin at ff_hot on the 10 ms ramp rests on the release: a part
+       releasing under about 1.527 V, 1.7 sigma low, would show READY first. That stands in
+       ``signoff/pending`` (ramp_ready_mismatch) until the drift itself is cut.
+     - ``make ramp`` on the circuit of 8a7f824, recorded in ``doc/ramp.md`` (1 ms and 10 ms
+       ramps, AVDD dip, schematic with the core extracted); startup bench
    * - DR-26
      - With AVDD at 0 V and VREF at 0.9 V, the macro takes 92 to 633 uA from VREF into AVDD
        through forward-biased junctions.
@@ -478,10 +486,10 @@ slice and the offset's margin held. Four cases did not.
        1.605 V at tt, ss_cold and ff_hot, and the least trip lies 50, 32 and 96 mV above the
        greatest knee of the core's cascode branch (note on the sensor's mismatch). Mirror units
        of W2 L20 slowed READY's fall in the AVDD dip to 2.1 us at ss_cold (note on the sensor
-       after a dip).
+       after a dip); at W1.5 L15 it falls in 1.3, 1.5 and 1.1 us at tt, ss_cold and ff_hot.
      - ``make sensor`` in ``doc/sensor.md``; own row startup_mismatch (start-up bench over 30
        samples at ss_cold) in CI; the start-up bench over both draws of 30 at every corner in
-       ``doc/mismatch.md``
+       ``doc/mismatch.md``; ``make ramp`` (the dip) in ``doc/ramp.md``
    * - DR-42
      - vcasp sits at 0.060 V at ss_cold (0.139 V at tt, 0.241 V at ff_hot): its generator's
        sink is in triode, so the cascodes' gates, the replica's among them, are set by VSS.

@@ -4,7 +4,7 @@ groca is a chopper-stabilized ECG amplifier, delivered as a hard macro on SKY130
 
 The amplifier is a non-inverting stage around a two-stage chopped op-amp. The first stage chops its input (CH1), its folding nodes (CH2) and its lower mirror (CH3) at 120 kHz, so the offset and flicker noise of the input pair, its top current sources and the lower mirror are moved out of the band. The PMOS cascodes stay unchopped and are sized for their share of the residual offset. A common-source stage with Miller compensation drives OUT, and two res_high_po unit arrays set the gain to exactly 1 + 99.
 
-In power-down every bias is clamped and the controller is held in reset. Stage 2 is held at its operating point from then until the controller releases it, two CLK edges after the bias is good: a transmission gate ties OUT to VREF and out1 sits on a replica of the common-source device, so the Miller capacitor already holds its running voltage at release. OUT therefore never leaves its range at wake-up, and it only has to settle by the signal itself. The bias's ready signal waits for a replica headroom sensor, which shows the core's tightest branch in its operating region, so the controller releases the amplifier only once the supply can carry it, and holds it again (READY low) when AVDD dips.
+In power-down every bias is clamped and the controller is held in reset. Stage 2 is held at its operating point from then until the controller releases it, two CLK edges after the bias is good: a transmission gate ties OUT to VREF and out1 sits on a replica of the common-source device, so the Miller capacitor already holds its running voltage at release. OUT therefore never leaves its range at wake-up, and it only has to settle by the signal itself. The bias's ready signal waits for a replica headroom sensor, which shows the core's tightest branch in its operating region, so the controller releases the amplifier only once the supply can carry it, and holds it again (READY low) when AVDD dips. The sensor compares the replica, starved to two thirds of its current, with one unit through matched devices, so it releases below 1.62 V in every part with 4 sigma to spare.
 
 ```
              +--- groca_inmux ---+           +------------------ groca_amp ------------------+
@@ -73,7 +73,7 @@ The rows of the logic bench, the reset test and the flow run at one corner, sinc
 
 The records that are too long for CI are in `doc/`, each made by its make target with the core extracted. Over two draws of 30 samples at each corner (`doc/mismatch.md`, `make mismatch` and `make mismatch SEED=2`) the residual offset has |mean| + 3 sigma of 36.6 uV at tt, 43.2 uV at ss_cold and 51.7 uV at ff_hot, against the design budget of 70 uV and the specification's 100 uV, and its worst samples are -33.3, -38.5 and -44.3 uV. The worst ripple there is 41.4, 35.0 and 52.0 mVpp. That record was made on commit 6511fd0, with the larger cascodes and the hold mended but before the headroom sensor and the wider vcasp feed, which leave the operating point as it was: the nominal offset of this CI run is -15.9, -14.1 and -27.6 uV against -17.4, -16.8 and -28.7 uV in the record. Most of the mean is systematic and comes from the cascodes at L = 6 (see the design note on it). The gain, TM=10 gain and TM=01 records were not made again for this design. On commit b123801 (`doc/mismatch.md` of that commit) the gain spread with a sigma of 0.004 dB, the TM=10 gain with 0.008 dB, and the TM=01 reading differed from the normal-mode offset by 0.13 uV on average. The split of the residual offset by device group at ss_cold (`doc/offset_breakdown.md`, made before the change) put three quarters of its variance on the unchopped cascodes.
 
-The supply records (`doc/ramp.md`, made on the circuit of commit d93c3cd) show READY rising 87 to 117 us after OUT has settled on a 1 ms ramp of AVDD and DVDD with PD low at every corner, and 122 us (tt) and 96 us (ss_cold) after it on a 10 ms ramp. At ff_hot on the 10 ms ramp READY rose 503 us before OUT had entered its 1 % band. The sensor had let the timer run at 1.46 V and the amplifier worked, but OUT still followed AVDD by about 4 mV/V (40 uV/V at the input), and 1 % of the final step is 1 mV, so OUT was only in its band once AVDD passed about 1.6 V. This stands in `signoff/pending`. After a dip of AVDD to 1.2 V for 20 us while running, READY falls 0.8 to 1.0 us after AVDD leaves its level and rises again 89 to 136 us after OUT has settled, at every corner. The crossings of the specification's ranges (`doc/crossings.md`) were made before these changes and were not made again. On the model at each corner's parameters (`make model-records`), the gain is linear over +/-4 mV by construction (`doc/model_linearity.md`) and a 2 s output spectrum gives an in-band noise within 0.6 % of the estimate the model was sized from (`doc/model_spectrum.md`). Those records use the parameters before this change.
+The supply records (`doc/ramp.md`, `make ramp` on the circuit of commit 8a7f824) show READY rising after OUT has settled on both ramps of AVDD and DVDD with PD low at every corner: 117, 91 and 127 us after it on a 1 ms ramp and 122, 98 and 108 us after it on a 10 ms ramp, at tt, ss_cold and ff_hot. After a dip of AVDD to 1.2 V for 20 us while running, READY falls 1.3, 1.5 and 1.1 us after AVDD leaves its level and rises again 91 to 136 us after OUT has settled. On the 10 ms ramp at ff_hot the margin rests on the headroom sensor's release (1.548 V in that run), since OUT still follows AVDD by about 0.9 mV between 1.59 and 1.98 V: a part whose sensor releases under about 1.527 V, 1.7 sigma low, would raise READY before OUT has settled. The ramps have not been run over mismatch, and that case stands in `signoff/pending`. The sensor itself (`doc/sensor.md`, `make sensor`, 30 samples at each corner) releases at 1.490 to 1.578 V and trips at 1.473 to 1.563 V, with a sigma of 12.5 to 13.7 mV; its mean release plus 4 sigma is 1.567, 1.556 and 1.605 V, below 1.62 V at every corner, and its least trip lies 32 to 96 mV above the knee of the core's cascode branch. `doc/bias_headroom.md` (`make headroom`) gives the Vds - Vdsat of every device that sets a bias node at the three corners. The crossings of the specification's ranges (`doc/crossings.md`) were made before these changes and were not made again. On the model at each corner's parameters (`make model-records`), the gain is linear over +/-4 mV by construction (`doc/model_linearity.md`) and a 2 s output spectrum gives an in-band noise within 0.6 % of the estimate the model was sized from (`doc/model_spectrum.md`). Those records use the parameters before this change.
 
 The datasheet (`doc/datasheet.md`) gives the pins, the electrical characteristics at each corner, the power-up sequence and READY's timing, the production tester's offset and gain procedures, the model's parameters and the main curves.
 
@@ -98,7 +98,7 @@ Both commands set up what they need on a fresh machine (a Python venv under `bui
 
 The model bench (`benches/model.py`, run by signoff at each corner) simulates the loop, the chopped amplifier released from its hold and the noise estimate on the corner's netlists, writes the model's parameters, runs the model's wake-up in Icarus and the transistor wake-up of the whole macro, and prints the difference. `make model-params` keeps its parameter files in `model/params/` for SoC simulations. The controller has a self-checking testbench around the model and a reset test (`benches/logic.sh`), and `make flow` runs it through the stock OpenROAD flow for sky130hd and times the routed result at the slow and fast corners with a 5 % derate (`flow/run.sh`).
 
-The records that are too long for CI are make targets that write their tables into `doc/`, failures included: `make crossings` (each block's shortest bench at the three crossings of the specification's ranges), `make mismatch` (30 samples of the gain, TM=10 gain and offset benches, and the TM=01 offset beside the offset over the same samples; `SEED=N` adds the offset at every corner over another draw of 30 and pools both draws), `make offset-breakdown` (the residual offset of a few samples at ss_cold split by device group), `make ramp` (1 ms and 10 ms supply ramps with PD low, and a dip of AVDD to 1.2 V while running), and, on the model at each corner's parameters, `make model-records` (the gain over the input range in 0.1 mV steps and a 2 s output spectrum with noise and ripple). `make wake-plot` draws the datasheet's wake-up plot from the last `signoff run`. The transistor records run through `benches/records.toml`, a configuration outside `signoff/` that includes the sign-off one and adds the crossing corners, so CI never runs them. `make mismatch JOBS=6` takes about two hours on 6 cores, and `make ramp` about an hour on 3 cores.
+The records that are too long for CI are make targets that write their tables into `doc/`, failures included: `make crossings` (each block's shortest bench at the three crossings of the specification's ranges), `make mismatch` (30 samples of the gain, TM=10 gain, offset and start-up benches, and the TM=01 offset beside the offset over the same samples; `SEED=N` adds the offset and the start-up at every corner over another draw of 30 and pools both draws; `MISMATCH_RUNS`, `OFFSET_CORNERS` and `STARTUP_CORNERS` pick the runs), `make sensor` (the headroom sensor's trip and release on a slow AVDD sweep over 30 samples at each corner, beside the core branch's knee), `make headroom` (Vgs - Vth and Vds - Vdsat of every device in the bias at the start-up bench's settled point), `make offset-breakdown` (the residual offset of a few samples at ss_cold split by device group), `make ramp` (1 ms and 10 ms supply ramps with PD low, and a dip of AVDD to 1.2 V while running), and, on the model at each corner's parameters, `make model-records` (the gain over the input range in 0.1 mV steps and a 2 s output spectrum with noise and ripple). `make wake-plot` draws the datasheet's wake-up plot from the last `signoff run`. The transistor records run through `benches/records.toml`, a configuration outside `signoff/` that includes the sign-off one and adds the crossing corners, so CI never runs them. `make mismatch JOBS=6` takes about two hours on 6 cores, and `make ramp` about an hour on 3 cores.
 
 ## Repository
 

@@ -6,7 +6,7 @@ Each corner of each record is one run of its deck (`benches/ramp.sp`, `benches/r
 
 Note that the controller's inputs pass d_cosim bridges whose threshold is half the final DVDD, so on a ramp the controller sees nothing before the middle of the ramp. Real logic would start at a lower DVDD, so where bias_ok is already high there the release comes earlier in silicon.
 
-The runs were made on the circuit of commit d93c3cd. The 10 ms ramps at ss_cold and ff_hot were made again, each by `signoff sim benches/records.toml ramp_slow --corner CORNER`, once the deck saved only the vectors that the measurement reads: in the first `make ramp` the ss_cold run ran out of memory and the ff_hot run was stopped (see the design note on the 10 ms ramp).
+The runs were made on the circuit of commit 8a7f824, by one `make ramp JOBS=3`.
 
 ## 1 ms supply ramp
 
@@ -14,9 +14,9 @@ AVDD and DVDD rise together from 0 V to the corner's level over 1 ms, with PD lo
 
 | Corner | Bias settled (us) | bias_ok rises (us) | Release (us) | Chopping starts (us) | OUT settled, from the ramp's end (us) | READY rises (us) | READY after OUT settled (us) | OUT highest (V) | OUT lowest (V) | READY as required |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 786.2 | 820.1 | 826.7 | 830.8 | -90.5 | 1026.7 | 117.1 | 0.9989 | 0.8946 | yes |
-| ss_cold | 871.6 | 930.3 | 935.0 | 939.2 | 48.0 | 1135.0 | 87.0 | 0.9990 | 0.8930 | yes |
-| ff_hot | 719.9 | 741.7 | 747.5 | 751.7 | -167.7 | 947.5 | 115.2 | 0.9977 | 0.8938 | yes |
+| tt | 770.5 | 850.6 | 855.8 | 860.0 | -60.9 | 1055.8 | 116.8 | 0.9990 | 0.8945 | yes |
+| ss_cold | 867.2 | 945.8 | 951.7 | 955.8 | 61.2 | 1151.7 | 90.5 | 0.9993 | 0.8929 | yes |
+| ff_hot | 692.8 | 787.8 | 793.3 | 797.5 | -133.2 | 993.3 | 126.6 | 0.9975 | 0.8937 | yes |
 
 ## 10 ms supply ramp
 
@@ -24,9 +24,9 @@ AVDD and DVDD rise together from 0 V to the corner's level over 10 ms, with PD l
 
 | Corner | Bias settled (us) | bias_ok rises (us) | Release (us) | Chopping starts (us) | OUT settled, from the ramp's end (us) | READY rises (us) | READY after OUT settled (us) | OUT highest (V) | OUT lowest (V) | READY as required |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 7836.4 | 8104.1 | 8110.0 | 8114.2 | -1811.7 | 8310.0 | 121.7 | 0.9989 | 0.8946 | yes |
-| ss_cold | 8687.7 | 9126.8 | 9135.0 | 9139.2 | -761.2 | 9335.0 | 96.3 | 0.9991 | 0.8930 | yes |
-| ff_hot | 7173.6 | 7363.0 | 7368.3 | 7372.5 | -1928.7 | 7568.3 | -503.0 | 0.9977 | 0.8938 | no: READY rose 503.0 us before OUT settled |
+| tt | 7676.4 | 8409.4 | 8414.2 | 8418.3 | -1508.0 | 8614.2 | 122.1 | 0.9991 | 0.8945 | yes |
+| ss_cold | 8641.4 | 9290.8 | 9297.5 | 9301.7 | -600.3 | 9497.5 | 97.8 | 0.9993 | 0.8929 | yes |
+| ff_hot | 6898.2 | 7820.4 | 7826.7 | 7830.8 | -2081.5 | 8026.7 | 108.2 | 0.9975 | 0.8937 | yes |
 
 ## AVDD dip while running
 
@@ -34,6 +34,6 @@ The amplifier wakes with 1 mV at INP and READY rises. At 300 us AVDD alone falls
 
 | Corner | READY falls (us) | bias_ok falls (us) | bias_ok back (us) | OUT settled (us) | READY back (us) | READY after OUT settled (us) | OUT highest (V) | OUT lowest (V) | READY as required |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0.9 | 0.9 | 32.9 | 122.4 | 237.5 | 115.1 | 0.9989 | 0.8953 | yes |
-| ss_cold | 0.8 | 0.8 | 40.7 | 157.2 | 245.8 | 88.6 | 0.9990 | 0.8978 | yes |
-| ff_hot | 1.0 | 1.0 | 28.4 | 97.1 | 233.3 | 136.2 | 0.9977 | 0.8940 | yes |
+| tt | 1.3 | 1.3 | 32.9 | 121.5 | 237.5 | 115.9 | 0.9990 | 0.8953 | yes |
+| ss_cold | 1.5 | 1.5 | 40.2 | 154.4 | 245.8 | 91.4 | 0.9993 | 0.8978 | yes |
+| ff_hot | 1.1 | 1.1 | 28.7 | 97.6 | 233.3 | 135.7 | 0.9975 | 0.8940 | yes |
