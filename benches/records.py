@@ -324,7 +324,7 @@ def same_sample(folder, corner, sample, offset_uv):
     return same, seed, gap
 
 
-def mismatch(runs, samples, command, order=()):
+def mismatch(runs, samples, command, order=(), note=""):
     names = sorted(name.removesuffix(".log") for name in os.listdir(runs) if name.endswith(".log"))
     if not names:
         raise RecordsError(f"{runs}: no run logs")
@@ -379,6 +379,10 @@ def mismatch(runs, samples, command, order=()):
         "missed are the run's own verdict, which every sample must hold. Worst is the sample closest to its "
         f"limit, and sigma is the sample standard deviation. {netlist_sentence(netlists, 'The status names the netlist of each row')}",
         "",
+    ]
+    if note:
+        lines += [note, ""]
+    lines += [
         table(["Row", "Corner", "Limit", "Samples", "Worst", "Mean", "Sigma", "Status"], summary),
         "",
     ]
@@ -722,6 +726,7 @@ def main(argv):
     parser.add_argument("--corners", default="", help="crossings, sensor: corners, in the table's order")
     parser.add_argument("--samples", type=int, default=30, help="mismatch, sensor: samples in each run")
     parser.add_argument("--order", dest="runs_order", default="", help="mismatch: the runs' folder names in the table's order")
+    parser.add_argument("--note", default="", help="mismatch: a paragraph on how the runs were made, where it differs")
     arguments = parser.parse_args(argv[1:])
     try:
         if arguments.record == "crossings":
@@ -734,7 +739,8 @@ def main(argv):
                 raise RecordsError("sensor needs --corners")
             text = sensor(arguments.runs, arguments.corners.split(), arguments.samples, arguments.command)
         else:
-            text = mismatch(arguments.runs, arguments.samples, arguments.command, arguments.runs_order.split())
+            text = mismatch(arguments.runs, arguments.samples, arguments.command, arguments.runs_order.split(),
+                            arguments.note)
     except RecordsError as error:
         print(f"records.py: {error}", file=sys.stderr)
         return 1

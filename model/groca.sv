@@ -9,19 +9,19 @@
 // parameters at tt, and benches/model.py writes them for each corner from block runs.
 module groca #(
     parameter real    GAIN            = 99.95,   // closed loop, V/V
-    parameter real    TAU_US          = 17.58,   // chopped loop's settling time constant
-    parameter real    RELEASE_LEAD_US = 0.29,    // start of the settling before release (< 0: after)
-    parameter real    SLEW_V_PER_US   = 0.205,
+    parameter real    TAU_US          = 17.39,   // chopped loop's settling time constant
+    parameter real    RELEASE_LEAD_US = 0.27,    // start of the settling before release (< 0: after)
+    parameter real    SLEW_V_PER_US   = 0.208,
     parameter real    OUT_MIN_V       = 0.003,
     parameter real    OUT_MAX_V       = 1.796,
-    parameter real    OFFSET_UV       = -16.5,   // residual input offset
-    parameter real    RIPPLE_MVPP     = 4.40,    // at the chopper frequency, CLK / 2
-    parameter real    NOISE_NV_RTHZ   = 34.00,   // input density, white in the band
-    parameter real    BIAS_OK_US      = 15.89,   // PD falling to bias_ok
+    parameter real    OFFSET_UV       = -15.3,   // residual input offset
+    parameter real    RIPPLE_MVPP     = 4.56,    // at the chopper frequency, CLK / 2
+    parameter real    NOISE_NV_RTHZ   = 33.76,   // input density, white in the band
+    parameter real    BIAS_OK_US      = 16.19,   // PD falling to bias_ok
     parameter real    TAP_RATIO       = 1.0 / 900.0,
     parameter real    SUPPLY_MIN_V    = 1.62,
-    parameter real    RUN_UA          = 35.03,
-    parameter real    POWERDOWN_NA    = 0.20,
+    parameter real    RUN_UA          = 35.09,
+    parameter real    POWERDOWN_NA    = 0.22,
     parameter integer SEED            = 1,
     parameter real    STEP_NS         = 20.0,
     parameter real    NOISE_STEP_NS   = 2000.0

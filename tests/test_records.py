@@ -166,6 +166,12 @@ def test_mismatch_rows_in_the_given_order():
     assert text.index("| offset | tt |") < text.index("| gain_mismatch | tt |")
 
 
+def test_mismatch_note_stands_before_the_table():
+    text = records.mismatch(os.path.join(CASES, "mismatch"), 3, "make mismatch", note="Made in two parts.")
+    assert text.index("Made in two parts.") < text.index("| Row | Corner |")
+    assert "Made in two parts." not in records.mismatch(os.path.join(CASES, "mismatch"), 3, "make mismatch")
+
+
 def second_draw(runs, values=(-40.0, 10.0, 25.0)):
     """offset.tt copied as a seed-2 run of the offset bench alone, with other values."""
     shutil.copytree(runs / "offset.tt", runs / "offset.tt.seed2")
