@@ -32,46 +32,47 @@ In power-down every bias is clamped and the controller is held in reset. Stage 2
 
 ## Results
 
-Every figure below comes from the CI run of commit e5ff819: `.ci/run` on a clean clone with an empty HOME, which runs pytest and `signoff run` on every configuration in `signoff/`. It took 22 min 24 s on 8 cores, with two 10 ms ramp records running beside it for most of that time. The same command on a clean clone of 8fe3e5e, which changes only docs, record scripts and the model's default parameters, took 19 min 17 s on an otherwise idle machine with the same verdicts (29 of 29 rows of groca). The verdict was SIGNOFF PASS for `groca` and `groca_core`, and SIGNOFF OPEN for the six configurations of the blocks and the macro that are not drawn yet (groca_bias, groca_stage2, groca_feedback, groca_divider, groca_inmux and groca_macro), whose rows stand in `signoff/pending`. In the groca run the core is extracted from its layout (capacitance only) and every other block is simulated from its schematic. Note that signoff's own table labels those rows "on the schematic", although the run's netlists folder holds the core as extracted by Magic. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, resistors and MIM high) and ff_hot (ff, 1.98 V, 85 C, resistors and MIM low). Rows with 10 samples are the fixed-seed mismatch run at tt, given as the range or the worst sample. The noise figure is an estimate from .noise, since ngspice has no periodic noise analysis.
+Every figure below comes from the CI run of commit 185fe89: `.ci/run` on a clean clone with an empty HOME, which runs pytest and `signoff run` on every configuration in `signoff/`. It took 19 min 39 s on 8 cores, alone on the machine. The verdict was SIGNOFF PASS for `groca` (30 of 30 rows, faults 3 of 3) and `groca_core`, and SIGNOFF OPEN for the six configurations of the blocks and the macro that are not drawn yet (groca_bias, groca_stage2, groca_feedback, groca_divider, groca_inmux and groca_macro), whose rows stand in `signoff/pending`. In the groca run the core is extracted from its layout (capacitance only) and every other block is simulated from its schematic. Note that signoff's own table labels those rows "on the schematic", although the run's netlists folder holds the core as extracted by Magic. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, resistors and MIM high) and ff_hot (ff, 1.98 V, 85 C, resistors and MIM low). Rows with 10 samples are the fixed-seed mismatch run at tt, given as the range or the worst sample, and startup_mismatch is the fixed-seed run of 30 samples at ss_cold. The noise figure is an estimate from .noise, since ngspice has no periodic noise analysis.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| noise: input noise, 0.5 to 250 Hz (estimate) | at most 1.0 uVrms | 0.537 | 0.573 | 0.539 |
-| noise_stretch | at most 0.6 uVrms (stretch) | 0.537 | 0.573 | 0.539 |
-| offset: residual input offset, 10 samples | within +/-100 uV | -20.3 to 4.2 |  |  |
-| ripple: chopper ripple at OUT | at most 80 mVpp | 4.4 | 6.2 | 4.1 |
-| ripple_mismatch, 10 samples | at most 80 mVpp | 26.3 |  |  |
-| ripple_stretch, 10 samples | at most 30 mVpp (stretch) | 26.3 |  |  |
+| noise: input noise, 0.5 to 250 Hz (estimate) | at most 1.0 uVrms | 0.533 | 0.566 | 0.539 |
+| noise_stretch | at most 0.6 uVrms (stretch) | 0.533 | 0.566 | 0.539 |
+| offset: residual input offset, 10 samples | within +/-100 uV | -29.1 to -5.2 |  |  |
+| ripple: chopper ripple at OUT | at most 80 mVpp | 4.6 | 6.4 | 4.0 |
+| ripple_mismatch, 10 samples | at most 80 mVpp | 28.7 |  |  |
+| ripple_stretch, 10 samples | at most 30 mVpp (stretch) | 28.7 |  |  |
 | gain: external 1 mV step | 39.8 to 40.2 dB | 39.991 | 39.990 | 39.984 |
 | gain_testmode: TM=10 step | 39.8 to 40.2 dB | 39.992 | 39.995 | 39.985 |
-| wake: PD falling to OUT within 1 % | at most 250 us | 106.6 | 141.4 | 81.3 |
-| model_wake: model against transistors | at most 20 % | 0.21 | 0.19 | 0.42 |
+| wake: PD falling to OUT within 1 % | at most 250 us | 105.7 | 138.6 | 81.8 |
+| model_wake: model against transistors | at most 20 % | 0.18 | 0.12 | 0.44 |
 | ready: READY after PD falling | at most 250 us | 221.7 | 230.0 | 217.5 |
-| ready_after_settle: READY after OUT settled | at least 0 us | 115.1 | 88.6 | 136.2 |
-| supply_current: AVDD, running | at most 60 uA at tt | 35.0 |  |  |
-| powerdown_current: AVDD, PD high | at most 0.5 uA | 0.0002 | 0.0002 | 0.0008 |
+| ready_after_settle: READY after OUT settled | at least 0 us | 115.9 | 91.4 | 135.7 |
+| supply_current: AVDD, running | at most 60 uA at tt | 35.1 |  |  |
+| powerdown_current: AVDD, PD high | at most 0.5 uA | 0.0002 | 0.0002 | 0.0009 |
 | function_tt: gain over +/-4 mV, controller acting | 39.8 to 40.2 dB at tt | 39.991 |  |  |
 | function: the same at every corner | 39.8 to 40.2 dB | 39.991 | 39.990 | 39.984 |
 | range_high: OUT highest, +4 mV | at most 1.4 V | 1.299 | 1.299 | 1.297 |
 | range_low: OUT lowest, -4 mV | at least 0.4 V | 0.495 | 0.493 | 0.494 |
 | stability: phase margin, either chopper phase | at least 60 deg | 89.1 | 89.1 | 89.0 |
-| startup: bias within 5 % after PD falling or a 10 us supply ramp | at most 25 us | 14.1 | 16.4 | 12.2 |
+| startup: bias within 5 % after PD falling or a 10 us supply ramp | at most 25 us | 14.3 | 17.0 | 12.5 |
+| startup_mismatch: the same over 30 samples, bias_ok rising in every part (own row) | at most 25 us |  | 16.5 to 17.8 |  |
 | logic_bench: failed checks of the controller bench around the model | 0 | 0 |  |  |
 | logic_reset: unknown outputs after reset | 0 | 0 |  |  |
 | flow_route: violations of the routed controller | 0 | 0 |  |  |
 | flow_setup: worst setup slack, slow and fast, 5 % derate | at least 0 ns | 2497.765 |  |  |
 | flow_hold: worst hold slack, slow and fast, 5 % derate | at least 0 ns | 0.115 |  |  |
 | ready_tm_change: READY falling after a TM change (own row) | at most 100 ns | 1.4 | 1.8 | 1.3 |
-| wake_out_high: OUT highest through the wake (own row) | at most 1.4 V | 0.999 | 0.999 | 0.998 |
+| wake_out_high: OUT highest through the wake (own row) | at most 1.4 V | 0.999 | 0.999 | 0.997 |
 | wake_out_low: OUT lowest through the wake (own row) | at least 0.4 V | 0.895 | 0.893 | 0.894 |
-| hold_deviation: OUT from VREF while held, PD falling to release (own row) | at most 10 mV | 1.55 | 5.53 | 1.33 |
+| hold_deviation: OUT from VREF while held, PD falling to release (own row) | at most 10 mV | 1.59 | 5.53 | 1.35 |
 | entry_out_high: OUT highest after PD rises at -4 mV (own row) | at most 1.4 V | 0.900 | 0.900 | 0.900 |
 | entry_out_low: OUT lowest after PD rises at -4 mV (own row) | at least 0.4 V | 0.499 | 0.499 | 0.498 |
-| noise of groca_core.toml, core extracted | at most 1.0 uVrms | 0.537 | 0.573 | 0.539 |
+| noise of groca_core.toml, core extracted | at most 1.0 uVrms | 0.533 | 0.566 | 0.539 |
 
-The rows of the logic bench, the reset test and the flow run at one corner, since no transistor corner bears on them, and the flow times the controller at its own slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners. The supply current row is held at tt only, as the specification sets it; the offset bench printed 35.0 uA at tt, 26.2 uA at ss_cold and 48.6 uA at ff_hot (the headroom sensor and the wider vcasp feed add about 2.9 uA at tt). The ripple stretch goal is missed in the mismatch records (up to 52.0 mVpp over 30 samples), although the 10 samples of this run stay under it. The model's wake-up agrees with the transistors' within 0.42 %.
+The rows of the logic bench, the reset test and the flow run at one corner, since no transistor corner bears on them, and the flow times the controller at its own slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners. The supply current row is held at tt only, as the specification sets it; the offset bench printed 35.1 uA at tt, 26.7 uA at ss_cold and 47.8 uA at ff_hot. The noise stretch goal is met at the three corners, and the ripple stretch goal by the 10 samples of this run, but the ripple stretch goal is missed in the mismatch records (up to 46.2 mVpp over 30 samples). The nominal offset was -14.6, -11.6 and -29.7 uV. The model's wake-up agrees with the transistors' within 0.44 %.
 
-The records that are too long for CI are in `doc/`, each made by its make target with the core extracted. Over two draws of 30 samples at each corner (`doc/mismatch.md`, `make mismatch` and `make mismatch SEED=2`) the residual offset has |mean| + 3 sigma of 36.6 uV at tt, 43.2 uV at ss_cold and 51.7 uV at ff_hot, against the design budget of 70 uV and the specification's 100 uV, and its worst samples are -33.3, -38.5 and -44.3 uV. The worst ripple there is 41.4, 35.0 and 52.0 mVpp. That record was made on commit 6511fd0, with the larger cascodes and the hold mended but before the headroom sensor and the wider vcasp feed, which leave the operating point as it was: the nominal offset of this CI run is -15.9, -14.1 and -27.6 uV against -17.4, -16.8 and -28.7 uV in the record. Most of the mean is systematic and comes from the cascodes at L = 6 (see the design note on it). The gain, TM=10 gain and TM=01 records were not made again for this design. On commit b123801 (`doc/mismatch.md` of that commit) the gain spread with a sigma of 0.004 dB, the TM=10 gain with 0.008 dB, and the TM=01 reading differed from the normal-mode offset by 0.13 uV on average. The split of the residual offset by device group at ss_cold (`doc/offset_breakdown.md`, made before the change) put three quarters of its variance on the unchopped cascodes.
+The records that are too long for CI are in `doc/`, each made by its make target with the core extracted. Over two draws of 30 samples at each corner (`doc/mismatch.md`, `make mismatch` and `make mismatch SEED=2` on the circuit of commit 8a7f824) the residual offset has |mean| + 3 sigma of 34.7 uV at tt, 39.6 uV at ss_cold and 50.6 uV at ff_hot, against the design budget of 70 uV and the specification's 100 uV, and its worst samples are -29.1, -30.1 and -43.3 uV. The worst ripple there is 36.7, 31.9 and 46.2 mVpp. The start-up bench wakes in every one of the 60 samples at each corner, with bias_ok risen and the currents settled 14.0 to 14.8 us (tt), 16.5 to 17.8 us (ss_cold) and 12.3 to 12.8 us (ff_hot) after PD falls or the supply ramp. Most of the offset's mean is systematic and comes from the cascodes at L = 6 (see the design note on it). The gain, TM=10 gain and TM=01 records were not made again for this design. On commit b123801 (`doc/mismatch.md` of that commit) the gain spread with a sigma of 0.004 dB, the TM=10 gain with 0.008 dB, and the TM=01 reading differed from the normal-mode offset by 0.13 uV on average. The split of the residual offset by device group at ss_cold (`doc/offset_breakdown.md`, made before the larger cascodes) put three quarters of its variance on the unchopped cascodes.
 
 The supply records (`doc/ramp.md`, `make ramp` on the circuit of commit 8a7f824) show READY rising after OUT has settled on both ramps of AVDD and DVDD with PD low at every corner: 117, 91 and 127 us after it on a 1 ms ramp and 122, 98 and 108 us after it on a 10 ms ramp, at tt, ss_cold and ff_hot. After a dip of AVDD to 1.2 V for 20 us while running, READY falls 1.3, 1.5 and 1.1 us after AVDD leaves its level and rises again 91 to 136 us after OUT has settled. On the 10 ms ramp at ff_hot the margin rests on the headroom sensor's release (1.548 V in that run), since OUT still follows AVDD by about 0.9 mV between 1.59 and 1.98 V: a part whose sensor releases under about 1.527 V, 1.7 sigma low, would raise READY before OUT has settled. The ramps have not been run over mismatch, and that case stands in `signoff/pending`. The sensor itself (`doc/sensor.md`, `make sensor`, 30 samples at each corner) releases at 1.490 to 1.578 V and trips at 1.473 to 1.563 V, with a sigma of 12.5 to 13.7 mV; its mean release plus 4 sigma is 1.567, 1.556 and 1.605 V, below 1.62 V at every corner, and its least trip lies 32 to 96 mV above the knee of the core's cascode branch. `doc/bias_headroom.md` (`make headroom`) gives the Vds - Vdsat of every device that sets a bias node at the three corners. The crossings of the specification's ranges (`doc/crossings.md`) were made before these changes and were not made again. On the model at each corner's parameters (`make model-records`), the gain is linear over +/-4 mV by construction (`doc/model_linearity.md`) and a 2 s output spectrum gives an in-band noise within 0.6 % of the estimate the model was sized from (`doc/model_spectrum.md`). Those records use the parameters before this change.
 

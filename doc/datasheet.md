@@ -39,7 +39,7 @@ The amplifier is a non-inverting stage of gain 100 around a two-stage op-amp. Th
 
 ## Electrical characteristics
 
-All figures in this section come from one CI run: `.ci/run` on a clean clone of commit e5ff819, which runs `signoff run signoff/groca.toml` (verdict SIGNOFF PASS). In it groca_core is simulated from its extracted layout (capacitance only) and every other block from its schematic with estimated wire loads, so the column "Source" says "extracted core" for those rows. The noise is an estimate from .noise, because ngspice has no periodic noise analysis. The mismatch rows are 10 fixed-seed samples at tt, and the records over two draws of 30 in `doc/mismatch.md` (made by `make mismatch` and `make mismatch SEED=2`) are quoted beside them. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, resistors and MIM high) and ff_hot (ff, 1.98 V, 85 C, resistors and MIM low).
+All figures in this section come from one CI run: `.ci/run` on a clean clone of commit 185fe89, which runs `signoff run signoff/groca.toml` (verdict SIGNOFF PASS). In it groca_core is simulated from its extracted layout (capacitance only) and every other block from its schematic with estimated wire loads, so the column "Source" says "extracted core" for those rows. The noise is an estimate from .noise, because ngspice has no periodic noise analysis. The mismatch rows are 10 fixed-seed samples at tt, and the records over two draws of 30 in `doc/mismatch.md` (made by `make mismatch` and `make mismatch SEED=2`) are quoted beside them. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, resistors and MIM high) and ff_hot (ff, 1.98 V, 85 C, resistors and MIM low).
 
 | Parameter | Condition | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|---|
@@ -48,27 +48,31 @@ All figures in this section come from one CI run: `.ci/run` on a clean clone of 
 | Gain over +/-4 mV | controller acting | 40 +/- 0.2 dB | 39.991 | 39.990 | 39.984 | extracted core |
 | OUT at +4 mV, highest | ripple included | at most 1.4 V | 1.299 | 1.299 | 1.297 | extracted core |
 | OUT at -4 mV, lowest | ripple included | at least 0.4 V | 0.495 | 0.493 | 0.494 | extracted core |
-| Input noise, 0.5 to 250 Hz | estimate | at most 1 uVrms | 0.537 | 0.573 | 0.539 | extracted core |
-| Residual input offset | nominal | within +/-100 uV | -15.9 | -14.1 | -27.6 | extracted core |
-| Residual input offset | 10 samples at tt | within +/-100 uV | -20.3 to 4.2 uV | | | extracted core |
-| Residual input offset | two draws of 30 (`make mismatch`), abs(mean) + 3 sigma | within 100 uV | 36.6 uV | 43.2 uV | 51.7 uV | extracted core |
-| Chopper ripple at OUT | nominal | at most 80 mVpp | 4.4 | 6.2 | 4.1 | extracted core |
-| Chopper ripple at OUT | 10 samples at tt | at most 80 mVpp | 26.3 worst | | | extracted core |
-| Chopper ripple at OUT | two draws of 30 | at most 80 mVpp | 41.4 worst | 35.0 worst | 52.0 worst | extracted core |
-| Wake-up, PD falling to OUT within 1 % | 1 mV input | at most 250 us | 106.6 | 141.4 | 81.3 | extracted core |
-| Wake-up, model | same stimulus | within 20 % of transistors | 106.3 | 141.1 | 81.0 | model (Icarus) |
+| Input noise, 0.5 to 250 Hz | estimate | at most 1 uVrms | 0.533 | 0.566 | 0.539 | extracted core |
+| Residual input offset | nominal | within +/-100 uV | -14.6 | -11.6 | -29.7 | extracted core |
+| Residual input offset | 10 samples at tt | within +/-100 uV | -29.1 to -5.2 uV | | | extracted core |
+| Residual input offset | two draws of 30 (`make mismatch`), abs(mean) + 3 sigma | within 100 uV | 34.7 uV | 39.6 uV | 50.6 uV | extracted core |
+| Chopper ripple at OUT | nominal | at most 80 mVpp | 4.6 | 6.4 | 4.0 | extracted core |
+| Chopper ripple at OUT | 10 samples at tt | at most 80 mVpp | 28.7 worst | | | extracted core |
+| Chopper ripple at OUT | two draws of 30 | at most 80 mVpp | 36.7 worst | 31.9 worst | 46.2 worst | extracted core |
+| Wake-up, PD falling to OUT within 1 % | 1 mV input | at most 250 us | 105.7 | 138.6 | 81.8 | extracted core |
+| Wake-up, model | same stimulus | within 20 % of transistors | 105.6 | 138.4 | 81.4 | model (Icarus) |
 | READY after PD falling | | at most 250 us | 221.7 | 230.0 | 217.5 | extracted core |
-| READY after OUT settled | | at least 0 us | 115.1 | 88.6 | 136.2 | extracted core |
-| OUT from VREF while held | PD falling to release | at most 10 mV | 1.55 | 5.53 | 1.33 | extracted core |
+| READY after OUT settled | | at least 0 us | 115.9 | 91.4 | 135.7 | extracted core |
+| OUT from VREF while held | PD falling to release | at most 10 mV | 1.59 | 5.53 | 1.35 | extracted core |
 | READY falling after a TM change | | at most 100 ns | 1.4 ns | 1.8 ns | 1.3 ns | interface cells, controller in d_cosim |
-| AVDD current, running | 1 mV input | at most 60 uA at tt | 35.0 | 26.2 | 48.6 | extracted core |
-| AVDD current, power-down | divider off | at most 0.5 uA | 0.20 nA | 0.16 nA | 0.77 nA | extracted core |
+| AVDD current, running | 1 mV input | at most 60 uA at tt | 35.1 | 26.7 | 47.8 | extracted core |
+| AVDD current, power-down | divider off | at most 0.5 uA | 0.22 nA | 0.19 nA | 0.86 nA | extracted core |
 | Phase margin | choppers static, either phase | at least 60 deg | 89.1 | 89.1 | 89.0 | extracted core |
-| Bias start-up | PD falling or 10 us supply ramp | at most 25 us | 14.1 | 16.4 | 12.2 | extracted core |
-| OUT through the wake-up | lowest, highest | 0.4 to 1.4 V | 0.895 to 0.999 | 0.893 to 0.999 | 0.894 to 0.998 | extracted core |
+| Bias start-up | PD falling or 10 us supply ramp | at most 25 us | 14.3 | 17.0 | 12.5 | extracted core |
+| Bias start-up, bias_ok rising in every part | 30 samples at ss_cold | at most 25 us | | 16.5 to 17.8 | | extracted core |
+| Bias start-up, bias_ok rising in every part | two draws of 30 (`make mismatch`) | at most 25 us | 14.0 to 14.8 | 16.5 to 17.8 | 12.3 to 12.8 | extracted core |
+| Headroom sensor release, AVDD rising | 30 samples (`make sensor`), least to greatest | below 1.62 V | 1.499 to 1.542 V | 1.490 to 1.533 V | 1.533 to 1.578 V | extracted core |
+| Headroom sensor trip, AVDD falling | 30 samples (`make sensor`), least to greatest | above the core's knee | 1.484 to 1.526 V | 1.473 to 1.514 V | 1.519 to 1.563 V | extracted core |
+| OUT through the wake-up | lowest, highest | 0.4 to 1.4 V | 0.895 to 0.999 | 0.893 to 0.999 | 0.894 to 0.997 | extracted core |
 | OUT after PD rises at -4 mV | lowest, highest | 0.4 to 1.4 V | 0.499 to 0.900 | 0.499 to 0.900 | 0.498 to 0.900 | extracted core |
 
-The AVDD current at ss_cold and ff_hot is printed by the offset bench of the same run and held to no limit, since the specification sets the supply current at typical only. The records over two draws were made on commit 6511fd0, before the headroom sensor and the wider vcasp feed, which leave the operating point as it was (the nominal offsets of that record are -17.4, -16.8 and -28.7 uV). The power-down current is printed by signoff to four decimals of a microampere (0.0002, 0.0002 and 0.0008 uA), and the table gives the values that the powerdown runs printed, in nanoamperes.
+The AVDD current at ss_cold and ff_hot is printed by the offset bench of the same run and held to no limit, since the specification sets the supply current at typical only. The records over two draws, the start-up over both draws and the sensor's sweeps were made on the circuit of commit 8a7f824, which this run's circuit equals (`doc/mismatch.md`, `doc/sensor.md`); the sensor's rows give its own limits from the design review (DR-41), not limits of the specification. The power-down current is printed by signoff to four decimals of a microampere (0.0002, 0.0002 and 0.0009 uA), and the table gives the values that the powerdown runs printed, in nanoamperes.
 
 ## Power-up and power-down
 
@@ -76,14 +80,14 @@ Apply VREF only once AVDD is up: with AVDD at 0 V and VREF at 0.9 V, VREF feeds 
 
 CLK must run whenever PD is low. The controller counts and chops on CLK, so if CLK stops while PD is low the choppers freeze in one phase, OUT moves by the unchopped offset (51 to 198 mV from VREF, 0.5 to 2 mV at the input, with CLK stopped at 352 us in four mismatch samples at tt, DR-44 in the design review) and READY stays high, since nothing detects the lost clock. Stop CLK only with PD high; after CLK starts again, take PD low as for a wake-up.
 
-After PD falls the bias starts, and its ready signal rises 10.4 to 25.5 us later (the model bench's release block at ff_hot and ss_cold). The controller releases the amplifier on the second CLK edge after that. Until release, stage 2 is held at its operating point with OUT tied to VREF, so OUT never leaves its range during the wake-up and only has to settle by the signal. The chopper starts at release, and READY rises exactly 48 CLK cycles (200 us) after release. At 240 kHz READY therefore comes 217.5 to 230.0 us after PD falls, and OUT has settled 88.6 to 136.2 us before it.
+After PD falls the bias starts, and its ready signal rises 10.8 to 25.5 us later (the model bench's release block at ff_hot and ss_cold). The controller releases the amplifier on the second CLK edge after that. Until release, stage 2 is held at its operating point with OUT tied to VREF, so OUT never leaves its range during the wake-up and only has to settle by the signal. The chopper starts at release, and READY rises exactly 48 CLK cycles (200 us) after release. At 240 kHz READY therefore comes 217.5 to 230.0 us after PD falls, and OUT has settled 91.4 to 135.7 us before it.
 
 | Event | Timing |
 |---|---|
-| PD falling to bias ready | 10.4 to 25.5 us (corner dependent) |
+| PD falling to bias ready | 10.8 to 25.5 us (corner dependent) |
 | bias ready to release | two CLK rising edges (4.2 to 8.3 us) |
 | release to READY rising | 48 CLK cycles (200 us) |
-| PD falling to OUT within 1 % | 81.3 to 141.4 us |
+| PD falling to OUT within 1 % | 81.8 to 138.6 us |
 | PD falling to READY rising | 217.5 to 230.0 us |
 | TM pin change to READY falling | within gate delays (1.3 to 1.8 ns at the three corners) |
 | TM pin change to READY rising | on the 52nd CLK rising edge (212.5 to 216.7 us) |
@@ -95,7 +99,7 @@ A TM change is taken through a two-stage synchronizer. READY is gated by the raw
 
 ![Wake-up, transistors and model](wake.png)
 
-The wake-up at the three corners, from the CI run of commit e5ff819: OUT's chopper-period mean for the whole macro on transistors (core extracted) and for the model with that corner's parameters, both for 1 mV at INP, with READY's rise marked. While stage 2 is held, OUT stays within 5.5 mV of VREF (row hold_deviation). Made by `make wake-plot` (`benches/plot_wake.py`) from that run's folder.
+The wake-up at the three corners, from the CI run of commit 185fe89: OUT's chopper-period mean for the whole macro on transistors (core extracted) and for the model with that corner's parameters, both for 1 mV at INP, with READY's rise marked. While stage 2 is held, OUT stays within 5.5 mV of VREF (row hold_deviation). Made by `make wake-plot` (`benches/plot_wake.py`) from that run's folder.
 
 ## Production test
 
@@ -151,22 +155,22 @@ groca #(`GROCA_PARAMS, .NOISE_NV_RTHZ(`GROCA_NOISE_NV_RTHZ), .SEED(7)) u_groca (
 
 Without parameters the model is at typical. A supply below 1.62 V is taken as power-down.
 
-The model bench runs at every corner in CI and prints the parameters it writes. From the CI run of commit e5ff819, whose files are in `model/params/`:
+The model bench runs at every corner in CI and prints the parameters it writes. From the CI run of commit 185fe89, whose files equal those in `model/params/` (written by `make model-params` on the same circuit); the model's defaults are the tt column:
 
 | Parameter | tt | ss_cold | ff_hot | Block run |
 |---|---|---|---|---|
 | GAIN (V/V) | 99.95 | 99.96 | 99.88 | loop, AC at 10 Hz, choppers static |
-| closed-loop bandwidth (kHz, printed only) | 9.28 | 7.07 | 12.48 | loop, AC |
-| SLEW_V_PER_US | 0.205 | 0.152 | 0.287 | loop, 40 mV steps |
+| closed-loop bandwidth (kHz, printed only) | 9.37 | 7.26 | 12.38 | loop, AC |
+| SLEW_V_PER_US | 0.208 | 0.156 | 0.285 | loop, 40 mV steps |
 | OUT_MIN_V, OUT_MAX_V | 0.003, 1.796 | 0.002, 1.617 | 0.004, 1.953 | loop, 40 mV steps |
-| BIAS_OK_US | 15.89 | 25.49 | 10.39 | release block, PD falling to bias_ok |
-| TAU_US | 17.58 | 23.37 | 13.00 | release block, fit of the settling after release |
-| RELEASE_LEAD_US | 0.29 | 0.33 | 0.39 | release block, fit |
-| OFFSET_UV | -16.5 | -14.4 | -28.1 | release block, nominal circuit at 0 V input |
-| RIPPLE_MVPP | 4.40 | 6.16 | 4.08 | release block, nominal circuit |
-| RUN_UA | 35.0 | 26.2 | 48.6 | release block |
-| POWERDOWN_NA | 0.20 | 0.16 | 0.77 | release block, before PD falls |
-| NOISE_NV_RTHZ | 34.0 | 36.3 | 34.1 | noise estimate, divided by the square root of 249.5 Hz |
-| wake-up, model against transistors | 106.3 / 106.6 us | 141.1 / 141.4 us | 81.0 / 81.3 us | model_wake: 0.21, 0.19, 0.42 % |
+| BIAS_OK_US | 16.19 | 25.46 | 10.83 | release block, PD falling to bias_ok |
+| TAU_US | 17.39 | 22.74 | 13.11 | release block, fit of the settling after release |
+| RELEASE_LEAD_US | 0.27 | 0.27 | 0.42 | release block, fit |
+| OFFSET_UV | -15.3 | -11.9 | -30.2 | release block, nominal circuit at 0 V input |
+| RIPPLE_MVPP | 4.56 | 6.38 | 3.96 | release block, nominal circuit |
+| RUN_UA | 35.1 | 26.7 | 47.8 | release block |
+| POWERDOWN_NA | 0.22 | 0.19 | 0.86 | release block, before PD falls |
+| NOISE_NV_RTHZ | 33.8 | 35.8 | 34.1 | noise estimate, divided by the square root of 249.5 Hz |
+| wake-up, model against transistors | 105.6 / 105.7 us | 138.4 / 138.6 us | 81.4 / 81.8 us | model_wake: 0.18, 0.12, 0.44 % |
 
-The offset and ripple parameters are those of the nominal circuit. A mismatched part has more of both (up to 52 mVpp and 44 uV over the mismatch records), and an SoC simulation that needs a worst case should set them itself.
+The offset and ripple parameters are those of the nominal circuit. A mismatched part has more of both (up to 46 mVpp and 43 uV over the mismatch records), and an SoC simulation that needs a worst case should set them itself.
