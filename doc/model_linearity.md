@@ -8,17 +8,17 @@ Each corner is one Icarus run of `benches/model_linearity_tb.sv` on the model `m
 
 | Corner | Parameter file | First line | GAIN | OFFSET_UV | TAU_US |
 |---|---|---|---|---|---|
-| tt | `model/params/tt.svh` | groca model parameters at tt, written by benches/model.py from its block runs | 99.9522 | -9.46567 | 17.9788 |
-| ss_cold | `model/params/ss_cold.svh` | groca model parameters at ss_cold, written by benches/model.py from its block runs | 99.9633 | -8.20206 | 24.6585 |
-| ff_hot | `model/params/ff_hot.svh` | groca model parameters at ff_hot, written by benches/model.py from its block runs | 99.8833 | -21.109 | 13.2342 |
+| tt | `model/params/tt.svh` | groca model parameters at tt, written by benches/model.py from its block runs | 99.9506 | -15.2502 | 17.3943 |
+| ss_cold | `model/params/ss_cold.svh` | groca model parameters at ss_cold, written by benches/model.py from its block runs | 99.964 | -11.919 | 22.7392 |
+| ff_hot | `model/params/ff_hot.svh` | groca model parameters at ff_hot, written by benches/model.py from its block runs | 99.8791 | -30.1655 | 13.1104 |
 
 The gain is the slope of the least-squares line through the 81 means, and the offset is where that line crosses VREF, referred to the input. The deviation of a level is its mean's distance from the line divided by the slope, and the largest is given with its sign and the level where it occurs.
 
 | Corner | Gain (dB) | Gain (V/V) | Offset, input (uV) | Largest deviation, input (uV) | At (mV) | OUT at -4 mV (V) | OUT at +4 mV (V) | Run |
 |---|---|---|---|---|---|---|---|---|
-| tt | 39.9958 | 99.952 | -9.466 | -1.09e-06 | 1.0 | 0.49925 | 1.29886 | ok |
-| ss_cold | 39.9968 | 99.963 | -8.202 | 1.62e-06 | 1.0 | 0.49933 | 1.29903 | ok |
-| ff_hot | 39.9899 | 99.883 | -21.109 | -1.63e-06 | 1.0 | 0.49836 | 1.29742 | ok |
+| tt | 39.9957 | 99.951 | -15.250 | -1.63e-06 | 1.0 | 0.49867 | 1.29828 | ok |
+| ss_cold | 39.9969 | 99.964 | -11.919 | -2.72e-06 | 1.0 | 0.49895 | 1.29866 | ok |
+| ff_hot | 39.9895 | 99.879 | -30.165 | 1.63e-06 | 1.0 | 0.49747 | 1.29650 | ok |
 
 ![OUT and its deviation from the line against the input, model](model_linearity.png)
 

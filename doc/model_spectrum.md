@@ -8,9 +8,9 @@ Each corner is one Icarus run of `benches/model_spectrum_tb.sv` on the model `mo
 
 | Corner | Parameter file | First line | GAIN | NOISE_NV_RTHZ | RIPPLE_MVPP | OFFSET_UV |
 |---|---|---|---|---|---|---|
-| tt | `model/params/tt.svh` | groca model parameters at tt, written by benches/model.py from its block runs | 99.9522 | 33.958 | 4.07368 | -9.46567 |
-| ss_cold | `model/params/ss_cold.svh` | groca model parameters at ss_cold, written by benches/model.py from its block runs | 99.9633 | 36.4015 | 6.28162 | -8.20206 |
-| ff_hot | `model/params/ff_hot.svh` | groca model parameters at ff_hot, written by benches/model.py from its block runs | 99.8833 | 34.088 | 3.81547 | -21.109 |
+| tt | `model/params/tt.svh` | groca model parameters at tt, written by benches/model.py from its block runs | 99.9506 | 33.7607 | 4.55573 | -15.2502 |
+| ss_cold | `model/params/ss_cold.svh` | groca model parameters at ss_cold, written by benches/model.py from its block runs | 99.964 | 35.8345 | 6.37636 | -11.919 |
+| ff_hot | `model/params/ff_hot.svh` | groca model parameters at ff_hot, written by benches/model.py from its block runs | 99.8791 | 34.1245 | 3.95947 | -30.1655 |
 
 ## Noise
 
@@ -18,9 +18,9 @@ The spectrum is a periodogram of the whole record with a Hann window, after the 
 
 | Corner | Noise 0.5-250 Hz, input (uVrms) | Sizing estimate (uVrms) | Ratio | Mean density in band, input (nV/rtHz) | Resolution (Hz) | Run |
 |---|---|---|---|---|---|---|
-| tt | 0.5335 | 0.5364 | 0.995 | 33.77 | 0.500 | ok |
-| ss_cold | 0.5720 | 0.5750 | 0.995 | 36.22 | 0.500 | ok |
-| ff_hot | 0.5352 | 0.5384 | 0.994 | 33.88 | 0.500 | ok |
+| tt | 0.5304 | 0.5333 | 0.995 | 33.58 | 0.500 | ok |
+| ss_cold | 0.5632 | 0.5660 | 0.995 | 35.66 | 0.500 | ok |
+| ff_hot | 0.5357 | 0.5390 | 0.994 | 33.92 | 0.500 | ok |
 
 ## Ripple and output
 
@@ -28,9 +28,9 @@ The ripple tone is the largest tone within 1 kHz of 120 kHz. Its amplitude comes
 
 | Corner | Ripple tone (kHz) | Tone at OUT (mV peak) | Triangle of that tone (mVpp) | RIPPLE_MVPP | OUT peak-to-peak (mV) | OUT rms (mV) | Offset, input (uV) | Run |
 |---|---|---|---|---|---|---|---|---|
-| tt | 120.000 | 1.6515 | 4.075 | 4.074 | 7.468 | 1.2415 | -9.48 | ok |
-| ss_cold | 120.000 | 2.5464 | 6.283 | 6.282 | 9.131 | 1.8496 | -8.22 | ok |
-| ff_hot | 120.000 | 1.5463 | 3.815 | 3.815 | 7.590 | 1.1949 | -21.12 | ok |
+| tt | 120.000 | 1.8469 | 4.557 | 4.556 | 7.973 | 1.3752 | -15.26 | ok |
+| ss_cold | 120.000 | 2.5848 | 6.378 | 6.376 | 9.344 | 1.8782 | -11.93 | ok |
+| ff_hot | 120.000 | 1.6047 | 3.959 | 3.959 | 7.754 | 1.2343 | -30.18 | ok |
 
 ![Input-referred noise density of the model against frequency](model_spectrum.png)
 
