@@ -5,6 +5,9 @@ SHELL := /bin/bash
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LEAVES := groca_bias groca_core groca_stage2 groca_feedback groca_divider groca_inmux
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
+# Blocks drawn by their own script in layout/
+DRAWN := groca_bias groca_core groca_stage2 groca_feedback groca_divider groca_inmux
+LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -50,26 +53,40 @@ test: pytest signoff pending
 pytest: venv
 	python3 -m pytest -q tests
 
-signoff: netlists rtl venv build/layout/groca_core.gds
-	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+# Every configuration side by side, each into its own log, printed in turn once all are done.
+# The whole-circuit configuration takes most of the cores, the drawn blocks one each.
+SIGNOFF_JOBS ?= 6
+signoff: netlists rtl venv $(LAYOUTS)
+	@rm -rf build/logs && mkdir -p build/logs
+	@pids=(); names=(); for config in $(CONFIGS); do name=$$(basename $$config .toml); \
+	  jobs=$$([ $$name = groca ] && echo $(SIGNOFF_JOBS) || echo 1); \
+	  signoff run $$config -j $$jobs > build/logs/$$name.log 2>&1 & pids+=($$!); names+=($$name); done; \
+	status=0; for i in $${!pids[@]}; do wait $${pids[$$i]} || status=1; done; \
+	for name in $${names[@]}; do cat build/logs/$$name.log; done; exit $$status
 
-# Drawn core: Magic runs the script, which places the kit's device generators and writes
-# the GDS; KLayout draws the picture for the docs. Magic falls back to its prompt on an
-# error in the script, so the log must end with the script's own last line.
+# Drawn blocks: Magic runs each block's script in its own folder, which places the kit's device
+# generators and writes the GDS; KLayout draws the picture for the docs. Magic falls back to its
+# prompt on an error in the script, so the log must end with the script's own last line.
 PYTHON_EXE ?= /opt/eda/bin/python3
-layout: build/layout/groca_core.gds
+layout: $(LAYOUTS)
 
-# The layout picture in doc/, committed
-plots: doc/groca_core_layout.png
+# The layout pictures in doc/, committed
+plots: doc/groca_core_layout.png doc/groca_blocks_layout.png
 
-build/layout/groca_core.gds: layout/groca_core.tcl
-	@rm -rf build/layout && mkdir -p build/layout
-	cd build/layout && { magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
-	  ../../layout/groca_core.tcl < /dev/null > magic.log 2>&1; \
-	  grep '^groca_core drawn' magic.log || { tail -20 magic.log; exit 1; }; }
+build/layout/%.gds: layout/%.tcl
+	@rm -rf build/layout/$* && mkdir -p build/layout/$*
+	cd build/layout/$* && { magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+	  ../../../layout/$*.tcl < /dev/null > magic.log 2>&1; \
+	  grep '^$* drawn' magic.log || { tail -20 magic.log; exit 1; }; }
+	mv build/layout/$*/$*.gds $@
 
 doc/groca_core_layout.png: build/layout/groca_core.gds layout/render.py
-	$(PYTHON_EXE) layout/render.py $< $@
+	$(PYTHON_EXE) layout/render.py $@ $<
+
+# Every drawn block side by side, in the order of the signal: input mux, divider, core, stage 2,
+# gain network, then the bias
+doc/groca_blocks_layout.png: $(LAYOUTS) layout/render.py
+	$(PYTHON_EXE) layout/render.py $@ $(foreach block,inmux divider core stage2 feedback bias,build/layout/groca_$(block).gds)
 
 # Records too long for CI, from benches/records.toml outside signoff/. A trial can write its
 # tables elsewhere (RECORDS_DOC=build/records) with fewer samples (SAMPLES=2, the least).
@@ -82,7 +99,7 @@ CROSSING_CORNERS := ss_cold_rc_low ff_hot_low_vdd ff_hot_rc_high
 
 # One run a bench and crossing, so each verdict is signoff's own for that crossing. The list is
 # reversed to start the long whole-circuit benches first.
-crossings: netlists rtl venv build/layout/groca_core.gds
+crossings: netlists rtl venv $(LAYOUTS)
 	@rm -rf $(RECORDS)/crossings && mkdir -p $(RECORDS)/crossings
 	@for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do echo $$bench $$corner; done; done | tac | \
 	  xargs -P $(JOBS) -n 2 bash -c 'out=$(RECORDS)/crossings/$$0.$$1; \
@@ -99,7 +116,7 @@ MISMATCH_RUNS ?= gain.tt tm01.tt offset.ss_cold offset.ff_hot startup.tt startup
 OFFSET_CORNERS ?= tt ss_cold ff_hot
 STARTUP_CORNERS ?= tt ss_cold ff_hot
 
-mismatch: netlists rtl venv build/layout/groca_core.gds
+mismatch: netlists rtl venv $(LAYOUTS)
 	@run() { out=$(RECORDS)/mismatch/$$1; shift; \
 	  signoff sim benches/records.toml "$$@" --samples $(SAMPLES) -j $(JOBS) --out $$out > $$out.log 2>&1; echo "$$out: exit $$?"; }; \
 	if [ -z "$(SEED)" ]; then \
@@ -125,7 +142,7 @@ mismatch: netlists rtl venv build/layout/groca_core.gds
 SENSOR_CORNERS := tt ss_cold ff_hot
 
 .PHONY: sensor
-sensor: netlists venv build/layout/groca_core.gds
+sensor: netlists venv $(LAYOUTS)
 	@rm -rf $(RECORDS)/sensor && mkdir -p $(RECORDS)
 	@signoff sim benches/records.toml sensor --corner $$(echo $(SENSOR_CORNERS) | tr ' ' ,) --samples $(SAMPLES) -j $(JOBS) \
 	  --out $(RECORDS)/sensor > $(RECORDS)/sensor.log 2>&1; echo "$(RECORDS)/sensor: exit $$?"
@@ -160,7 +177,7 @@ headroom: netlists venv
 RAMP_CORNERS := tt ss_cold ff_hot
 RAMP_BENCHES := ramp_slow dip ramp
 
-ramp: netlists rtl venv build/layout/groca_core.gds
+ramp: netlists rtl venv $(LAYOUTS)
 	@rm -rf $(RECORDS)/ramp && mkdir -p $(RECORDS)
 	@signoff sim benches/records.toml $(RAMP_BENCHES) --corner $$(echo $(RAMP_CORNERS) | tr ' ' ,) -j $(JOBS) \
 	  --out $(RECORDS)/ramp > $(RECORDS)/ramp.log 2>&1; echo "$(RECORDS)/ramp: exit $$?"
@@ -175,7 +192,7 @@ flow:
 # They are committed under model/params for SoC simulations and read by the model records.
 MODEL_CORNERS := tt ss_cold ff_hot
 
-model-params: netlists rtl venv build/layout/groca_core.gds
+model-params: netlists rtl venv $(LAYOUTS)
 	@rm -rf $(RECORDS)/model && mkdir -p $(RECORDS)
 	signoff sim signoff/groca.toml model --corner $$(echo $(MODEL_CORNERS) | tr ' ' ,) -j 3 \
 	  --out $(RECORDS)/model > $(RECORDS)/model.log 2>&1 || { tail -20 $(RECORDS)/model.log; exit 1; }

@@ -556,8 +556,10 @@ def sensor_figures(waves):
 # make sim-sensor_sweep runs the deck by its file name
 BENCHES = {"offset": offset, "gain": gain, "function": function, "wake": wake, "testmode": testmode,
            "offset_tm01": offset_tm01, "ramp": ramp, "ramp_slow": ramp_slow, "dip": dip,
-           "sensor": sensor_figures, "sensor_sweep": sensor_figures}
-WAVE_COLUMNS = {"sensor": SENSOR_COLUMNS, "sensor_sweep": SENSOR_COLUMNS}
+           "sensor": sensor_figures, "sensor_sweep": sensor_figures, "offset_mux": offset}
+# The input mux's short offset deck has no controller, so no PD, READY or DVDD
+WAVE_COLUMNS = {"sensor": SENSOR_COLUMNS, "sensor_sweep": SENSOR_COLUMNS,
+                "offset_mux": ("time", "out", "vref", "sig", "iavdd")}
 
 
 def main(argv):

@@ -1,4 +1,6 @@
-"""Picture of a drawn block for the docs: python3 render.py BLOCK.gds OUT.png (KLayout's Python)."""
+"""Picture of drawn blocks for the docs: python3 render.py OUT.png BLOCK.gds [BLOCK.gds ...] (KLayout's Python).
+
+Several blocks are set side by side, left to right in the order given, 10 um apart."""
 import sys
 
 import klayout.db as db
@@ -9,12 +11,31 @@ COLOURS = {
     (64, 20): 0xd8d8ff, (65, 20): 0x60c060, (66, 20): 0xe03030, (67, 20): 0x909090,
     (68, 20): 0x3050ff, (69, 20): 0xd020d0, (70, 20): 0x00a0a0, (71, 20): 0xb07000,
 }
+GAP_UM = 10.0
 
-gds, png = sys.argv[1:3]
+png, paths = sys.argv[1], sys.argv[2:]
+layout = db.Layout()
+options = db.LoadLayoutOptions()
+options.cell_conflict_resolution = db.LoadLayoutOptions.CellConflictResolution.RenameCell
+tops = []
+for path in paths:
+    before = {cell.cell_index() for cell in layout.top_cells()}
+    layout.read(path, options)
+    tops += [cell for cell in layout.top_cells() if cell.cell_index() not in before]
+row = layout.create_cell("drawn_blocks")
+x = 0.0
+for cell in tops:
+    box = cell.dbbox()
+    row.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x - box.left, -box.bottom)))
+    x += box.width() + GAP_UM
+
 view = lay.LayoutView()
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
-view.load_layout(gds, True)
+index = view.create_layout(True)
+view.cellview(index).layout().assign(layout)
+view.cellview(index).cell = view.cellview(index).layout().top_cell()
+view.add_missing_layers()
 layer = view.begin_layers()
 while not layer.at_end():
     node = layer.current()
@@ -26,4 +47,5 @@ while not layer.at_end():
     layer.next()
 view.max_hier()
 view.zoom_fit()
-view.save_image(png, 900, 950)
+width = 900 if len(tops) == 1 else 1400
+view.save_image(png, width, 950 if len(tops) == 1 else 500)

@@ -21,13 +21,6 @@ proc unit {index x y top bottom length} {
     return $text
 }
 
-proc wire_load {index x y net value} {
-    set text "C {capa.sym} $x $y 0 0 {name=cw_$index m=1 value=$value}\n"
-    append text [label $x [expr {$y - 30}] lct$index $net]
-    append text [label $x [expr {$y + 30}] lcb$index VSS]
-    return $text
-}
-
 proc write_file {path text} {
     set out [open $path w]
     puts -nonewline $out $text
@@ -39,7 +32,6 @@ proc write_file {path text} {
 set length 381
 set text $header
 append text "T {20 equal 180 kOhm units, w = 0.69 um: 11 in series (1.98 MOhm) over 9 in parallel (20 kOhm), ratio 99} 0 -200 0 0 0.3 0.3 {}\n"
-append text "T {Poly over field adds about 25 fF a unit, lumped on each series node} 0 -170 0 0 0.3 0.3 {}\n"
 append text [pin iopin -200 -100 p1 OUT]
 append text [pin iopin -200 -70 p2 fb]
 append text [pin iopin -200 -40 p3 VREF]
@@ -48,15 +40,10 @@ for {set i 0} {$i < 11} {incr i} {
     set top [expr {$i == 0 ? "OUT" : "s$i"}]
     set bottom [expr {$i == 10 ? "fb" : "s[expr {$i + 1}]"}]
     append text [unit $i [expr {100 * $i}] 0 $top $bottom $length]
-    if {$i < 10} {
-        append text [wire_load s[expr {$i + 1}] [expr {100 * $i + 50}] 150 s[expr {$i + 1}] 25f]
-    }
 }
 for {set i 0} {$i < 9} {incr i} {
     append text [unit [expr {11 + $i}] [expr {100 * $i}] 300 fb VREF $length]
 }
-append text [wire_load out 0 450 OUT 30f]
-append text [wire_load fb 100 450 fb 40f]
 write_file xschem/groca_feedback.sch $text
 
 # Test divider: 29 units in parallel from VREF to tap, 31 in series from tap to the enable switch
@@ -84,6 +71,4 @@ append text [label 20 570 lsd foot]
 append text [label -20 600 lsg div_en]
 append text [label 20 630 lss VSS]
 append text [label 20 600 lsb VSS]
-append text [wire_load tap 200 600 tap 40f]
-append text [wire_load foot 300 600 foot 10f]
 write_file xschem/groca_divider.sch $text

@@ -61,15 +61,6 @@ C {sky130_fd_pr/res_high_po_0p69.sym} 0 320 0 0 {name=R2 L=125 model=res_high_po
 C {lab_pin.sym} 0 290 0 1 {name=l32 sig_type=std_logic lab=nrm}
 C {lab_pin.sym} 0 350 0 1 {name=l33 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -20 320 0 1 {name=l34 sig_type=std_logic lab=VSS}
-C {capa.sym} 160 320 0 0 {name=cw_vbn m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 160 290 0 1 {name=l35 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 160 350 0 1 {name=l36 sig_type=std_logic lab=VSS}
-C {capa.sym} 320 320 0 0 {name=cw_vbp m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 320 290 0 1 {name=l37 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 320 350 0 1 {name=l38 sig_type=std_logic lab=VSS}
-C {capa.sym} 480 320 0 0 {name=cw_nr m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 480 290 0 1 {name=l39 sig_type=std_logic lab=nr}
-C {lab_pin.sym} 480 350 0 1 {name=l40 sig_type=std_logic lab=VSS}
 T {start-up} 640 -120 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 0 0 0 {name=MS1 L=4 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 -30 0 1 {name=l41 sig_type=std_logic lab=vbp}
@@ -108,9 +99,6 @@ C {lab_pin.sym} 1040 190 0 1 {name=l175 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1040 160 0 1 {name=l176 sig_type=std_logic lab=VSS}
 T {st diode: MS1 mirrors the pull-up current instead of switching vbp to VSS} 980 205 0 0 0.2 0.2 {}
 T {A hard pull-down sent every vbp unit to 10 x its final current at PD falling.} 980 225 0 0 0.2 0.2 {}
-C {capa.sym} 860 160 0 0 {name=cw_st m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 860 130 0 1 {name=l61 sig_type=std_logic lab=st}
-C {lab_pin.sym} 860 190 0 1 {name=l62 sig_type=std_logic lab=VSS}
 T {power-down} 1340 -120 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 0 0 0 {name=MI1 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 30 0 1 {name=l63 sig_type=std_logic lab=pdb}
@@ -179,12 +167,6 @@ C {lab_pin.sym} 2280 130 0 1 {name=l107 sig_type=std_logic lab=casm}
 C {lab_pin.sym} 2240 160 2 0 {name=l108 sig_type=std_logic lab=vcasn}
 C {lab_pin.sym} 2280 190 0 1 {name=l109 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2280 160 0 1 {name=l110 sig_type=std_logic lab=VSS}
-C {capa.sym} 2420 160 0 0 {name=cw_vcasp m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2420 130 0 1 {name=l111 sig_type=std_logic lab=vcasp}
-C {lab_pin.sym} 2420 190 0 1 {name=l112 sig_type=std_logic lab=VSS}
-C {capa.sym} 2580 160 0 0 {name=cw_vcasn m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 2580 130 0 1 {name=l113 sig_type=std_logic lab=vcasn}
-C {lab_pin.sym} 2580 190 0 1 {name=l114 sig_type=std_logic lab=VSS}
 T {bias_ok timer and Schmitt buffer} -60 480 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MT0 L=8 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 570 0 1 {name=l115 sig_type=std_logic lab=tm}
@@ -261,12 +243,6 @@ C {lab_pin.sym} 180 1050 0 1 {name=l165 sig_type=std_logic lab=bias_ok}
 C {lab_pin.sym} 140 1080 2 0 {name=l166 sig_type=std_logic lab=sb}
 C {lab_pin.sym} 180 1110 0 1 {name=l167 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 180 1080 0 1 {name=l168 sig_type=std_logic lab=VSS}
-C {capa.sym} 320 1080 0 0 {name=cw_tc m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 320 1050 0 1 {name=l169 sig_type=std_logic lab=tc}
-C {lab_pin.sym} 320 1110 0 1 {name=l170 sig_type=std_logic lab=VSS}
-C {capa.sym} 480 1080 0 0 {name=cw_tm m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 480 1050 0 1 {name=l171 sig_type=std_logic lab=tm}
-C {lab_pin.sym} 480 1110 0 1 {name=l172 sig_type=std_logic lab=VSS}
 T {headroom sensor for bias_ok} -60 1280 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1400 0 0 {name=MR1 L=8 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1370 0 1 {name=l177 sig_type=std_logic lab=AVDD}

@@ -255,9 +255,3 @@ C {lab_pin.sym} 20 570 0 0 {name=lsd lab=foot}
 C {lab_pin.sym} -20 600 0 0 {name=lsg lab=div_en}
 C {lab_pin.sym} 20 630 0 0 {name=lss lab=VSS}
 C {lab_pin.sym} 20 600 0 0 {name=lsb lab=VSS}
-C {capa.sym} 200 600 0 0 {name=cw_tap m=1 value=40f}
-C {lab_pin.sym} 200 570 0 0 {name=lcttap lab=tap}
-C {lab_pin.sym} 200 630 0 0 {name=lcbtap lab=VSS}
-C {capa.sym} 300 600 0 0 {name=cw_foot m=1 value=10f}
-C {lab_pin.sym} 300 570 0 0 {name=lctfoot lab=foot}
-C {lab_pin.sym} 300 630 0 0 {name=lcbfoot lab=VSS}

@@ -5,7 +5,6 @@ V {}
 S {}
 E {}
 T {20 equal 180 kOhm units, w = 0.69 um: 11 in series (1.98 MOhm) over 9 in parallel (20 kOhm), ratio 99} 0 -200 0 0 0.3 0.3 {}
-T {Poly over field adds about 25 fF a unit, lumped on each series node} 0 -170 0 0 0.3 0.3 {}
 C {iopin.sym} -200 -100 0 0 {name=p1 lab=OUT}
 C {iopin.sym} -200 -70 0 0 {name=p2 lab=fb}
 C {iopin.sym} -200 -40 0 0 {name=p3 lab=VREF}
@@ -14,72 +13,42 @@ C {sky130_fd_pr/res_high_po_0p69.sym} 0 0 0 0 {name=R0 L=381 model=res_high_po_0
 C {lab_pin.sym} 0 -30 0 0 {name=lt0 lab=OUT}
 C {lab_pin.sym} 0 30 0 0 {name=lb0 lab=s1}
 C {lab_pin.sym} -20 0 0 0 {name=lw0 lab=VSS}
-C {capa.sym} 50 150 0 0 {name=cw_s1 m=1 value=25f}
-C {lab_pin.sym} 50 120 0 0 {name=lcts1 lab=s1}
-C {lab_pin.sym} 50 180 0 0 {name=lcbs1 lab=VSS}
 C {sky130_fd_pr/res_high_po_0p69.sym} 100 0 0 0 {name=R1 L=381 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {lab_pin.sym} 100 -30 0 0 {name=lt1 lab=s1}
 C {lab_pin.sym} 100 30 0 0 {name=lb1 lab=s2}
 C {lab_pin.sym} 80 0 0 0 {name=lw1 lab=VSS}
-C {capa.sym} 150 150 0 0 {name=cw_s2 m=1 value=25f}
-C {lab_pin.sym} 150 120 0 0 {name=lcts2 lab=s2}
-C {lab_pin.sym} 150 180 0 0 {name=lcbs2 lab=VSS}
 C {sky130_fd_pr/res_high_po_0p69.sym} 200 0 0 0 {name=R2 L=381 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {lab_pin.sym} 200 -30 0 0 {name=lt2 lab=s2}
 C {lab_pin.sym} 200 30 0 0 {name=lb2 lab=s3}
 C {lab_pin.sym} 180 0 0 0 {name=lw2 lab=VSS}
-C {capa.sym} 250 150 0 0 {name=cw_s3 m=1 value=25f}
-C {lab_pin.sym} 250 120 0 0 {name=lcts3 lab=s3}
-C {lab_pin.sym} 250 180 0 0 {name=lcbs3 lab=VSS}
 C {sky130_fd_pr/res_high_po_0p69.sym} 300 0 0 0 {name=R3 L=381 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {lab_pin.sym} 300 -30 0 0 {name=lt3 lab=s3}
 C {lab_pin.sym} 300 30 0 0 {name=lb3 lab=s4}
 C {lab_pin.sym} 280 0 0 0 {name=lw3 lab=VSS}
-C {capa.sym} 350 150 0 0 {name=cw_s4 m=1 value=25f}
-C {lab_pin.sym} 350 120 0 0 {name=lcts4 lab=s4}
-C {lab_pin.sym} 350 180 0 0 {name=lcbs4 lab=VSS}
 C {sky130_fd_pr/res_high_po_0p69.sym} 400 0 0 0 {name=R4 L=381 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {lab_pin.sym} 400 -30 0 0 {name=lt4 lab=s4}
 C {lab_pin.sym} 400 30 0 0 {name=lb4 lab=s5}
 C {lab_pin.sym} 380 0 0 0 {name=lw4 lab=VSS}
-C {capa.sym} 450 150 0 0 {name=cw_s5 m=1 value=25f}
-C {lab_pin.sym} 450 120 0 0 {name=lcts5 lab=s5}
-C {lab_pin.sym} 450 180 0 0 {name=lcbs5 lab=VSS}
 C {sky130_fd_pr/res_high_po_0p69.sym} 500 0 0 0 {name=R5 L=381 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {lab_pin.sym} 500 -30 0 0 {name=lt5 lab=s5}
 C {lab_pin.sym} 500 30 0 0 {name=lb5 lab=s6}
 C {lab_pin.sym} 480 0 0 0 {name=lw5 lab=VSS}
-C {capa.sym} 550 150 0 0 {name=cw_s6 m=1 value=25f}
-C {lab_pin.sym} 550 120 0 0 {name=lcts6 lab=s6}
-C {lab_pin.sym} 550 180 0 0 {name=lcbs6 lab=VSS}
 C {sky130_fd_pr/res_high_po_0p69.sym} 600 0 0 0 {name=R6 L=381 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {lab_pin.sym} 600 -30 0 0 {name=lt6 lab=s6}
 C {lab_pin.sym} 600 30 0 0 {name=lb6 lab=s7}
 C {lab_pin.sym} 580 0 0 0 {name=lw6 lab=VSS}
-C {capa.sym} 650 150 0 0 {name=cw_s7 m=1 value=25f}
-C {lab_pin.sym} 650 120 0 0 {name=lcts7 lab=s7}
-C {lab_pin.sym} 650 180 0 0 {name=lcbs7 lab=VSS}
 C {sky130_fd_pr/res_high_po_0p69.sym} 700 0 0 0 {name=R7 L=381 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {lab_pin.sym} 700 -30 0 0 {name=lt7 lab=s7}
 C {lab_pin.sym} 700 30 0 0 {name=lb7 lab=s8}
 C {lab_pin.sym} 680 0 0 0 {name=lw7 lab=VSS}
-C {capa.sym} 750 150 0 0 {name=cw_s8 m=1 value=25f}
-C {lab_pin.sym} 750 120 0 0 {name=lcts8 lab=s8}
-C {lab_pin.sym} 750 180 0 0 {name=lcbs8 lab=VSS}
 C {sky130_fd_pr/res_high_po_0p69.sym} 800 0 0 0 {name=R8 L=381 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {lab_pin.sym} 800 -30 0 0 {name=lt8 lab=s8}
 C {lab_pin.sym} 800 30 0 0 {name=lb8 lab=s9}
 C {lab_pin.sym} 780 0 0 0 {name=lw8 lab=VSS}
-C {capa.sym} 850 150 0 0 {name=cw_s9 m=1 value=25f}
-C {lab_pin.sym} 850 120 0 0 {name=lcts9 lab=s9}
-C {lab_pin.sym} 850 180 0 0 {name=lcbs9 lab=VSS}
 C {sky130_fd_pr/res_high_po_0p69.sym} 900 0 0 0 {name=R9 L=381 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {lab_pin.sym} 900 -30 0 0 {name=lt9 lab=s9}
 C {lab_pin.sym} 900 30 0 0 {name=lb9 lab=s10}
 C {lab_pin.sym} 880 0 0 0 {name=lw9 lab=VSS}
-C {capa.sym} 950 150 0 0 {name=cw_s10 m=1 value=25f}
-C {lab_pin.sym} 950 120 0 0 {name=lcts10 lab=s10}
-C {lab_pin.sym} 950 180 0 0 {name=lcbs10 lab=VSS}
 C {sky130_fd_pr/res_high_po_0p69.sym} 1000 0 0 0 {name=R10 L=381 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {lab_pin.sym} 1000 -30 0 0 {name=lt10 lab=s10}
 C {lab_pin.sym} 1000 30 0 0 {name=lb10 lab=fb}
@@ -120,9 +89,3 @@ C {sky130_fd_pr/res_high_po_0p69.sym} 800 300 0 0 {name=R19 L=381 model=res_high
 C {lab_pin.sym} 800 270 0 0 {name=lt19 lab=fb}
 C {lab_pin.sym} 800 330 0 0 {name=lb19 lab=VREF}
 C {lab_pin.sym} 780 300 0 0 {name=lw19 lab=VSS}
-C {capa.sym} 0 450 0 0 {name=cw_out m=1 value=30f}
-C {lab_pin.sym} 0 420 0 0 {name=lctout lab=OUT}
-C {lab_pin.sym} 0 480 0 0 {name=lcbout lab=VSS}
-C {capa.sym} 100 450 0 0 {name=cw_fb m=1 value=40f}
-C {lab_pin.sym} 100 420 0 0 {name=lctfb lab=fb}
-C {lab_pin.sym} 100 480 0 0 {name=lcbfb lab=VSS}

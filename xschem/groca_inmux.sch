@@ -86,12 +86,3 @@ C {lab_pin.sym} 1100 -30 0 0 {name=lr2t lab=tap}
 C {lab_pin.sym} 1100 30 0 0 {name=lr2b lab=vt}
 C {lab_pin.sym} 1080 0 0 0 {name=lr2w lab=VSS}
 T {8 kOhm, plus the divider's own 2 kOhm} 1130 0 0 0 0.2 0.2 {}
-C {capa.sym} 1000 150 0 0 {name=cw_amp_in m=1 value=30f}
-C {lab_pin.sym} 1000 120 0 0 {name=lc1t lab=amp_in}
-C {lab_pin.sym} 1000 180 0 0 {name=lc1b lab=VSS}
-C {capa.sym} 1100 150 0 0 {name=cw_vr m=1 value=5f}
-C {lab_pin.sym} 1100 120 0 0 {name=lc2t lab=vr}
-C {lab_pin.sym} 1100 180 0 0 {name=lc2b lab=VSS}
-C {capa.sym} 1200 150 0 0 {name=cw_vt m=1 value=5f}
-C {lab_pin.sym} 1200 120 0 0 {name=lc3t lab=vt}
-C {lab_pin.sym} 1200 180 0 0 {name=lc3b lab=VSS}

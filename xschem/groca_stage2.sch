@@ -151,22 +151,6 @@ C {lab_pin.sym} 2220 600 0 1 {name=l617 lab=vbp2}
 C {lab_pin.sym} 2180 570 0 0 {name=l618 lab=holdb}
 C {lab_pin.sym} 2220 540 0 1 {name=l619 lab=vbp}
 C {lab_pin.sym} 2220 570 0 1 {name=l620 lab=AVDD}
-T {estimated wire loads} 1600 80 0 0 0.2 0.2 {}
-C {capa.sym} 1600 150 0 0 {name=cw_out1 m=1 value=30f}
-C {lab_pin.sym} 1600 120 0 0 {name=l68 lab=out1}
-C {lab_pin.sym} 1600 180 0 0 {name=l69 lab=VSS}
-C {capa.sym} 1700 150 0 0 {name=cw_out m=1 value=60f}
-C {lab_pin.sym} 1700 120 0 0 {name=l70 lab=OUT}
-C {lab_pin.sym} 1700 180 0 0 {name=l71 lab=VSS}
-C {capa.sym} 1800 150 0 0 {name=cw_rep m=1 value=10f}
-C {lab_pin.sym} 1800 120 0 0 {name=l72 lab=rep}
-C {lab_pin.sym} 1800 180 0 0 {name=l73 lab=VSS}
-C {capa.sym} 1900 150 0 0 {name=cw_hold m=1 value=5f}
-C {lab_pin.sym} 1900 120 0 0 {name=l74 lab=hold}
-C {lab_pin.sym} 1900 180 0 0 {name=l75 lab=VSS}
-C {capa.sym} 2000 150 0 0 {name=cw_holdb m=1 value=5f}
-C {lab_pin.sym} 2000 120 0 0 {name=l76 lab=holdb}
-C {lab_pin.sym} 2000 180 0 0 {name=l77 lab=VSS}
 
 
 
