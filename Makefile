@@ -54,8 +54,9 @@ pytest: venv
 	python3 -m pytest -q tests
 
 # Every configuration side by side, each into its own log, printed in turn once all are done.
-# The whole-circuit configuration takes most of the cores, the drawn blocks one each.
-SIGNOFF_JOBS ?= 6
+# The whole-circuit configuration takes every core and the drawn blocks one each, since theirs
+# are done within the first few minutes of its 25.
+SIGNOFF_JOBS ?= $(shell nproc)
 signoff: netlists rtl venv $(LAYOUTS)
 	@rm -rf build/logs && mkdir -p build/logs
 	@pids=(); names=(); for config in $(CONFIGS); do name=$$(basename $$config .toml); \
