@@ -303,8 +303,9 @@ The whole macro drawn
 ---------------------
 
 The plan for drawing every block and the macro was reviewed in the same way before any of it was
-built. These cases stay open against the drawing and the macro, except DR-33, which the hold
-change below mends.
+built. DR-33 is mended by the hold change below, and DR-30 and DR-31 by drawing the five blocks
+(commit e8ba968 and its CI runs). The others stay open against the macro and the
+ripple-reduction loop.
 
 .. list-table::
    :header-rows: 1
@@ -325,7 +326,12 @@ change below mends.
        configuration shows its row on a short deck of its own (settled operating points with
        static choppers for the arrays, the start-up and loop-gain decks, a short chopped run
        for the mux). The macro's run is timed first and gets its own short deck.
-     - open: the blocks' configurations as they are drawn; CI time in each closing note
+     - ``.ci/run`` on a clean clone of 6a03c8f: every row of groca.toml met at the three corners
+       with all six blocks extracted, and each block's configuration holding its row on its own
+       deck in 17 to 128 s at the three corners. The first run, of e8ba968, took 42 min 38 s,
+       because the whole-circuit configuration had only six cores and the gain fault reran the
+       whole-circuit gain bench after the rows (see DR-47). Open for the macro: its own
+       short deck
    * - DR-31
      - The planted faults miller_plate_on_out and feedback_parallel_units patch the schematics
        only. Once stage 2 and the gain network are drawn, every bench simulates their extracted
@@ -333,7 +339,11 @@ change below mends.
      - serious
      - A drawn block's fault goes into its layout script and its schematic alike, so LVS still
        matches and the extracted row moves.
-     - open: signoff's faults check in CI once the blocks are drawn
+     - signoff's faults check in CI: the patches change ``layout/groca_stage2.tcl`` and
+       ``layout/groca_feedback.tcl`` with the schematics, LVS still matches, and on the
+       extracted blocks the phase margin falls to -112 to -101 degrees and the gain to 38.98 dB
+       at the three corners (groca_stage2 and groca_feedback configurations; in the run of
+       e8ba968 the same faults in groca.toml failed the whole-circuit rows alike)
    * - DR-32
      - The ripple-reduction loop as planned demodulates the triangle at OUT with a chopper on
        CH2's edges. Each half period is a straight ramp between its peaks, so the demodulated
@@ -518,3 +528,47 @@ slice and the offset's margin held. Four cases did not.
        Schmitt, which drops READY and holds stage 2 within about 20 us of the last edge) is
        planned as a mode beyond the specification.
      - the datasheet; open: the clock-loss detector, in ``signoff/pending``
+
+Drawing the blocks
+------------------
+
+Drawing the five blocks brought up three cases that no review had named. Each was found on the
+drawn blocks and is covered as below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 16
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-45
+     - Magic extracts the metal-3 to metal-4 and metal-4 to metal-5 overlap under the stacked
+       MIM of Cc as 928 fF of wiring between OUT and the zero plate, although the capacitor's
+       own plates shield that area, so the benches see Cc about 4 % above its drawn value and
+       a loop slower than the silicon's.
+     - minor
+     - Kept: the error makes the benches pessimistic for the wake-up and READY's margin and
+       optimistic for the ripple by the same 4 %, inside every row's margin. The extraction
+       rules are the kit's, and no layout change removes the overlap.
+     - every whole-circuit row with stage 2 extracted; the README's layout section
+   * - DR-46
+     - The bias's two 125 um resistors drawn as eight interleaved segments carry six contact
+       heads more than the schematic's two, about 2.7 % more resistance in the kit's model, so
+       the drawn bias runs 3.3 % lower in current than its schematic (0.957 against 0.989 uA at
+       tt) and the start-up and wake-up take a few percent longer.
+     - minor
+     - Kept, since every row holds on the drawn bias; the design note on the bias resistor's
+       heads gives the segment length that would restore 1 uA.
+     - startup and startup_mismatch rows, and every whole-circuit row, with the bias extracted
+   * - DR-47
+     - With every block drawn, the first CI run took 42 min 38 s against 30: the configurations
+       ran side by side with six of the eight cores for the whole circuit, whose rows took
+       34 min 52 s, and its faults check then took 7 min 19 s more, most of it the gain fault
+       rerunning the whole-circuit gain bench (about 5 CPU-minutes a corner).
+     - minor
+     - The whole-circuit configuration takes every core, and each drawn block's fault sits in
+       that block's configuration, where its row runs on the short deck in seconds.
+     - CI time in the closing note

@@ -62,22 +62,22 @@ snap internal
 # ---------------------------------------------------------------------------
 # The row
 
-# A unit is 381 um drawn as four strips of 95.25 um side by side, so both of its ends lie
+# A unit is 381 um drawn as two strips of 190.5 um side by side, so both of its ends lie
 # at the bottom. The strips keep the generator's 1.17 um pitch across the unit boundaries,
 # so every strip of the row sees the same neighbours.
-set seg 95.25
+set seg 190.5
 set strip 1.17
-set unit_pitch [expr {4 * $strip}]
+set unit_pitch [expr {2 * $strip}]
 # Contact heads and their metal1, from the generator's cell
-set head_in 47.57
-set head_out 49.675
+set head_in [expr {$seg / 2 - 0.055}]
+set head_out [expr {$seg / 2 + 2.05}]
 
 # D dummy, S series (OUT to fb), P parallel (fb to VREF). Mirror-symmetric about the
 # centre except the middle pair, since 11 and 9 are both odd.
 set row {D S P S P S P S P S P S S P S P S P S P S D}
 set units [llength $row]
 proc ux {u} { return [expr {($u - ($::units - 1) / 2.0) * $::unit_pitch}] }
-proc stripx {u k} { return [expr {[ux $u] + ($k - 1.5) * $::strip}] }
+proc stripx {u k} { return [expr {[ux $u] + ($k - 0.5) * $::strip}] }
 
 # Channel under the row: every series node on one line, since each spans two neighbours only
 set y_stub [expr {-$head_out + 0.45}]
@@ -91,18 +91,15 @@ track VSS [expr {$y_s - 2.4}]
 # One unit at slot u: strips joined in series on metal1, ends taken down to tracks a and b
 proc unit {name u a b} {
     box 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__res_high_po_0p69 $name l $::seg nx 4 guard 0
+    magic::gencell sky130::sky130_fd_pr__res_high_po_0p69 $name l $::seg nx 2 guard 0
     select cell $name
     set bb [box values]
     set width [expr {([lindex $bb 2] - [lindex $bb 0]) / 200.0}]
     set height [expr {([lindex $bb 3] - [lindex $bb 1]) / 200.0}]
     move to [r [expr {[ux $u] - $width / 2}]]um [r [expr {-$height / 2}]]um
-    foreach {k y} [list 0 $::head_in 2 $::head_in 1 -$::head_out] {
-        set y2 [expr {$y > 0 ? $::head_out : -$::head_in}]
-        p m1 [expr {[stripx $u $k] - 0.295}] $y [expr {[stripx $u [expr {$k + 1}]] + 0.295}] $y2
-    }
+    p m1 [expr {[stripx $u 0] - 0.295}] $::head_in [expr {[stripx $u 1] + 0.295}] $::head_out
     stub [stripx $u 0] $::y_stub $a
-    stub [stripx $u 3] $::y_stub $b
+    stub [stripx $u 1] $::y_stub $b
 }
 
 set series 0
@@ -124,7 +121,7 @@ for {set u 0} {$u < $units} {incr u} {
 # ---------------------------------------------------------------------------
 # Substrate ring, tied to VSS where its track crosses
 
-set ring_x [expr {[ux [expr {$units - 1}]] + 2.1 + 1.6}]
+set ring_x [expr {[ux [expr {$units - 1}]] + 0.93 + 1.6}]
 set ring_top [expr {$head_out + 0.5 + 1.6}]
 set ring_bot [expr {[ty VSS] - 1.2}]
 pring -$ring_x $ring_bot $ring_x $ring_top

@@ -80,22 +80,39 @@ The datasheet (`doc/datasheet.md`) gives the pins, the electrical characteristic
 
 ## Layout
 
-The chopped first stage and its drivers (groca_core) are drawn by one Magic script, `layout/groca_core.tcl`, which places the kit's own device generators and draws the wires. The input pair is two rows of 18 fingers in ABBA over BAAB with a dummy at each end, the tail units sit in one row centred on the axis, and the top sources are two rows in AABBBBAA over BBAAAABB. Each chopper is built from pairs of cells, the right one mirrored, so each phase couples equally into both sides (within 0.06 fF on inp and inn in the extraction). The lower mirror is a 2 x 2 cross-coupled pair with the level-shift resistor under it, and the nonoverlap drivers sit to the left of CH1 with each phase reaching its chopper on that chopper's axis. Guard rings surround every group.
+Every analog block is drawn by its own Magic script in `layout/`, which places the kit's own device generators and draws the wires with the matching that the block needs. `make layout` draws all six into `build/layout/`. Each block has a configuration of its own (`signoff/BLOCK.toml`) that checks its DRC, LVS and extraction and holds its row on a short deck, while `signoff/groca.toml` simulates every whole-circuit bench with all six blocks extracted (capacitance only). Every block has zero DRC errors in the kit's KLayout deck and in Magic's full rules, and its LVS matches. The figures come from the CI run of 6a03c8f, and the rows are at tt, ss_cold and ff_hot on the extracted block.
 
-The block is 108.6 x 162.9 um (17 688 um2). The PMOS cascodes are W96 L6, drawn as a 2 x 2 common-centroid pair (rows B A over A B) of two W24 fingers a unit with a dummy finger at each outer end, CH2 in the gap of the lower row, and one channel between the rows in which each folding-node and drain track has its twin's neighbours, with AVDD shields between groups. In the CI run it has zero DRC errors in the kit's KLayout deck and in Magic's full rules, LVS matches the schematic (81 devices, 10 ports), and the extraction (capacitance only) adds 1 287 fF of wiring. The blocks that are not drawn yet (bias, stage 2, gain network, divider, input mux) are simulated from their schematics with estimated wire loads.
+| Block | Size (um) | Area (um2) | LVS | Wiring (fF) | Matching as drawn | Row on the block alone |
+|---|---|---|---|---|---|---|
+| groca_bias | 91.1 x 74.5 | 6 786 | 72 devices, 8 ports | 866 | the beta multiplier's 16 K units in one row with the unit device in the middle and a dummy at each end; its two resistors as eight 31.25 um segments interleaved ABBA ABBA; the PMOS mirror pair side by side; the sensor's five mirror units in one row; start-up, sensor and timer in rows of their own; the bias lines kept from PD, pdb and the timer by VSS or AVDD tracks | startup 14.42, 17.21, 12.53 us (start-up deck) |
+| groca_core | 108.6 x 162.9 | 17 688 | 81 devices, 10 ports | 1 287 | see below | noise 0.533, 0.566, 0.539 uVrms (noise deck) |
+| groca_stage2 | 123.6 x 140.1 | 17 331 | 27 devices, 8 ports | 1 458 | Cc as two columns of three stacked MIM units with OUT on metal 3 and 5 and the zero plate on metal 4; the common source and its replica in one NMOS row, the ten load units beside the replica's four in one PMOS row, a dummy at each end; the hold gates on the OUT track; the vbp filter as 48 equal segments of 89.5 um | stability 89.37, 89.37, 89.38 deg (loop-gain deck) |
+| groca_feedback | 107.3 x 106.4 | 11 444 | 20 devices, 4 ports | 118 | 22 units in one row, D S P S P S P S P S P S S P S P S P S P S D (dummy, series, parallel), each 381 um unit four 95.25 um strips in series; the two legs' centroids 0.1 unit apart | gain 39.996, 39.997, 39.990 dB (settled operating points) |
+| groca_divider | 83.5 x 132.5 | 11 061 | 61 devices, 4 ports | 110 | 62 units in one row, the 29 parallel interleaved through the 31 series with centroids 0.03 unit apart and a shorted dummy at each end; the enable switch at the VSS end in its own ring | gain_testmode 39.995, 39.996, 39.989 dB (settled operating points) |
+| groca_inmux | 35.6 x 34.7 | 1 235 | 14 devices, 9 ports | 107 | three legs alike, each a two-finger gate pair with amp_in on its middle strip; the VREF and tap legs either side of the INP leg, their resistors mirrored outside them | offset -8.9, -7.8, -29.8 uV (short chopped run) |
+
+The six blocks add up to 65 545 um2, against the plan's 60 500 um2 for the same blocks (the macro's wiring, rings and controller come on top). Stage 2 is a third over its plan because its filter and its two transistor rows leave an empty corner beside the capacitor, and the bias is larger than planned because its start-up, sensor and timer each have their own row and guard ring. Each block's row also holds over 30 fixed-seed mismatch samples at ss_cold on the extracted block (`signoff sim signoff/BLOCK.toml BENCH --corner ss_cold --samples 30`, run while drawing): start-up 16.65 to 18.17 us, phase margin 89.32 to 89.39 deg, gain 39.986 to 40.007 dB, TM=10 gain 39.979 to 40.015 dB, and offset -24.2 to +5.9 uV, each deck with the other blocks as schematics.
+
+Two figures move with the drawing. The bias's resistor is drawn as eight interleaved segments, and the kit's model adds a contact head to every segment, so the unit current is 3.3 % below the schematic's at every corner (0.957 against 0.989 uA at tt) and the wake-up is a few percent slower (the design note on the bias resistor's heads, DR-46). Magic counts the metal-3 to metal-4 and metal-4 to metal-5 overlap under the stacked MIM as wiring, although the capacitor's own plates shield it, so the extracted Cc is about 4 % above its drawn value and the benches see a slightly slower loop than the silicon should have (DR-45).
+
+![Drawn blocks](doc/groca_blocks_layout.png)
+
+From left to right: input mux, divider, core, stage 2, gain network and bias, at one scale, rendered by `make plots`.
+
+The core (groca_core) is drawn by `layout/groca_core.tcl`. The input pair is two rows of 18 fingers in ABBA over BAAB with a dummy at each end, the tail units sit in one row centred on the axis, and the top sources are two rows in AABBBBAA over BBAAAABB. Each chopper is built from pairs of cells, the right one mirrored, so each phase couples equally into both sides (within 0.06 fF on inp and inn in the extraction). The lower mirror is a 2 x 2 cross-coupled pair with the level-shift resistor under it, and the nonoverlap drivers sit to the left of CH1 with each phase reaching its chopper on that chopper's axis. The PMOS cascodes are W96 L6, drawn as a 2 x 2 common-centroid pair (rows B A over A B) of two W24 fingers a unit with a dummy finger at each outer end, CH2 in the gap of the lower row, and one channel between the rows in which each folding-node and drain track has its twin's neighbours, with AVDD shields between groups. Guard rings surround every group.
 
 ![groca_core layout](doc/groca_core_layout.png)
 
 ## Building and checking
 
-The project needs the tools of this machine's image: ngspice, xschem, Magic, netgen and KLayout (its Python module under `$PYTHON_EXE`), Icarus Verilog, OpenROAD with Yosys and the OpenROAD flow scripts under `$FLOW_HOME`, Tcl, Python 3 with venv, and `signoff`, the sign-off command installed on this machine. `signoff` judges every row of the specification at each corner, and for the drawn core also DRC, LVS and the extracted netlist. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+The project needs the tools of this machine's image: ngspice, xschem, Magic, netgen and KLayout (its Python module under `$PYTHON_EXE`), Icarus Verilog, OpenROAD with Yosys and the OpenROAD flow scripts under `$FLOW_HOME`, Tcl, Python 3 with venv, and `signoff`, the sign-off command installed on this machine. `signoff` judges every row of the specification at each corner, and for each drawn block also DRC, LVS and the extracted netlist. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 ```
-make          # netlist the schematics, compile the controller, draw the core, run the whole circuit at tt
+make          # netlist the schematics, compile the controller, draw the blocks, run the whole circuit at tt
 make test     # pytest, signoff run on every configuration in signoff/, and the pending list
 ```
 
-Both commands set up what they need on a fresh machine (a Python venv under `build/` with numpy, pytest and matplotlib). `make sim-BENCH` runs any bench of `benches/` at tt on the schematics, for example `make sim-wake`, while `signoff sim signoff/groca.toml BENCH --corner tt` runs it as the sign-off does, with the core extracted. `make layout` draws the core into `build/layout/` and `make plots` renders its picture into `doc/`.
+Both commands set up what they need on a fresh machine (a Python venv under `build/` with numpy, pytest and matplotlib). `make sim-BENCH` runs any bench of `benches/` at tt on the schematics, for example `make sim-wake`, while `signoff sim signoff/groca.toml BENCH --corner tt` runs it as the sign-off does, with every block extracted. `make layout` draws the six blocks into `build/layout/` and `make plots` renders their pictures into `doc/`.
 
 The model bench (`benches/model.py`, run by signoff at each corner) simulates the loop, the chopped amplifier released from its hold and the noise estimate on the corner's netlists, writes the model's parameters, runs the model's wake-up in Icarus and the transistor wake-up of the whole macro, and prints the difference. `make model-params` keeps its parameter files in `model/params/` for SoC simulations. The controller has a self-checking testbench around the model and a reset test (`benches/logic.sh`), and `make flow` runs it through the stock OpenROAD flow for sky130hd and times the routed result at the slow and fast corners with a 5 % derate (`flow/run.sh`).
 
@@ -106,12 +123,12 @@ The records that are too long for CI are make targets that write their tables in
 | Folder | Contents |
 |---|---|
 | `xschem/` | leaf schematics, one block a file (`arrays.tcl` types out the two resistor arrays) |
-| `layout/` | `groca_core.tcl`, the Magic script that draws the core, and `render.py` for its picture |
+| `layout/` | one Magic script for each drawn block (`groca_bias.tcl`, `groca_core.tcl`, `groca_stage2.tcl`, `groca_feedback.tcl`, `groca_divider.tcl`, `groca_inmux.tcl`) and `render.py` for the pictures |
 | `spice/` | the levels above the leaves: `groca_amp`, `groca`, and the controller's co-simulation wrapper |
 | `rtl/` | the controller |
 | `model/` | the real-number model and its parameters at each corner (`params/`, written by `make model-params`) |
 | `flow/` | the controller's OpenROAD configuration, constraints and the script that runs the flow and times the result |
 | `benches/` | ngspice decks, `measure.py`, which reads their waveforms, the model bench (`model.py` with its block decks), the controller's testbenches, the records' configuration and table writers |
-| `signoff/` | the sign-off configurations (`groca.toml` for the whole macro on transistors, `groca_core.toml` for the drawn core, and one for each block still to be drawn and for the drawn macro), the locked limits and the pending list |
+| `signoff/` | the sign-off configurations (`groca.toml` for the whole macro on transistors with every block extracted, one for each drawn block with its row on its own deck, and `groca_macro.toml` for the macro still to be assembled), the locked limits and the pending list |
 | `tests/` | pytest of the measurement and record scripts, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `doc/` | datasheet, design review, design notes, the records and the plots |
