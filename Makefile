@@ -55,7 +55,7 @@ pytest: venv
 
 # Every configuration side by side, each into its own log, printed in turn once all are done.
 # The whole-circuit configuration takes every core and the drawn blocks one each, since theirs
-# are done within the first few minutes of its 25.
+# are done within the first three minutes of its 26.
 SIGNOFF_JOBS ?= $(shell nproc)
 signoff: netlists rtl venv $(LAYOUTS)
 	@rm -rf build/logs && mkdir -p build/logs

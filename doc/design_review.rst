@@ -304,7 +304,7 @@ The whole macro drawn
 
 The plan for drawing every block and the macro was reviewed in the same way before any of it was
 built. DR-33 is mended by the hold change below, and DR-30 and DR-31 by drawing the five blocks
-(commit e8ba968 and its CI runs). The others stay open against the macro and the
+(commits e8ba968 to 44a2164 and their CI runs). The others stay open against the macro and the
 ripple-reduction loop.
 
 .. list-table::
@@ -326,12 +326,10 @@ ripple-reduction loop.
        configuration shows its row on a short deck of its own (settled operating points with
        static choppers for the arrays, the start-up and loop-gain decks, a short chopped run
        for the mux). The macro's run is timed first and gets its own short deck.
-     - ``.ci/run`` on a clean clone of 6a03c8f: every row of groca.toml met at the three corners
-       with all six blocks extracted, and each block's configuration holding its row on its own
-       deck in 17 to 128 s at the three corners. The first run, of e8ba968, took 42 min 38 s,
-       because the whole-circuit configuration had only six cores and the gain fault reran the
-       whole-circuit gain bench after the rows (see DR-47). Open for the macro: its own
-       short deck
+     - ``.ci/run`` on a clean clone of 44a2164, 26 min 15 s on 8 cores: every row of groca.toml
+       met at the three corners with all six blocks extracted, and each block's configuration
+       holding its row on its own deck in 16 to 151 s at the three corners. The first run, of
+       e8ba968, took 42 min 38 s (see DR-47). Open for the macro: its own short deck
    * - DR-31
      - The planted faults miller_plate_on_out and feedback_parallel_units patch the schematics
        only. Once stage 2 and the gain network are drawn, every bench simulates their extracted
@@ -569,6 +567,8 @@ drawn blocks and is covered as below.
        34 min 52 s, and its faults check then took 7 min 19 s more, most of it the gain fault
        rerunning the whole-circuit gain bench (about 5 CPU-minutes a corner).
      - minor
-     - The whole-circuit configuration takes every core, and each drawn block's fault sits in
-       that block's configuration, where its row runs on the short deck in seconds.
-     - CI time in the closing note
+     - The whole-circuit configuration takes every core, each drawn block's fault sits in that
+       block's configuration, where its row runs on the short deck in seconds, and the gain
+       network is drawn as two strips a unit in place of four (design note on CI time). The
+       second run, of 6a03c8f, took 30 min 40 s, and the third, of 44a2164, 26 min 15 s.
+     - ``.ci/run`` on a clean clone of 44a2164

@@ -32,66 +32,66 @@ In power-down every bias is clamped and the controller is held in reset. Stage 2
 
 ## Results
 
-Every figure below comes from the CI run of commit 185fe89: `.ci/run` on a clean clone with an empty HOME, which runs pytest and `signoff run` on every configuration in `signoff/`. It took 19 min 39 s on 8 cores, alone on the machine. The verdict was SIGNOFF PASS for `groca` (30 of 30 rows, faults 3 of 3) and `groca_core`, and SIGNOFF OPEN for the six configurations of the blocks and the macro that are not drawn yet (groca_bias, groca_stage2, groca_feedback, groca_divider, groca_inmux and groca_macro), whose rows stand in `signoff/pending`. In the groca run the core is extracted from its layout (capacitance only) and every other block is simulated from its schematic. Note that signoff's own table labels those rows "on the schematic", although the run's netlists folder holds the core as extracted by Magic. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, resistors and MIM high) and ff_hot (ff, 1.98 V, 85 C, resistors and MIM low). Rows with 10 samples are the fixed-seed mismatch run at tt, given as the range or the worst sample, and startup_mismatch is the fixed-seed run of 30 samples at ss_cold. The noise figure is an estimate from .noise, since ngspice has no periodic noise analysis.
+Every figure below comes from the CI run of commit 44a2164: `.ci/run` on a clean clone with an empty HOME, which runs pytest and `signoff run` on every configuration in `signoff/`, side by side. It took 26 min 15 s on 8 cores, alone on the machine. The verdict was SIGNOFF PASS for `groca` (30 of 30 rows, faults 1 of 1), for `groca_core` and for the five blocks drawn since (groca_bias, groca_stage2, groca_feedback, groca_divider and groca_inmux, each with its row on its own deck, see the layout section), and SIGNOFF OPEN for `groca_macro`, which is not assembled yet and whose rows stand in `signoff/pending`. In the groca run all six blocks are extracted from their layouts (capacitance only), as the run's netlists folder shows. Note that signoff's own table labels those rows "on the schematic". The last column gives the CI run of 185fe89, in which only the core was drawn and the other blocks were simulated from their schematics with estimated wire loads. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, resistors and MIM high) and ff_hot (ff, 1.98 V, 85 C, resistors and MIM low). Rows with 10 samples are the fixed-seed mismatch run at tt, given as the range or the worst sample, and startup_mismatch is the fixed-seed run of 30 samples at ss_cold. The noise figure is an estimate from .noise, since ngspice has no periodic noise analysis.
 
-| Row | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| noise: input noise, 0.5 to 250 Hz (estimate) | at most 1.0 uVrms | 0.533 | 0.566 | 0.539 |
-| noise_stretch | at most 0.6 uVrms (stretch) | 0.533 | 0.566 | 0.539 |
-| offset: residual input offset, 10 samples | within +/-100 uV | -29.1 to -5.2 |  |  |
-| ripple: chopper ripple at OUT | at most 80 mVpp | 4.6 | 6.4 | 4.0 |
-| ripple_mismatch, 10 samples | at most 80 mVpp | 28.7 |  |  |
-| ripple_stretch, 10 samples | at most 30 mVpp (stretch) | 28.7 |  |  |
-| gain: external 1 mV step | 39.8 to 40.2 dB | 39.991 | 39.990 | 39.984 |
-| gain_testmode: TM=10 step | 39.8 to 40.2 dB | 39.992 | 39.995 | 39.985 |
-| wake: PD falling to OUT within 1 % | at most 250 us | 105.7 | 138.6 | 81.8 |
-| model_wake: model against transistors | at most 20 % | 0.18 | 0.12 | 0.44 |
-| ready: READY after PD falling | at most 250 us | 221.7 | 230.0 | 217.5 |
-| ready_after_settle: READY after OUT settled | at least 0 us | 115.9 | 91.4 | 135.7 |
-| supply_current: AVDD, running | at most 60 uA at tt | 35.1 |  |  |
-| powerdown_current: AVDD, PD high | at most 0.5 uA | 0.0002 | 0.0002 | 0.0009 |
-| function_tt: gain over +/-4 mV, controller acting | 39.8 to 40.2 dB at tt | 39.991 |  |  |
-| function: the same at every corner | 39.8 to 40.2 dB | 39.991 | 39.990 | 39.984 |
-| range_high: OUT highest, +4 mV | at most 1.4 V | 1.299 | 1.299 | 1.297 |
-| range_low: OUT lowest, -4 mV | at least 0.4 V | 0.495 | 0.493 | 0.494 |
-| stability: phase margin, either chopper phase | at least 60 deg | 89.1 | 89.1 | 89.0 |
-| startup: bias within 5 % after PD falling or a 10 us supply ramp | at most 25 us | 14.3 | 17.0 | 12.5 |
-| startup_mismatch: the same over 30 samples, bias_ok rising in every part (own row) | at most 25 us |  | 16.5 to 17.8 |  |
-| logic_bench: failed checks of the controller bench around the model | 0 | 0 |  |  |
-| logic_reset: unknown outputs after reset | 0 | 0 |  |  |
-| flow_route: violations of the routed controller | 0 | 0 |  |  |
-| flow_setup: worst setup slack, slow and fast, 5 % derate | at least 0 ns | 2497.765 |  |  |
-| flow_hold: worst hold slack, slow and fast, 5 % derate | at least 0 ns | 0.115 |  |  |
-| ready_tm_change: READY falling after a TM change (own row) | at most 100 ns | 1.4 | 1.8 | 1.3 |
-| wake_out_high: OUT highest through the wake (own row) | at most 1.4 V | 0.999 | 0.999 | 0.997 |
-| wake_out_low: OUT lowest through the wake (own row) | at least 0.4 V | 0.895 | 0.893 | 0.894 |
-| hold_deviation: OUT from VREF while held, PD falling to release (own row) | at most 10 mV | 1.59 | 5.53 | 1.35 |
-| entry_out_high: OUT highest after PD rises at -4 mV (own row) | at most 1.4 V | 0.900 | 0.900 | 0.900 |
-| entry_out_low: OUT lowest after PD rises at -4 mV (own row) | at least 0.4 V | 0.499 | 0.499 | 0.498 |
-| noise of groca_core.toml, core extracted | at most 1.0 uVrms | 0.533 | 0.566 | 0.539 |
+| Row | Limit | tt | ss_cold | ff_hot | Core only drawn (185fe89): tt, ss_cold, ff_hot |
+|---|---|---|---|---|---|
+| noise: input noise, 0.5 to 250 Hz (estimate) | at most 1.0 uVrms | 0.539 | 0.572 | 0.545 | 0.533, 0.566, 0.539 |
+| noise_stretch | at most 0.6 uVrms (stretch) | 0.539 | 0.572 | 0.545 | 0.533, 0.566, 0.539 |
+| offset: residual input offset, 10 samples | within +/-100 uV | -22.6 to -1.7 |  |  | -29.1 to -5.2 |
+| ripple: chopper ripple at OUT | at most 80 mVpp | 3.9 | 6.0 | 3.4 | 4.6, 6.4, 4.0 |
+| ripple_mismatch, 10 samples | at most 80 mVpp | 39.9 |  |  | 28.7 |
+| ripple_stretch, 10 samples | at most 30 mVpp (stretch) | 39.9 |  |  | 28.7 |
+| gain: external 1 mV step | 39.8 to 40.2 dB | 39.991 | 39.989 | 39.986 | 39.991, 39.990, 39.984 |
+| gain_testmode: TM=10 step | 39.8 to 40.2 dB | 39.993 | 39.995 | 39.987 | 39.992, 39.995, 39.985 |
+| wake: PD falling to OUT within 1 % | at most 250 us | 116.4 | 150.3 | 87.2 | 105.7, 138.6, 81.8 |
+| model_wake: model against transistors | at most 20 % | 0.17 | 0.28 | 0.08 | 0.18, 0.12, 0.44 |
+| ready: READY after PD falling | at most 250 us | 225.8 | 234.2 | 217.5 | 221.7, 230.0, 217.5 |
+| ready_after_settle: READY after OUT settled | at least 0 us | 109.4 | 83.8 | 130.3 | 115.9, 91.4, 135.7 |
+| supply_current: AVDD, running | at most 60 uA at tt | 34.0 |  |  | 35.1 |
+| powerdown_current: AVDD, PD high | at most 0.5 uA | 0.0002 | 0.0002 | 0.0008 | 0.0002, 0.0002, 0.0009 |
+| function_tt: gain over +/-4 mV, controller acting | 39.8 to 40.2 dB at tt | 39.991 |  |  | 39.991 |
+| function: the same at every corner | 39.8 to 40.2 dB | 39.991 | 39.989 | 39.985 | 39.991, 39.990, 39.984 |
+| range_high: OUT highest, +4 mV | at most 1.4 V | 1.299 | 1.299 | 1.298 | 1.299, 1.299, 1.297 |
+| range_low: OUT lowest, -4 mV | at least 0.4 V | 0.496 | 0.494 | 0.495 | 0.495, 0.493, 0.494 |
+| stability: phase margin, either chopper phase | at least 60 deg | 89.3 | 89.3 | 89.3 | 89.1, 89.1, 89.0 |
+| startup: bias within 5 % after PD falling or a 10 us supply ramp | at most 25 us | 14.6 | 17.5 | 12.7 | 14.3, 17.0, 12.5 |
+| startup_mismatch: the same over 30 samples, bias_ok rising in every part (own row) | at most 25 us |  | 16.8 to 18.0 |  | 16.5 to 17.8 |
+| logic_bench: failed checks of the controller bench around the model | 0 | 0 |  |  | 0 |
+| logic_reset: unknown outputs after reset | 0 | 0 |  |  | 0 |
+| flow_route: violations of the routed controller | 0 | 0 |  |  | 0 |
+| flow_setup: worst setup slack, slow and fast, 5 % derate | at least 0 ns | 2497.765 |  |  | 2497.765 |
+| flow_hold: worst hold slack, slow and fast, 5 % derate | at least 0 ns | 0.115 |  |  | 0.115 |
+| ready_tm_change: READY falling after a TM change (own row) | at most 100 ns | 1.4 | 1.8 | 1.3 | 1.4, 1.8, 1.3 |
+| wake_out_high: OUT highest through the wake (own row) | at most 1.4 V | 0.999 | 1.000 | 0.998 | 0.999, 0.999, 0.997 |
+| wake_out_low: OUT lowest through the wake (own row) | at least 0.4 V | 0.895 | 0.894 | 0.894 | 0.895, 0.893, 0.894 |
+| hold_deviation: OUT from VREF while held, PD falling to release (own row) | at most 10 mV | 1.59 | 5.40 | 1.31 | 1.59, 5.53, 1.35 |
+| entry_out_high: OUT highest after PD rises at -4 mV (own row) | at most 1.4 V | 0.900 | 0.900 | 0.900 | 0.900, 0.900, 0.900 |
+| entry_out_low: OUT lowest after PD rises at -4 mV (own row) | at least 0.4 V | 0.499 | 0.498 | 0.497 | 0.499, 0.499, 0.498 |
+| noise of groca_core.toml, core alone extracted | at most 1.0 uVrms | 0.533 | 0.566 | 0.539 | 0.533, 0.566, 0.539 |
 
-The rows of the logic bench, the reset test and the flow run at one corner, since no transistor corner bears on them, and the flow times the controller at its own slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners. The supply current row is held at tt only, as the specification sets it; the offset bench printed 35.1 uA at tt, 26.7 uA at ss_cold and 47.8 uA at ff_hot. The noise stretch goal is met at the three corners, and the ripple stretch goal by the 10 samples of this run, but the ripple stretch goal is missed in the mismatch records (up to 46.2 mVpp over 30 samples). The nominal offset was -14.6, -11.6 and -29.7 uV. The model's wake-up agrees with the transistors' within 0.44 %.
+The rows of the logic bench, the reset test and the flow run at one corner, since no transistor corner bears on them, and the flow times the controller at its own slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners. The supply current row is held at tt only, as the specification sets it; the offset bench printed 34.0 uA at tt, 25.8 uA at ss_cold and 46.3 uA at ff_hot. The nominal offset was -10.9, -8.3 and -24.0 uV. The model's wake-up agrees with the transistors' within 0.28 %. Against the run with only the core drawn, the wake-up is 5 to 12 us slower and the supply current 1 uA lower, because the drawn bias runs 3.3 % lower in current and the extracted Cc reads about 4 % high (see the layout section). The noise stretch goal is met at the three corners. The ripple stretch goal of 30 mVpp is missed by one of the 10 samples of this run (39.9 mVpp) and in the mismatch records, and stands in `signoff/pending`; the extracted blocks have other device instances than their schematics, so the same seeds give other draws than in the earlier run. The three planted faults of the drawn blocks are caught on the extracted blocks: the lower mirror drawn at the wrong length by groca_core's LVS, the Miller plate on OUT by groca_stage2's phase margin (-112 to -101 deg), and eight parallel units in the gain network by groca_feedback's gain (38.979 to 38.985 dB).
 
-The records that are too long for CI are in `doc/`, each made by its make target with the core extracted. Over two draws of 30 samples at each corner (`doc/mismatch.md`, `make mismatch` and `make mismatch SEED=2` on the circuit of commit 8a7f824) the residual offset has |mean| + 3 sigma of 34.7 uV at tt, 39.6 uV at ss_cold and 50.6 uV at ff_hot, against the design budget of 70 uV and the specification's 100 uV, and its worst samples are -29.1, -30.1 and -43.3 uV. The worst ripple there is 36.7, 31.9 and 46.2 mVpp. The start-up bench wakes in every one of the 60 samples at each corner, with bias_ok risen and the currents settled 14.0 to 14.8 us (tt), 16.5 to 17.8 us (ss_cold) and 12.3 to 12.8 us (ff_hot) after PD falls or the supply ramp. Most of the offset's mean is systematic and comes from the cascodes at L = 6 (see the design note on it). The gain, TM=10 gain and TM=01 records were not made again for this design. On commit b123801 (`doc/mismatch.md` of that commit) the gain spread with a sigma of 0.004 dB, the TM=10 gain with 0.008 dB, and the TM=01 reading differed from the normal-mode offset by 0.13 uV on average. The split of the residual offset by device group at ss_cold (`doc/offset_breakdown.md`, made before the larger cascodes) put three quarters of its variance on the unchopped cascodes.
+The records that are too long for CI are in `doc/`, each made by its make target with only the core extracted, before the other blocks were drawn; they are to be made again on the finished macro. Over two draws of 30 samples at each corner (`doc/mismatch.md`, `make mismatch` and `make mismatch SEED=2` on the circuit of commit 8a7f824) the residual offset has |mean| + 3 sigma of 34.7 uV at tt, 39.6 uV at ss_cold and 50.6 uV at ff_hot, against the design budget of 70 uV and the specification's 100 uV, and its worst samples are -29.1, -30.1 and -43.3 uV. The worst ripple there is 36.7, 31.9 and 46.2 mVpp. The start-up bench wakes in every one of the 60 samples at each corner, with bias_ok risen and the currents settled 14.0 to 14.8 us (tt), 16.5 to 17.8 us (ss_cold) and 12.3 to 12.8 us (ff_hot) after PD falls or the supply ramp. Most of the offset's mean is systematic and comes from the cascodes at L = 6 (see the design note on it). The gain, TM=10 gain and TM=01 records were not made again for this design. On commit b123801 (`doc/mismatch.md` of that commit) the gain spread with a sigma of 0.004 dB, the TM=10 gain with 0.008 dB, and the TM=01 reading differed from the normal-mode offset by 0.13 uV on average. The split of the residual offset by device group at ss_cold (`doc/offset_breakdown.md`, made before the larger cascodes) put three quarters of its variance on the unchopped cascodes.
 
-The supply records (`doc/ramp.md`, `make ramp` on the circuit of commit 8a7f824) show READY rising after OUT has settled on both ramps of AVDD and DVDD with PD low at every corner: 117, 91 and 127 us after it on a 1 ms ramp and 122, 98 and 108 us after it on a 10 ms ramp, at tt, ss_cold and ff_hot. After a dip of AVDD to 1.2 V for 20 us while running, READY falls 1.3, 1.5 and 1.1 us after AVDD leaves its level and rises again 91 to 136 us after OUT has settled. On the 10 ms ramp at ff_hot the margin rests on the headroom sensor's release (1.548 V in that run), since OUT still follows AVDD by about 0.9 mV between 1.59 and 1.98 V: a part whose sensor releases under about 1.527 V, 1.7 sigma low, would raise READY before OUT has settled. The ramps have not been run over mismatch, and that case stands in `signoff/pending`. The sensor itself (`doc/sensor.md`, `make sensor`, 30 samples at each corner) releases at 1.490 to 1.578 V and trips at 1.473 to 1.563 V, with a sigma of 12.5 to 13.7 mV; its mean release plus 4 sigma is 1.567, 1.556 and 1.605 V, below 1.62 V at every corner, and its least trip lies 32 to 96 mV above the knee of the core's cascode branch. `doc/bias_headroom.md` (`make headroom`) gives the Vds - Vdsat of every device that sets a bias node at the three corners. The crossings of the specification's ranges (`doc/crossings.md`) were made before these changes and were not made again. On the model at each corner's parameters (`make model-records`), the gain is linear over +/-4 mV by construction (`doc/model_linearity.md`) and a 2 s output spectrum gives an in-band noise within 0.6 % of the estimate the model was sized from (`doc/model_spectrum.md`). Those records were made again on the parameters of this circuit, in `model/params/` since 185fe89.
+The supply records (`doc/ramp.md`, `make ramp` on the circuit of commit 8a7f824) show READY rising after OUT has settled on both ramps of AVDD and DVDD with PD low at every corner: 117, 91 and 127 us after it on a 1 ms ramp and 122, 98 and 108 us after it on a 10 ms ramp, at tt, ss_cold and ff_hot. After a dip of AVDD to 1.2 V for 20 us while running, READY falls 1.3, 1.5 and 1.1 us after AVDD leaves its level and rises again 91 to 136 us after OUT has settled. On the 10 ms ramp at ff_hot the margin rests on the headroom sensor's release (1.548 V in that run), since OUT still follows AVDD by about 0.9 mV between 1.59 and 1.98 V: a part whose sensor releases under about 1.527 V, 1.7 sigma low, would raise READY before OUT has settled. The ramps have not been run over mismatch, and that case stands in `signoff/pending`. The sensor itself (`doc/sensor.md`, `make sensor`, 30 samples at each corner) releases at 1.490 to 1.578 V and trips at 1.473 to 1.563 V, with a sigma of 12.5 to 13.7 mV; its mean release plus 4 sigma is 1.567, 1.556 and 1.605 V, below 1.62 V at every corner, and its least trip lies 32 to 96 mV above the knee of the core's cascode branch. `doc/bias_headroom.md` (`make headroom`) gives the Vds - Vdsat of every device that sets a bias node at the three corners. The crossings of the specification's ranges (`doc/crossings.md`) were made before these changes and were not made again. On the model at each corner's parameters (`make model-records`), the gain is linear over +/-4 mV by construction (`doc/model_linearity.md`) and a 2 s output spectrum gives an in-band noise within 0.6 % of the estimate the model was sized from (`doc/model_spectrum.md`). Those records, and the parameters in `model/params/`, are still those of the circuit of 185fe89, with only the core drawn. The model bench of each CI run writes the parameters of the circuit as drawn, and both are to be made again on the finished macro.
 
 The datasheet (`doc/datasheet.md`) gives the pins, the electrical characteristics at each corner, the power-up sequence and READY's timing, the production tester's offset and gain procedures, the model's parameters and the main curves.
 
 ## Layout
 
-Every analog block is drawn by its own Magic script in `layout/`, which places the kit's own device generators and draws the wires with the matching that the block needs. `make layout` draws all six into `build/layout/`. Each block has a configuration of its own (`signoff/BLOCK.toml`) that checks its DRC, LVS and extraction and holds its row on a short deck, while `signoff/groca.toml` simulates every whole-circuit bench with all six blocks extracted (capacitance only). Every block has zero DRC errors in the kit's KLayout deck and in Magic's full rules, and its LVS matches. The figures come from the CI run of 6a03c8f, and the rows are at tt, ss_cold and ff_hot on the extracted block.
+Every analog block is drawn by its own Magic script in `layout/`, which places the kit's own device generators and draws the wires with the matching that the block needs. `make layout` draws all six into `build/layout/`. Each block has a configuration of its own (`signoff/BLOCK.toml`) that checks its DRC, LVS and extraction and holds its row on a short deck, while `signoff/groca.toml` simulates every whole-circuit bench with all six blocks extracted (capacitance only). Every block has zero DRC errors in the kit's KLayout deck and in Magic's full rules, and its LVS matches. The figures come from the CI run of 44a2164, and the rows are at tt, ss_cold and ff_hot on the extracted block.
 
 | Block | Size (um) | Area (um2) | LVS | Wiring (fF) | Matching as drawn | Row on the block alone |
 |---|---|---|---|---|---|---|
 | groca_bias | 91.1 x 74.5 | 6 786 | 72 devices, 8 ports | 866 | the beta multiplier's 16 K units in one row with the unit device in the middle and a dummy at each end; its two resistors as eight 31.25 um segments interleaved ABBA ABBA; the PMOS mirror pair side by side; the sensor's five mirror units in one row; start-up, sensor and timer in rows of their own; the bias lines kept from PD, pdb and the timer by VSS or AVDD tracks | startup 14.42, 17.21, 12.53 us (start-up deck) |
 | groca_core | 108.6 x 162.9 | 17 688 | 81 devices, 10 ports | 1 287 | see below | noise 0.533, 0.566, 0.539 uVrms (noise deck) |
 | groca_stage2 | 123.6 x 140.1 | 17 331 | 27 devices, 8 ports | 1 458 | Cc as two columns of three stacked MIM units with OUT on metal 3 and 5 and the zero plate on metal 4; the common source and its replica in one NMOS row, the ten load units beside the replica's four in one PMOS row, a dummy at each end; the hold gates on the OUT track; the vbp filter as 48 equal segments of 89.5 um | stability 89.37, 89.37, 89.38 deg (loop-gain deck) |
-| groca_feedback | 107.3 x 106.4 | 11 444 | 20 devices, 4 ports | 118 | 22 units in one row, D S P S P S P S P S P S S P S P S P S P S D (dummy, series, parallel), each 381 um unit four 95.25 um strips in series; the two legs' centroids 0.1 unit apart | gain 39.996, 39.997, 39.990 dB (settled operating points) |
+| groca_feedback | 55.8 x 201.7 | 11 267 | 20 devices, 4 ports | 65 | 22 units in one row, D S P S P S P S P S P S S P S P S P S P S D (dummy, series, parallel), each 381 um unit two 190.5 um strips in series; the two legs' centroids 0.1 unit apart | gain 39.996, 39.997, 39.990 dB (settled operating points) |
 | groca_divider | 83.5 x 132.5 | 11 061 | 61 devices, 4 ports | 110 | 62 units in one row, the 29 parallel interleaved through the 31 series with centroids 0.03 unit apart and a shorted dummy at each end; the enable switch at the VSS end in its own ring | gain_testmode 39.995, 39.996, 39.989 dB (settled operating points) |
 | groca_inmux | 35.6 x 34.7 | 1 235 | 14 devices, 9 ports | 107 | three legs alike, each a two-finger gate pair with amp_in on its middle strip; the VREF and tap legs either side of the INP leg, their resistors mirrored outside them | offset -8.9, -7.8, -29.8 uV (short chopped run) |
 
-The six blocks add up to 65 545 um2, against the plan's 60 500 um2 for the same blocks (the macro's wiring, rings and controller come on top). Stage 2 is a third over its plan because its filter and its two transistor rows leave an empty corner beside the capacitor, and the bias is larger than planned because its start-up, sensor and timer each have their own row and guard ring. Each block's row also holds over 30 fixed-seed mismatch samples at ss_cold on the extracted block (`signoff sim signoff/BLOCK.toml BENCH --corner ss_cold --samples 30`, run while drawing): start-up 16.65 to 18.17 us, phase margin 89.32 to 89.39 deg, gain 39.986 to 40.007 dB, TM=10 gain 39.979 to 40.015 dB, and offset -24.2 to +5.9 uV, each deck with the other blocks as schematics.
+The six blocks add up to 65 368 um2, against the plan's 60 500 um2 for the same blocks (the macro's wiring, rings and controller come on top). Stage 2 is a third over its plan because its filter and its two transistor rows leave an empty corner beside the capacitor, and the bias is larger than planned because its start-up, sensor and timer each have their own row and guard ring. Each block's row also holds over 30 fixed-seed mismatch samples at ss_cold on the extracted block (`signoff sim signoff/BLOCK.toml BENCH --corner ss_cold --samples 30`, run while drawing): start-up 16.65 to 18.17 us, phase margin 89.32 to 89.39 deg, gain 39.986 to 40.008 dB, TM=10 gain 39.979 to 40.015 dB, and offset -24.2 to +5.9 uV, each deck with the other blocks as schematics.
 
 Two figures move with the drawing. The bias's resistor is drawn as eight interleaved segments, and the kit's model adds a contact head to every segment, so the unit current is 3.3 % below the schematic's at every corner (0.957 against 0.989 uA at tt) and the wake-up is a few percent slower (the design note on the bias resistor's heads, DR-46). Magic counts the metal-3 to metal-4 and metal-4 to metal-5 overlap under the stacked MIM as wiring, although the capacitor's own plates shield it, so the extracted Cc is about 4 % above its drawn value and the benches see a slightly slower loop than the silicon should have (DR-45).
 

@@ -39,56 +39,56 @@ The amplifier is a non-inverting stage of gain 100 around a two-stage op-amp. Th
 
 ## Electrical characteristics
 
-All figures in this section come from one CI run: `.ci/run` on a clean clone of commit 185fe89, which runs `signoff run signoff/groca.toml` (verdict SIGNOFF PASS). In it groca_core is simulated from its extracted layout (capacitance only) and every other block from its schematic with estimated wire loads, so the column "Source" says "extracted core" for those rows. The noise is an estimate from .noise, because ngspice has no periodic noise analysis. The mismatch rows are 10 fixed-seed samples at tt, and the records over two draws of 30 in `doc/mismatch.md` (made by `make mismatch` and `make mismatch SEED=2`) are quoted beside them. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, resistors and MIM high) and ff_hot (ff, 1.98 V, 85 C, resistors and MIM low).
+All figures in this section come from one CI run: `.ci/run` on a clean clone of commit 44a2164, which runs `signoff run signoff/groca.toml` (verdict SIGNOFF PASS). In it every block is simulated from its extracted layout (capacitance only), so the column "Source" says "extracted" for those rows. The noise is an estimate from .noise, because ngspice has no periodic noise analysis. The mismatch rows are 10 fixed-seed samples at tt. The records over two draws of 30 in `doc/mismatch.md` (made by `make mismatch` and `make mismatch SEED=2`), the sensor's sweeps and the supply records were made before the other blocks were drawn, on the circuit of commit 8a7f824 with only the core extracted, and are quoted beside them with that source. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, resistors and MIM high) and ff_hot (ff, 1.98 V, 85 C, resistors and MIM low).
 
 | Parameter | Condition | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|---|
-| Gain | external 1 mV step, settled | 40 +/- 0.2 dB | 39.991 | 39.990 | 39.984 | extracted core |
-| Gain in TM=10 | tap step VREF/900 | 40 +/- 0.2 dB | 39.992 | 39.995 | 39.985 | extracted core |
-| Gain over +/-4 mV | controller acting | 40 +/- 0.2 dB | 39.991 | 39.990 | 39.984 | extracted core |
-| OUT at +4 mV, highest | ripple included | at most 1.4 V | 1.299 | 1.299 | 1.297 | extracted core |
-| OUT at -4 mV, lowest | ripple included | at least 0.4 V | 0.495 | 0.493 | 0.494 | extracted core |
-| Input noise, 0.5 to 250 Hz | estimate | at most 1 uVrms | 0.533 | 0.566 | 0.539 | extracted core |
-| Residual input offset | nominal | within +/-100 uV | -14.6 | -11.6 | -29.7 | extracted core |
-| Residual input offset | 10 samples at tt | within +/-100 uV | -29.1 to -5.2 uV | | | extracted core |
-| Residual input offset | two draws of 30 (`make mismatch`), abs(mean) + 3 sigma | within 100 uV | 34.7 uV | 39.6 uV | 50.6 uV | extracted core |
-| Chopper ripple at OUT | nominal | at most 80 mVpp | 4.6 | 6.4 | 4.0 | extracted core |
-| Chopper ripple at OUT | 10 samples at tt | at most 80 mVpp | 28.7 worst | | | extracted core |
-| Chopper ripple at OUT | two draws of 30 | at most 80 mVpp | 36.7 worst | 31.9 worst | 46.2 worst | extracted core |
-| Wake-up, PD falling to OUT within 1 % | 1 mV input | at most 250 us | 105.7 | 138.6 | 81.8 | extracted core |
-| Wake-up, model | same stimulus | within 20 % of transistors | 105.6 | 138.4 | 81.4 | model (Icarus) |
-| READY after PD falling | | at most 250 us | 221.7 | 230.0 | 217.5 | extracted core |
-| READY after OUT settled | | at least 0 us | 115.9 | 91.4 | 135.7 | extracted core |
-| OUT from VREF while held | PD falling to release | at most 10 mV | 1.59 | 5.53 | 1.35 | extracted core |
+| Gain | external 1 mV step, settled | 40 +/- 0.2 dB | 39.991 | 39.989 | 39.986 | extracted |
+| Gain in TM=10 | tap step VREF/900 | 40 +/- 0.2 dB | 39.993 | 39.995 | 39.987 | extracted |
+| Gain over +/-4 mV | controller acting | 40 +/- 0.2 dB | 39.991 | 39.989 | 39.985 | extracted |
+| OUT at +4 mV, highest | ripple included | at most 1.4 V | 1.299 | 1.299 | 1.298 | extracted |
+| OUT at -4 mV, lowest | ripple included | at least 0.4 V | 0.496 | 0.494 | 0.495 | extracted |
+| Input noise, 0.5 to 250 Hz | estimate | at most 1 uVrms | 0.539 | 0.572 | 0.545 | extracted |
+| Residual input offset | nominal | within +/-100 uV | -10.9 | -8.3 | -24.0 | extracted |
+| Residual input offset | 10 samples at tt | within +/-100 uV | -22.6 to -1.7 uV | | | extracted |
+| Residual input offset | two draws of 30 (`make mismatch`), abs(mean) + 3 sigma | within 100 uV | 34.7 uV | 39.6 uV | 50.6 uV | core only extracted, 8a7f824 |
+| Chopper ripple at OUT | nominal | at most 80 mVpp | 3.9 | 6.0 | 3.4 | extracted |
+| Chopper ripple at OUT | 10 samples at tt | at most 80 mVpp | 39.9 worst | | | extracted |
+| Chopper ripple at OUT | two draws of 30 | at most 80 mVpp | 36.7 worst | 31.9 worst | 46.2 worst | core only extracted, 8a7f824 |
+| Wake-up, PD falling to OUT within 1 % | 1 mV input | at most 250 us | 116.4 | 150.3 | 87.2 | extracted |
+| Wake-up, model | same stimulus | within 20 % of transistors | 116.6 | 150.7 | 87.1 | model (Icarus) |
+| READY after PD falling | | at most 250 us | 225.8 | 234.2 | 217.5 | extracted |
+| READY after OUT settled | | at least 0 us | 109.4 | 83.8 | 130.3 | extracted |
+| OUT from VREF while held | PD falling to release | at most 10 mV | 1.59 | 5.40 | 1.31 | extracted |
 | READY falling after a TM change | | at most 100 ns | 1.4 ns | 1.8 ns | 1.3 ns | interface cells, controller in d_cosim |
-| AVDD current, running | 1 mV input | at most 60 uA at tt | 35.1 | 26.7 | 47.8 | extracted core |
-| AVDD current, power-down | divider off | at most 0.5 uA | 0.22 nA | 0.19 nA | 0.86 nA | extracted core |
-| Phase margin | choppers static, either phase | at least 60 deg | 89.1 | 89.1 | 89.0 | extracted core |
-| Bias start-up | PD falling or 10 us supply ramp | at most 25 us | 14.3 | 17.0 | 12.5 | extracted core |
-| Bias start-up, bias_ok rising in every part | 30 samples at ss_cold | at most 25 us | | 16.5 to 17.8 | | extracted core |
-| Bias start-up, bias_ok rising in every part | two draws of 30 (`make mismatch`) | at most 25 us | 14.0 to 14.8 | 16.5 to 17.8 | 12.3 to 12.8 | extracted core |
-| Headroom sensor release, AVDD rising | 30 samples (`make sensor`), least to greatest | below 1.62 V | 1.499 to 1.542 V | 1.490 to 1.533 V | 1.533 to 1.578 V | extracted core |
-| Headroom sensor trip, AVDD falling | 30 samples (`make sensor`), least to greatest | above the core's knee | 1.484 to 1.526 V | 1.473 to 1.514 V | 1.519 to 1.563 V | extracted core |
-| OUT through the wake-up | lowest, highest | 0.4 to 1.4 V | 0.895 to 0.999 | 0.893 to 0.999 | 0.894 to 0.997 | extracted core |
-| OUT after PD rises at -4 mV | lowest, highest | 0.4 to 1.4 V | 0.499 to 0.900 | 0.499 to 0.900 | 0.498 to 0.900 | extracted core |
+| AVDD current, running | 1 mV input | at most 60 uA at tt | 34.0 | 25.8 | 46.3 | extracted |
+| AVDD current, power-down | divider off | at most 0.5 uA | 0.24 nA | 0.20 nA | 0.84 nA | extracted |
+| Phase margin | choppers static, either phase | at least 60 deg | 89.3 | 89.3 | 89.3 | extracted |
+| Bias start-up | PD falling or 10 us supply ramp | at most 25 us | 14.6 | 17.5 | 12.7 | extracted |
+| Bias start-up, bias_ok rising in every part | 30 samples at ss_cold | at most 25 us | | 16.8 to 18.0 | | extracted |
+| Bias start-up, bias_ok rising in every part | two draws of 30 (`make mismatch`) | at most 25 us | 14.0 to 14.8 | 16.5 to 17.8 | 12.3 to 12.8 | core only extracted, 8a7f824 |
+| Headroom sensor release, AVDD rising | 30 samples (`make sensor`), least to greatest | below 1.62 V | 1.499 to 1.542 V | 1.490 to 1.533 V | 1.533 to 1.578 V | core only extracted, 8a7f824 |
+| Headroom sensor trip, AVDD falling | 30 samples (`make sensor`), least to greatest | above the core's knee | 1.484 to 1.526 V | 1.473 to 1.514 V | 1.519 to 1.563 V | core only extracted, 8a7f824 |
+| OUT through the wake-up | lowest, highest | 0.4 to 1.4 V | 0.895 to 0.999 | 0.894 to 1.000 | 0.894 to 0.998 | extracted |
+| OUT after PD rises at -4 mV | lowest, highest | 0.4 to 1.4 V | 0.499 to 0.900 | 0.498 to 0.900 | 0.497 to 0.900 | extracted |
 
 The AVDD current at ss_cold and ff_hot is printed by the offset bench of the same run and held to no limit, since the specification sets the supply current at typical only. The records over two draws, the start-up over both draws and the sensor's sweeps were made on the circuit of commit 8a7f824, which this run's circuit equals (`doc/mismatch.md`, `doc/sensor.md`); the sensor's rows give its own limits from the design review (DR-41), not limits of the specification. The power-down current is printed by signoff to four decimals of a microampere (0.0002, 0.0002 and 0.0009 uA), and the table gives the values that the powerdown runs printed, in nanoamperes.
 
 ## Power-up and power-down
 
-Apply VREF only once AVDD is up: with AVDD at 0 V and VREF at 0.9 V, VREF feeds AVDD through forward-biased junctions (92 to 633 uA, DR-26 in the design review). PD may be low or high while the supplies ramp. The bias's ready signal (bias_ok) waits for a replica headroom sensor, which shows the amplifier's tightest branch (the core's top source and cascode) in its operating region: it compares the replica, starved to two thirds of its current, with one bias unit through matched devices. Over 30 mismatch samples at each corner (slow sweeps of AVDD with PD low, `make sensor`, recorded in `doc/sensor.md`, schematic with the core extracted) it releases bias_ok's timer once AVDD has risen past its release and stops and clears it when AVDD falls past its trip, whose spreads the electrical table gives. The release has a sigma of 12.6 to 13.7 mV, and its mean plus 4 sigma is 1.567 V at tt, 1.556 V at ss_cold and 1.605 V at ff_hot, so every part releases below 1.62 V; the least trip lies 32 to 96 mV above the AVDD at which the core's cascode branch loses 5 % of its current. At the crossing ss_cold_rc_low (ss, -20 C, resistors low) the nominal part releases at 1.596 V, about 2 sigma under 1.62 V; that case is still open (the design note on the sensor's mismatch). The timer runs only while the sensor is satisfied. So on a supply ramp with PD low the controller releases the amplifier only once the supply can carry it, and READY rises after OUT has settled: on a 1 ms ramp 117, 91 and 127 us after it, and on a 10 ms ramp 122, 98 and 108 us after it, at tt, ss_cold and ff_hot (`make ramp`, recorded in `doc/ramp.md`, nominal circuit). On slow ramps at ff_hot that margin rests on the sensor's release, since OUT still follows AVDD by about 0.9 mV from 1.59 to 1.98 V: a part whose sensor releases under about 1.527 V (1.7 sigma under the mean at ff_hot) would raise READY on a 10 ms ramp before OUT has reached its final value within 1 mV, by at most the time AVDD takes to rise the difference. The ramps have not been run over mismatch. If AVDD dips below the sensor's level while running, bias_ok falls, the controller holds the amplifier, and READY falls within 2 us (1.3, 1.5 and 1.1 us after AVDD starts to fall in a dip to 1.2 V for 20 us, at tt, ss_cold and ff_hot). READY rises again only after a whole wake-up, 91 to 136 us after OUT has settled again.
+Apply VREF only once AVDD is up: with AVDD at 0 V and VREF at 0.9 V, VREF feeds AVDD through forward-biased junctions (92 to 633 uA, DR-26 in the design review). PD may be low or high while the supplies ramp. The bias's ready signal (bias_ok) waits for a replica headroom sensor, which shows the amplifier's tightest branch (the core's top source and cascode) in its operating region: it compares the replica, starved to two thirds of its current, with one bias unit through matched devices. Over 30 mismatch samples at each corner (slow sweeps of AVDD with PD low, `make sensor`, recorded in `doc/sensor.md`, schematic with the core extracted) it releases bias_ok's timer once AVDD has risen past its release and stops and clears it when AVDD falls past its trip, whose spreads the electrical table gives. The release has a sigma of 12.6 to 13.7 mV, and its mean plus 4 sigma is 1.567 V at tt, 1.556 V at ss_cold and 1.605 V at ff_hot, so every part releases below 1.62 V; the least trip lies 32 to 96 mV above the AVDD at which the core's cascode branch loses 5 % of its current. At the crossing ss_cold_rc_low (ss, -20 C, resistors low) the nominal part releases at 1.596 V, about 2 sigma under 1.62 V; that case is still open (the design note on the sensor's mismatch). The timer runs only while the sensor is satisfied. So on a supply ramp with PD low the controller releases the amplifier only once the supply can carry it, and READY rises after OUT has settled: on a 1 ms ramp 117, 91 and 127 us after it, and on a 10 ms ramp 122, 98 and 108 us after it, at tt, ss_cold and ff_hot (`make ramp`, recorded in `doc/ramp.md`, nominal circuit). On slow ramps at ff_hot that margin rests on the sensor's release, since OUT still follows AVDD by about 0.9 mV from 1.59 to 1.98 V: a part whose sensor releases under about 1.527 V (1.7 sigma under the mean at ff_hot) would raise READY on a 10 ms ramp before OUT has reached its final value within 1 mV, by at most the time AVDD takes to rise the difference. The ramps have not been run over mismatch. If AVDD dips below the sensor's level while running, bias_ok falls, the controller holds the amplifier, and READY falls within 2 us (1.3, 1.5 and 1.1 us after AVDD starts to fall in a dip to 1.2 V for 20 us, at tt, ss_cold and ff_hot). READY rises again only after a whole wake-up, 91 to 136 us after OUT has settled again. The sensor sweeps, the ramps and the dip were recorded before the bias, stage 2 and the other blocks were drawn (commit 8a7f824, only the core extracted); the drawn bias runs 3.3 % lower in current, and these records are to be made again on the finished macro.
 
 CLK must run whenever PD is low. The controller counts and chops on CLK, so if CLK stops while PD is low the choppers freeze in one phase, OUT moves by the unchopped offset (51 to 198 mV from VREF, 0.5 to 2 mV at the input, with CLK stopped at 352 us in four mismatch samples at tt, DR-44 in the design review) and READY stays high, since nothing detects the lost clock. Stop CLK only with PD high; after CLK starts again, take PD low as for a wake-up.
 
-After PD falls the bias starts, and its ready signal rises 10.8 to 25.5 us later (the model bench's release block at ff_hot and ss_cold). The controller releases the amplifier on the second CLK edge after that. Until release, stage 2 is held at its operating point with OUT tied to VREF, so OUT never leaves its range during the wake-up and only has to settle by the signal. The chopper starts at release, and READY rises exactly 48 CLK cycles (200 us) after release. At 240 kHz READY therefore comes 217.5 to 230.0 us after PD falls, and OUT has settled 91.4 to 135.7 us before it.
+After PD falls the bias starts, and its ready signal rises 12.4 to 29.6 us later (the model bench's release block at ff_hot and ss_cold). The controller releases the amplifier on the second CLK edge after that. Until release, stage 2 is held at its operating point with OUT tied to VREF, so OUT never leaves its range during the wake-up and only has to settle by the signal. The chopper starts at release, and READY rises exactly 48 CLK cycles (200 us) after release. At 240 kHz READY therefore comes 217.5 to 234.2 us after PD falls, and OUT has settled 83.8 to 130.3 us before it.
 
 | Event | Timing |
 |---|---|
-| PD falling to bias ready | 10.8 to 25.5 us (corner dependent) |
+| PD falling to bias ready | 12.4 to 29.6 us (corner dependent) |
 | bias ready to release | two CLK rising edges (4.2 to 8.3 us) |
 | release to READY rising | 48 CLK cycles (200 us) |
-| PD falling to OUT within 1 % | 81.8 to 138.6 us |
-| PD falling to READY rising | 217.5 to 230.0 us |
+| PD falling to OUT within 1 % | 87.2 to 150.3 us |
+| PD falling to READY rising | 217.5 to 234.2 us |
 | TM pin change to READY falling | within gate delays (1.3 to 1.8 ns at the three corners) |
 | TM pin change to READY rising | on the 52nd CLK rising edge (212.5 to 216.7 us) |
 | PD rising to OUT tied to VREF, READY low | within gate delays |
@@ -99,7 +99,7 @@ A TM change is taken through a two-stage synchronizer. READY is gated by the raw
 
 ![Wake-up, transistors and model](wake.png)
 
-The wake-up at the three corners, from the CI run of commit 185fe89: OUT's chopper-period mean for the whole macro on transistors (core extracted) and for the model with that corner's parameters, both for 1 mV at INP, with READY's rise marked. While stage 2 is held, OUT stays within 5.5 mV of VREF (row hold_deviation). Made by `make wake-plot` (`benches/plot_wake.py`) from that run's folder.
+The wake-up at the three corners, from the CI run of commit 44a2164: OUT's chopper-period mean for the whole macro on transistors (every block extracted) and for the model with that corner's parameters, both for 1 mV at INP, with READY's rise marked. While stage 2 is held, OUT stays within 5.4 mV of VREF (row hold_deviation). Made by `make wake-plot` (`benches/plot_wake.py`) from that run's folder.
 
 ## Production test
 
@@ -123,7 +123,7 @@ Over the 30-sample mismatch record of commit b123801 the TM=01 reading agreed wi
 4. The gain is G = (V_vref - V_tap) / (VREF / 900), and 20 log10(G) in dB.
 5. Limit: 40 dB within 0.2 dB, so V_vref - V_tap between 97.72 and 102.33 mV at VREF = 0.9 V.
 
-The tap ratio is set by equal units (29 in parallel over 31 in series), so the 1/900 holds over process and temperature, and its mismatch spreads the TM=10 gain by a sigma of 0.008 dB over 30 samples.
+The tap ratio is set by equal units (29 in parallel over 31 in series), so the 1/900 holds over process and temperature, and its mismatch spreads the TM=10 gain by a sigma of 0.009 dB (30 samples at ss_cold with the divider drawn, on its own deck of settled operating points).
 
 ## Curves
 
@@ -135,9 +135,13 @@ The model's gain over the input range, in 0.1 mV steps from -4 to +4 mV at each 
 
 The model's output spectrum over 2 s at each corner's parameters, referred to the input, with the seeded noise and the chopper ripple. Its in-band noise agrees with the estimate the noise parameter was sized from within about 1 %, and the line at 120 kHz is the ripple. Made by `make model-records`, recorded in `doc/model_spectrum.md`.
 
+![Drawn blocks](groca_blocks_layout.png)
+
+The six analog blocks as drawn, each by its own script in `layout/`, at one scale: from left to right the input mux (35.6 x 34.7 um), the divider (83.5 x 132.5 um), the core (108.6 x 162.9 um), stage 2 (123.6 x 140.1 um), the gain network (55.8 x 201.7 um) and the bias (91.1 x 74.5 um), 65 368 um2 together before the macro's wiring, rings and controller. Every block passes DRC and LVS in the CI run of 44a2164. Rendered by `make plots`.
+
 ![groca_core layout](groca_core_layout.png)
 
-The chopped first stage and its drivers (groca_core), drawn by `layout/groca_core.tcl`: 108.6 x 162.9 um, the input pair common-centroid in ABBA over BAAB with dummies, the PMOS cascodes a 2 x 2 common-centroid pair with end dummies, the choppers mirrored, and the lower mirror cross-coupled. Rendered by `make plots`.
+The chopped first stage and its drivers (groca_core), drawn by `layout/groca_core.tcl`: the input pair common-centroid in ABBA over BAAB with dummies, the PMOS cascodes a 2 x 2 common-centroid pair with end dummies, the choppers mirrored, and the lower mirror cross-coupled.
 
 ## Model
 
