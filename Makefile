@@ -74,7 +74,7 @@ layout: $(LAYOUTS)
 # The layout pictures in doc/, committed
 plots: doc/groca_core_layout.png doc/groca_blocks_layout.png
 
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@rm -rf build/layout/$* && mkdir -p build/layout/$*
 	cd build/layout/$* && { magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
 	  ../../../layout/$*.tcl < /dev/null > magic.log 2>&1; \

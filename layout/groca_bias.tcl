@@ -1,116 +1,6 @@
 # groca_bias layout: the kit's device generators, placed and wired by hand
 
-# Geometry helpers, all in um
-proc r {v} { return [expr {round($v * 200) / 200.0}] }
-proc b {x1 y1 x2 y2} {
-    box [r [expr {min($x1, $x2)}]]um [r [expr {min($y1, $y2)}]]um \
-        [r [expr {max($x1, $x2)}]]um [r [expr {max($y1, $y2)}]]um
-}
-proc p {layer x1 y1 x2 y2} { b $x1 $y1 $x2 $y2; paint $layer }
-proc sq {layer x y hx hy} { p $layer [expr {$x - $hx}] [expr {$y - $hy}] [expr {$x + $hx}] [expr {$y + $hy}] }
-
-# Vias grow their metal along the stub (metal1 along a strip, or along a gate bar with "h")
-proc via1 {x y {m1 v}} {
-    sq via1 $x $y 0.13 0.13
-    if {$m1 eq "v"} { sq m1 $x $y 0.13 0.18 } else { sq m1 $x $y 0.18 0.13 }
-    sq m2 $x $y 0.13 0.18
-}
-proc via2 {x y} { sq via2 $x $y 0.14 0.14; sq m2 $x $y 0.14 0.19; sq m3 $x $y 0.19 0.165 }
-proc via3 {x y} { sq via3 $x $y 0.16 0.16; sq m3 $x $y 0.21 0.16; sq m4 $x $y 0.2 0.2 }
-
-# Tracks: a metal3 line at one height, drawn at the end over every x that reached it.
-# A channel between two rows keeps the lower row's tracks below the upper row's, with one
-# track shared at the boundary, so that stubs of two nets never overlap. Keys
-# joined by "|" share a height, one in each half of the block.
-proc track {key y} { set ::ty($key) $y; set ::tx($key) {} }
-proc reach {key x} { lappend ::tx($key) $x }
-proc ty {key} { return $::ty($key) }
-proc channel {y keys} {
-    set i 0
-    foreach key $keys {
-        foreach part [split $key |] { track $part [expr {$y + $i * $::tp}] }
-        incr i
-    }
-    return [expr {$y + ($i - 1) * $::tp}]
-}
-proc draw_tracks {} {
-    foreach key [array names ::tx] {
-        if {[llength $::tx($key)] == 0} continue
-        set xs [lsort -real $::tx($key)]
-        sq m3 [expr {([lindex $xs 0] + [lindex $xs end]) / 2.0}] $::ty($key) \
-            [expr {([lindex $xs end] - [lindex $xs 0]) / 2.0 + 0.3}] 0.2
-    }
-}
-
-# A stub: via1 on metal1 at (x, y), metal2 to the track, via2
-proc stub {x y key {m1 v}} {
-    via1 $x $y $m1
-    p m2 [expr {$x - 0.13}] $y [expr {$x + 0.13}] [ty $key]
-    via2 $x [ty $key]
-    reach $key $x
-}
-
-# A metal4 riser at x through the listed tracks, with via3 on each
-proc riser {x keys} {
-    set ys {}
-    foreach key $keys { via3 $x [ty $key]; reach $key $x; lappend ys [ty $key] }
-    set ys [lsort -real $ys]
-    p m4 [expr {$x - 0.2}] [lindex $ys 0] [expr {$x + 0.2}] [lindex $ys end]
-}
-
-# Devices, placed by centre; dev() keeps what the stubs need
-proc mos {name model cx cy w l nf {flip 0}} {
-    box 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__$model $name w $w l $l nf $nf guard 0
-    select cell $name
-    if {$flip} { sideways }
-    set bb [box values]
-    set width [expr {([lindex $bb 2] - [lindex $bb 0]) / 200.0}]
-    set height [expr {([lindex $bb 3] - [lindex $bb 1]) / 200.0}]
-    move to [r [expr {$cx - $width / 2}]]um [r [expr {$cy - $height / 2}]]um
-    # The generator puts its poly contacts this far beyond the diffusion
-    set offset [expr {[string match p* $model] ? 0.235 : 0.19}]
-    set ::dev($name) [list $cx $cy $w $l $nf [expr {$flip ? -1 : 1}] $offset]
-}
-proc pitch {name} { return [expr {[lindex $::dev($name) 3] + 0.29}] }
-proc sx {name k} {
-    lassign $::dev($name) cx cy w l nf s
-    return [expr {$cx + $s * ($k - $nf / 2.0) * [pitch $name]}]
-}
-proc fx {name j} {
-    lassign $::dev($name) cx cy w l nf s
-    return [expr {$cx + $s * ($j - 0.5 - $nf / 2.0) * [pitch $name]}]
-}
-proc pady {name side} {
-    lassign $::dev($name) cx cy w l nf s offset
-    set d [expr {$w / 2.0 + $offset + 0.085}]
-    return [expr {$side eq "top" ? $cy + $d : $cy - $d}]
-}
-proc padhalf {name} { return [expr {max(0.145, [lindex $::dev($name) 3] / 2.0 - 0.02)}] }
-proc stripy {name side} {
-    lassign $::dev($name) cx cy w
-    set d [expr {max(0, $w / 2.0 - 0.35)}]
-    return [expr {$side eq "top" ? $cy + $d : $cy - $d}]
-}
-proc sstub {name k side key} { stub [sx $name $k] [stripy $name $side] $key }
-proc gbar {name side j1 j2} {
-    set h [padhalf $name]
-    set y [pady $name $side]
-    p m1 [expr {[fx $name $j1] - $h}] [expr {$y - 0.115}] [expr {[fx $name $j2] + $h}] [expr {$y + 0.115}]
-}
-proc gstub {name side j key} { stub [fx $name $j] [pady $name $side] $key h }
-
-# Dummy finger j: its gate pad joined to strip k
-proc dtie {name side j k} {
-    lassign $::dev($name) cx cy w
-    set y [pady $name $side]
-    set ys [expr {$side eq "top" ? $cy + $w / 2.0 - 0.2 : $cy - $w / 2.0 + 0.2}]
-    set far [expr {$side eq "top" ? $y + 0.115 : $y - 0.115}]
-    set xs [sx $name $k]
-    set xp [expr {[fx $name $j] + ($xs < [fx $name $j] ? -1 : 1) * ([padhalf $name] - 0.1)}]
-    p m1 [expr {$xs - 0.115}] $ys [expr {$xs + 0.115}] $far
-    p m1 $xs [expr {$y - 0.115}] $xp [expr {$y + 0.115}]
-}
+source [file join [file dirname [info script]] draw.tcl]
 
 # A short single-finger device with every terminal on one side. Its gate pad is too close
 # to the strips for a stub of its own, so metal1 takes it 1 um to the right first.
@@ -124,28 +14,8 @@ proc short {name model cx cy w nets side} {
     stub [expr {$cx + 1.0}] $y $gate h
 }
 
-# Substrate and well taps on local interconnect, tied to the supply track above them
-proc tapline {type x1 x2 y} {
-    b $x1 $y $x2 $y
-    box grow c 0.085um
-    paint li
-    pushbox
-    box grow e -0.3um
-    box grow w -0.3um
-    paint [expr {$type eq "p" ? "psc" : "nsc"}]
-    popbox
-    paint [expr {$type eq "p" ? "psd" : "nsd"}]
-}
-proc rtie {x y key} {
-    sq mcon $x $y 0.085 0.085
-    sq m1 $x $y 0.145 0.2
-    via1 $x $y
-    via2 $x $y
-    reach $key $x
-}
-
 # Ports, and labels of inner nets that the benches probe
-proc pin {name key x} {
+proc edge_pin {name key x} {
     reach $key $x
     set y [ty $key]
     sq m3 $x $y 0.2 0.2
@@ -441,14 +311,14 @@ riser 50.3 {vcasp vcasp2 vcasp4 vcasp6}
 riser [expr {$width - 0.5}] {avdd2 avdd_d}
 
 set edge -0.8
-pin VSS vss0 $edge
-pin vbn vbn $edge
-pin vbp vbp0 $edge
-pin vcasp vcasp $edge
-pin vcasn vcasn $edge
-pin PD pd2 $edge
-pin bias_ok bias_ok $edge
-pin AVDD avdd4 $edge
+edge_pin VSS vss0 $edge
+edge_pin vbn vbn $edge
+edge_pin vbp vbp0 $edge
+edge_pin vcasp vcasp $edge
+edge_pin vcasn vcasn $edge
+edge_pin PD pd2 $edge
+edge_pin bias_ok bias_ok $edge
+edge_pin AVDD avdd4 $edge
 b 57.9 [expr {[ty ok] - 0.1}] 58.1 [expr {[ty ok] + 0.1}]
 label ok c m3
 

@@ -1,54 +1,7 @@
 # groca_feedback layout: twenty equal res_high_po units in one row, the parallel leg interleaved
 
-# Geometry helpers, all in um
-proc r {v} { return [expr {round($v * 200) / 200.0}] }
-proc b {x1 y1 x2 y2} {
-    box [r [expr {min($x1, $x2)}]]um [r [expr {min($y1, $y2)}]]um \
-        [r [expr {max($x1, $x2)}]]um [r [expr {max($y1, $y2)}]]um
-}
-proc p {layer x1 y1 x2 y2} { b $x1 $y1 $x2 $y2; paint $layer }
-proc sq {layer x y hx hy} { p $layer [expr {$x - $hx}] [expr {$y - $hy}] [expr {$x + $hx}] [expr {$y + $hy}] }
+source [file join [file dirname [info script]] draw.tcl]
 
-proc via1 {x y} { sq via1 $x $y 0.13 0.13; sq m1 $x $y 0.13 0.18; sq m2 $x $y 0.13 0.18 }
-proc via2 {x y} { sq via2 $x $y 0.14 0.14; sq m2 $x $y 0.14 0.19; sq m3 $x $y 0.19 0.165 }
-
-# Tracks: a metal3 line at one height, drawn at the end over every x that reached it
-proc track {key y} { set ::ty($key) $y; set ::tx($key) {} }
-proc reach {key x} { lappend ::tx($key) $x }
-proc ty {key} { return $::ty($key) }
-proc draw_tracks {} {
-    foreach key [array names ::tx] {
-        if {[llength $::tx($key)] == 0} continue
-        set xs [lsort -real $::tx($key)]
-        sq m3 [expr {([lindex $xs 0] + [lindex $xs end]) / 2.0}] $::ty($key) \
-            [expr {([lindex $xs end] - [lindex $xs 0]) / 2.0 + 0.3}] 0.2
-    }
-}
-
-# A stub: via1 on metal1 at (x, y), metal2 down to the track, via2
-proc stub {x y key} {
-    via1 $x $y
-    p m2 [expr {$x - 0.13}] $y [expr {$x + 0.13}] [ty $key]
-    via2 $x [ty $key]
-    reach $key $x
-}
-
-proc pring {x1 y1 x2 y2} { b $x1 $y1 $x2 $y2; sky130::subconn_guard_draw }
-proc rtie {x y key} {
-    sq mcon $x $y 0.085 0.085
-    sq m1 $x $y 0.145 0.2
-    via1 $x $y
-    via2 $x $y
-    reach $key $x
-}
-
-# Ports: a label on the net's metal in the top cell
-proc pin {name layer x y} {
-    sq $layer $x $y 0.2 0.2
-    b [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-    label $name c $layer
-    port make
-}
 proc tag {name layer x y} {
     b [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
     label $name c $layer

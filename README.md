@@ -80,7 +80,7 @@ The datasheet (`doc/datasheet.md`) gives the pins, the electrical characteristic
 
 ## Layout
 
-Every analog block is drawn by its own Magic script in `layout/`, which places the kit's own device generators and draws the wires with the matching that the block needs. `make layout` draws all six into `build/layout/`. Each block has a configuration of its own (`signoff/BLOCK.toml`) that checks its DRC, LVS and extraction and holds its row on a short deck, while `signoff/groca.toml` simulates every whole-circuit bench with all six blocks extracted (capacitance only). Every block has zero DRC errors in the kit's KLayout deck and in Magic's full rules, and its LVS matches. The figures come from the CI run of 44a2164, and the rows are at tt, ss_cold and ff_hot on the extracted block.
+Every analog block is drawn by its own Magic script in `layout/`, which places the kit's own device generators and draws the wires with the matching that the block needs, through a few drawing helpers that the scripts share (`layout/draw.tcl`). `make layout` draws all six into `build/layout/`. Each block has a configuration of its own (`signoff/BLOCK.toml`) that checks its DRC, LVS and extraction and holds its row on a short deck, while `signoff/groca.toml` simulates every whole-circuit bench with all six blocks extracted (capacitance only). Every block has zero DRC errors in the kit's KLayout deck and in Magic's full rules, and its LVS matches. The figures come from the CI run of 44a2164, and the rows are at tt, ss_cold and ff_hot on the extracted block.
 
 | Block | Size (um) | Area (um2) | LVS | Wiring (fF) | Matching as drawn | Row on the block alone |
 |---|---|---|---|---|---|---|
@@ -123,7 +123,7 @@ The records that are too long for CI are make targets that write their tables in
 | Folder | Contents |
 |---|---|
 | `xschem/` | leaf schematics, one block a file (`arrays.tcl` types out the two resistor arrays) |
-| `layout/` | one Magic script for each drawn block (`groca_bias.tcl`, `groca_core.tcl`, `groca_stage2.tcl`, `groca_feedback.tcl`, `groca_divider.tcl`, `groca_inmux.tcl`) and `render.py` for the pictures |
+| `layout/` | one Magic script for each drawn block (`groca_bias.tcl`, `groca_core.tcl`, `groca_stage2.tcl`, `groca_feedback.tcl`, `groca_divider.tcl`, `groca_inmux.tcl`), the drawing helpers they share (`draw.tcl`: boxes, vias, tracks and stubs, device placement, rings, ports) and `render.py` for the pictures |
 | `spice/` | the levels above the leaves: `groca_amp`, `groca`, and the controller's co-simulation wrapper |
 | `rtl/` | the controller |
 | `model/` | the real-number model and its parameters at each corner (`params/`, written by `make model-params`) |
