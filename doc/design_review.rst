@@ -570,5 +570,6 @@ drawn blocks and is covered as below.
      - The whole-circuit configuration takes every core, each drawn block's fault sits in that
        block's configuration, where its row runs on the short deck in seconds, and the gain
        network is drawn as two strips a unit in place of four (design note on CI time). The
-       second run, of 6a03c8f, took 30 min 40 s, and the third, of 44a2164, 26 min 15 s.
+       second run, of 6a03c8f, took 30 min 40 s, the third, of 44a2164, 26 min 15 s, and the
+       fourth, of 1e32b6c, 22 min 45 s with the same figures.
      - ``.ci/run`` on a clean clone of 44a2164
