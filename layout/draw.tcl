@@ -176,6 +176,12 @@ proc pin {name layer x y} {
     port make
 }
 
+# A label on an inner net that the benches probe, on metal already there
+proc tag {name layer x y} {
+    b [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    label $name c $layer
+}
+
 # An inverter column: pfet over nfet, gates joined, input and output on tracks
 proc column {name x pcy ncy pw nw pl nl pnets nnets in tier} {
     mos ${name}P pfet_01v8 $x $pcy $pw $pl 1
@@ -213,4 +219,16 @@ proc column {name x pcy ncy pw nw pl nl pnets nnets in tier} {
             }
         }
     }
+}
+
+# The end of every block script: the tracks drawn, the GDS written, and the size printed as
+# the last line, which the build looks for since Magic falls back to its prompt on an error
+proc finish {name} {
+    draw_tracks
+    select top cell
+    gds write $name.gds
+    set bb [box values]
+    puts [format "$name drawn: %.1f x %.1f um" [expr {([lindex $bb 2] - [lindex $bb 0]) / 200.0}] \
+        [expr {([lindex $bb 3] - [lindex $bb 1]) / 200.0}]]
+    quit -noprompt
 }

@@ -17,11 +17,7 @@ proc short {name model cx cy w nets side} {
 # Ports, and labels of inner nets that the benches probe
 proc edge_pin {name key x} {
     reach $key $x
-    set y [ty $key]
-    sq m3 $x $y 0.2 0.2
-    b [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-    label $name c m3
-    port make
+    pin $name m3 $x [ty $key]
 }
 
 cellname create groca_bias
@@ -319,14 +315,6 @@ edge_pin vcasn vcasn $edge
 edge_pin PD pd2 $edge
 edge_pin bias_ok bias_ok $edge
 edge_pin AVDD avdd4 $edge
-b 57.9 [expr {[ty ok] - 0.1}] 58.1 [expr {[ty ok] + 0.1}]
-label ok c m3
+tag ok m3 58.0 [ty ok]
 
-draw_tracks
-
-select top cell
-gds write groca_bias.gds
-set bb [box values]
-puts [format "groca_bias drawn: %.1f x %.1f um" [expr {([lindex $bb 2] - [lindex $bb 0]) / 200.0}] \
-    [expr {([lindex $bb 3] - [lindex $bb 1]) / 200.0}]]
-quit -noprompt
+finish groca_bias

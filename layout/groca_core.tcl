@@ -401,11 +401,4 @@ pin out1 m3 [expr {$ring_nx + 1.0}] [ty out1_lo]
 sq m3 [expr {$ring_nx + 1.0}] [ty vbn] 0.3 0.2
 pin vcasn m3 [expr {$ring_nx + 1.0}] [ty vbn]
 
-draw_tracks
-
-select top cell
-gds write groca_core.gds
-set bb [box values]
-puts [format "groca_core drawn: %.1f x %.1f um" [expr {([lindex $bb 2] - [lindex $bb 0]) / 200.0}] \
-    [expr {([lindex $bb 3] - [lindex $bb 1]) / 200.0}]]
-quit -noprompt
+finish groca_core

@@ -104,10 +104,4 @@ foreach {name key x} [list VREF VREF $left tap tap $left div_en div_en $right VS
     pin $name m3 $x [ty $key]
 }
 
-draw_tracks
-select top cell
-gds write groca_divider.gds
-set bb [box values]
-puts [format "groca_divider drawn: %.1f x %.1f um" [expr {([lindex $bb 2] - [lindex $bb 0]) / 200.0}] \
-    [expr {([lindex $bb 3] - [lindex $bb 1]) / 200.0}]]
-quit -noprompt
+finish groca_divider

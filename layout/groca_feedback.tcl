@@ -2,11 +2,6 @@
 
 source [file join [file dirname [info script]] draw.tcl]
 
-proc tag {name layer x y} {
-    b [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-    label $name c $layer
-}
-
 cellname create groca_feedback
 load groca_feedback
 tech unlock *
@@ -93,11 +88,4 @@ for {set i 1} {$i <= 10} {incr i} {
     tag s$i m3 [expr {([lindex $xs 0] + [lindex $xs end]) / 2.0}] $y_s
 }
 
-draw_tracks
-
-select top cell
-gds write groca_feedback.gds
-set bb [box values]
-puts [format "groca_feedback drawn: %.1f x %.1f um" [expr {([lindex $bb 2] - [lindex $bb 0]) / 200.0}] \
-    [expr {([lindex $bb 3] - [lindex $bb 1]) / 200.0}]]
-quit -noprompt
+finish groca_feedback

@@ -119,10 +119,4 @@ foreach {leg x in} $legs {
     pin sel_$leg m3 $xp [ty sel_n_$leg]
 }
 
-draw_tracks
-select top cell
-gds write groca_inmux.gds
-set bb [box values]
-puts [format "groca_inmux drawn: %.1f x %.1f um" [expr {([lindex $bb 2] - [lindex $bb 0]) / 200.0}] \
-    [expr {([lindex $bb 3] - [lindex $bb 1]) / 200.0}]]
-quit -noprompt
+finish groca_inmux

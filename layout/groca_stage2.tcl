@@ -14,6 +14,22 @@ proc gside {name side j dx key} {
     p m1 $x [expr {$y - 0.115}] [expr {$x + $dx}] [expr {$y + 0.115}]
     stub [expr {$x + $dx}] $y $key h
 }
+# A row of 16 fingers shared by a device (fingers 2..11) and its replica (12..15), with a
+# dummy at each end: sources and dummies to the supply on the outer side, drains and gates
+# to the channel on the inner side
+proc shared_row {name outer inner supply drain rep_drain gate rep_gate} {
+    for {set k 1} {$k <= 15} {incr k 2} { sstub $name $k $outer $supply }
+    sstub $name 0 $outer $supply
+    sstub $name 16 $outer $supply
+    dtie $name $outer 1 0
+    dtie $name $outer 16 16
+    foreach k {2 4 6 8 10} { sstub $name $k $inner $drain }
+    foreach k {12 14} { sstub $name $k $inner $rep_drain }
+    gbar $name $inner 2 11
+    gbar $name $inner 12 15
+    foreach j {3 6 7 10} { gstub $name $inner $j $gate }
+    gstub $name $inner 13 $rep_gate
+}
 # An unused short pad, grown outwards to the least metal1 area
 proc padfill {name side} {
     lassign $::dev($name) cx
@@ -78,17 +94,7 @@ channel [expr {[ty vbp2_lo] + $tp}] {vbp2_hi vbp_hi holdb_hi hold_hi pd_hi amph_
 set ring_pb [expr {[ty out_hi] + 0.9}]
 
 # Array: XM1 on fingers 2..11 (drains on strips 2..10), XM32 on 12..15 (drains 12, 14)
-for {set k 1} {$k <= 15} {incr k 2} { sstub XMN $k bot vss }
-sstub XMN 0 bot vss
-sstub XMN 16 bot vss
-dtie XMN bot 1 0
-dtie XMN bot 16 16
-foreach k {2 4 6 8 10} { sstub XMN $k top out_lo }
-foreach k {12 14} { sstub XMN $k top rep_lo }
-gbar XMN top 2 11
-gbar XMN top 12 15
-foreach j {3 6 7 10} { gstub XMN top $j out1_lo }
-gstub XMN top 13 rep_lo
+shared_row XMN bot top vss out_lo rep_lo out1_lo rep_lo
 
 # OUT hold gate: fingers 1, 3 have their pads below and 2, 4 above
 foreach k {0 2 4} { sstub XM20 $k top vref_lo }
@@ -142,17 +148,7 @@ mos XM41 pfet_01v8 46.0 $p_cy 1 0.25 1
 track avdd [expr {$p_cy + 6.4}]
 set ring_pt [expr {[ty avdd] + 1.0}]
 
-for {set k 1} {$k <= 15} {incr k 2} { sstub XMP $k top avdd }
-sstub XMP 0 top avdd
-sstub XMP 16 top avdd
-dtie XMP top 1 0
-dtie XMP top 16 16
-foreach k {2 4 6 8 10} { sstub XMP $k bot out_hi }
-foreach k {12 14} { sstub XMP $k bot rep_hi }
-gbar XMP bot 2 11
-gbar XMP bot 12 15
-foreach j {3 6 7 10} { gstub XMP bot $j vbp2_hi }
-gstub XMP bot 13 vbp_hi
+shared_row XMP top bot avdd out_hi rep_hi vbp2_hi vbp_hi
 
 foreach k {0 2 4} { sstub XM21 $k bot vref_hi }
 foreach k {1 3} { sstub XM21 $k bot out_hi }
@@ -282,14 +278,6 @@ reach out_hi $edge_r
 pin OUT m3 $edge_r [ty out_hi]
 # vbp2 is probed by the supply record
 sq m3 36.0 [ty vbp2_hi] 0.2 0.2
-b 35.9 [expr {[ty vbp2_hi] - 0.1}] 36.1 [expr {[ty vbp2_hi] + 0.1}]
-label vbp2 c m3
+tag vbp2 m3 36.0 [ty vbp2_hi]
 
-draw_tracks
-
-select top cell
-gds write groca_stage2.gds
-set bb [box values]
-puts [format "groca_stage2 drawn: %.1f x %.1f um" [expr {([lindex $bb 2] - [lindex $bb 0]) / 200.0}] \
-    [expr {([lindex $bb 3] - [lindex $bb 1]) / 200.0}]]
-quit -noprompt
+finish groca_stage2
