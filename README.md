@@ -32,7 +32,7 @@ In power-down every bias is clamped and the controller is held in reset. Stage 2
 
 ## Results
 
-Every figure below comes from the CI run of commit 44a2164: `.ci/run` on a clean clone with an empty HOME, which runs pytest and `signoff run` on every configuration in `signoff/`, side by side. It took 26 min 15 s on 8 cores, alone on the machine. The CI run of the next commit, 1e32b6c, which only gathers the layout scripts' shared helpers into one file and draws the same shapes, gave the same figures in every row in 22 min 45 s. The verdict was SIGNOFF PASS for `groca` (30 of 30 rows, faults 1 of 1), for `groca_core` and for the five blocks drawn since (groca_bias, groca_stage2, groca_feedback, groca_divider and groca_inmux, each with its row on its own deck, see the layout section), and SIGNOFF OPEN for `groca_macro`, which is not assembled yet and whose rows stand in `signoff/pending`. In the groca run all six blocks are extracted from their layouts (capacitance only), as the run's netlists folder shows. Note that signoff's own table labels those rows "on the schematic". The last column gives the CI run of 185fe89, in which only the core was drawn and the other blocks were simulated from their schematics with estimated wire loads. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, resistors and MIM high) and ff_hot (ff, 1.98 V, 85 C, resistors and MIM low). Rows with 10 samples are the fixed-seed mismatch run at tt, given as the range or the worst sample, and startup_mismatch is the fixed-seed run of 30 samples at ss_cold. The noise figure is an estimate from .noise, since ngspice has no periodic noise analysis.
+Every figure below comes from the CI run of commit 44a2164: `.ci/run` on a clean clone with an empty HOME, which runs pytest and `signoff run` on every configuration in `signoff/`, side by side. It took 26 min 15 s on 8 cores, alone on the machine. The CI runs of 1e32b6c and b67a843, which only gather the layout scripts' shared helpers into one file (the same shapes drawn) and put the benches of groca.toml back in their earlier order, gave the same figures in every row in 22 min 45 s and 22 min 58 s. The verdict was SIGNOFF PASS for `groca` (30 of 30 rows, faults 1 of 1), for `groca_core` and for the five blocks drawn since (groca_bias, groca_stage2, groca_feedback, groca_divider and groca_inmux, each with its row on its own deck, see the layout section), and SIGNOFF OPEN for `groca_macro`, which is not assembled yet and whose rows stand in `signoff/pending`. In the groca run all six blocks are extracted from their layouts (capacitance only), as the run's netlists folder shows. Note that signoff's own table labels those rows "on the schematic". The last column gives the CI run of 185fe89, in which only the core was drawn and the other blocks were simulated from their schematics with estimated wire loads. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, resistors and MIM high) and ff_hot (ff, 1.98 V, 85 C, resistors and MIM low). Rows with 10 samples are the fixed-seed mismatch run at tt, given as the range or the worst sample, and startup_mismatch is the fixed-seed run of 30 samples at ss_cold. The noise figure is an estimate from .noise, since ngspice has no periodic noise analysis.
 
 | Row | Limit | tt | ss_cold | ff_hot | Core only drawn (185fe89): tt, ss_cold, ff_hot |
 |---|---|---|---|---|---|
