@@ -8,11 +8,14 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 # Blocks drawn by their own script in layout/
 DRAWN := groca_bias groca_core groca_stage2 groca_feedback groca_divider groca_inmux
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
+# The whole macro, and the controller's final database that it places
+MACRO := build/macro/groca.gds build/macro/groca.lef
+FLOW_ODB := build/flow/results/sky130hd/groca_ctrl/base/6_final.odb
 VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists sim test pytest signoff pending venv clean crossings mismatch offset-breakdown headroom layout plots ramp flow model-params model-records wake-plot
+.PHONY: all netlists sim test pytest signoff pending venv clean crossings mismatch offset-breakdown headroom layout macro plots ramp flow macro-schematic model-params model-records wake-plot
 all: netlists rtl layout sim
 
 netlists: $(NETLISTS)
@@ -43,6 +46,7 @@ sim-%: netlists rtl venv
 	@rm -rf build/sim/$* && mkdir -p build/sim/$*/benches build/sim/$*/spice build/sim/$*/build
 	@for file in benches/*.sp benches/*.spice spice/*.spice; do sed 's|\$$ROOT|$(CURDIR)|g' $$file > build/sim/$*/$$file; done
 	@ln -s $(CURDIR)/build/xschem build/sim/$*/build/xschem
+	@ln -s $(CURDIR)/build/macro build/sim/$*/build/macro
 	@printf 'set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n' > build/sim/$*/.spiceinit
 	(cd build/sim/$* && ngspice -b benches/$*.sp > run.log 2>&1) || { tail -20 build/sim/$*/run.log; exit 1; }
 	@grep -E '^[a-z_]+ += +[-0-9.e+]+' build/sim/$*/run.log || true
@@ -54,10 +58,10 @@ pytest: venv
 	python3 -m pytest -q tests
 
 # Every configuration side by side, each into its own log, printed in turn once all are done.
-# The whole-circuit configuration takes every core and the drawn blocks one each, since theirs
-# are done within the first three minutes of its 26.
+# The whole-circuit configuration takes every core and the others one each: the drawn blocks are
+# done within its first three minutes, and the macro's one function run takes about 15 of them.
 SIGNOFF_JOBS ?= $(shell nproc)
-signoff: netlists rtl venv $(LAYOUTS)
+signoff: netlists rtl venv $(LAYOUTS) $(MACRO) build/macro/groca.spice
 	@rm -rf build/logs && mkdir -p build/logs
 	@pids=(); names=(); for config in $(CONFIGS); do name=$$(basename $$config .toml); \
 	  jobs=$$([ $$name = groca ] && echo $(SIGNOFF_JOBS) || echo 1); \
@@ -72,7 +76,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 layout: $(LAYOUTS)
 
 # The layout pictures in doc/, committed
-plots: doc/groca_core_layout.png doc/groca_blocks_layout.png
+plots: doc/groca_core_layout.png doc/groca_blocks_layout.png doc/groca_layout.png
 
 build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@rm -rf build/layout/$* && mkdir -p build/layout/$*
@@ -80,6 +84,22 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	  ../../../layout/$*.tcl < /dev/null > magic.log 2>&1; \
 	  grep '^$* drawn' magic.log || { tail -20 magic.log; exit 1; }; }
 	mv build/layout/$*/$*.gds $@
+
+# The macro: Magic places the drawn blocks, the routed controller and its interface cells, wires
+# them and writes the GDS and the LEF
+macro: $(MACRO) build/macro/groca.spice
+
+build/macro/groca.gds: layout/groca.tcl layout/draw.tcl $(LAYOUTS) $(FLOW_ODB)
+	@rm -rf build/layout/groca && mkdir -p build/layout/groca build/macro
+	cd build/layout/groca && { magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+	  ../../../layout/groca.tcl < /dev/null > magic.log 2>&1; \
+	  grep '^groca drawn' magic.log || { tail -20 magic.log; exit 1; }; }
+	mv build/layout/groca/groca.gds build/layout/groca/groca.lef build/macro/
+
+build/macro/groca.lef: build/macro/groca.gds
+
+doc/groca_layout.png: build/macro/groca.gds layout/render.py
+	$(PYTHON_EXE) layout/render.py --wide $@ $<
 
 doc/groca_core_layout.png: build/layout/groca_core.gds layout/render.py
 	$(PYTHON_EXE) layout/render.py $@ $<
@@ -187,6 +207,23 @@ ramp: netlists rtl venv $(LAYOUTS)
 
 # Controller through the stock OpenROAD flow, in build/flow
 flow:
+	bash flow/run.sh
+
+# The macro's schematic for LVS in one file: the leaf netlists, the amplifier, the routed
+# controller as kit cells and the top. The kit cells themselves come from the kit.
+KIT_CDL := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/cdl/sky130_fd_sc_hd.cdl
+
+macro-schematic: build/macro/groca.spice
+
+build/macro/groca.spice: $(NETLISTS) spice/groca_amp.spice build/macro/groca_ctrl.cdl spice/groca_macro.spice
+	cat $^ > $@
+
+build/macro/groca_ctrl.cdl: $(FLOW_ODB) flow/write_cdl.tcl
+	@mkdir -p build/macro
+	GROCA_ODB=$< GROCA_MASTERS=$(KIT_CDL) GROCA_CDL=$@ openroad -no_init -exit flow/write_cdl.tcl > build/macro/write_cdl.log 2>&1 \
+	  || { tail -20 build/macro/write_cdl.log; exit 1; }
+
+$(FLOW_ODB): rtl/groca_ctrl.sv flow/config.mk flow/constraint.sdc flow/pins.tcl flow/post_cts.tcl
 	bash flow/run.sh
 
 # Model parameters at each corner from the model bench's block runs, the core extracted.

@@ -12,6 +12,8 @@ CHOP_PERIOD = 2 / CLOCK_HZ
 NOMINAL_GAIN = 100.0
 ALIVE_TOLERANCE = 0.023
 SETTLED_PERIODS = 12
+# function_short reads its settled levels over fewer periods, to end its run sooner
+SHORT_PERIODS = 4
 WAKE_FINAL_PERIODS = 10
 WAKE_BAND = 0.01
 COLUMNS = ("time", "out", "vref", "sig", "pd", "ready", "dvdd", "iavdd")
@@ -149,14 +151,14 @@ def check_alive(moved, size):
         raise DeadCircuit(f"the output moved {moved * 1e3:.3f} mV for a {size * 1e3:.3f} mV step")
 
 
-def one_step(waves, end=None):
+def one_step(waves, end=None, periods=SETTLED_PERIODS):
     jumps = steps(waves)
     if len(jumps) != 1:
         raise BadWaves(f"expected one input step, found {len(jumps)}")
     when, before, after = jumps[0]
     end = float(waves["time"][-1]) if end is None else end
-    first = settled(waves, "out", when) - settled(waves, "vref", when)
-    second = settled(waves, "out", end) - settled(waves, "vref", end)
+    first = settled(waves, "out", when, periods) - settled(waves, "vref", when, periods)
+    second = settled(waves, "out", end, periods) - settled(waves, "vref", end, periods)
     return when, end, first, second, after - before
 
 
@@ -181,13 +183,13 @@ def power_down_rise(waves):
     return rises[0] if rises else None
 
 
-def function(waves):
+def function(waves, periods=SETTLED_PERIODS):
     """Gain over the two inputs, and where the run ends with PD rising, OUT's range from that edge on."""
     time = waves["time"]
     entry = power_down_rise(waves)
-    when, end, first, second, size = one_step(waves, end=entry)
+    when, end, first, second, size = one_step(waves, end=entry, periods=periods)
     check_alive(second - first, size)
-    window = SETTLED_PERIODS * CHOP_PERIOD
+    window = periods * CHOP_PERIOD
     high_low, high_high = extremes(time, waves["out"], when - window, when)
     low_low, low_high = extremes(time, waves["out"], end - window, end)
     figures = {"gain_db": 20 * math.log10((second - first) / size),
@@ -197,6 +199,10 @@ def function(waves):
             raise BadWaves(f"the run ends {(time[-1] - entry) * 1e9:.0f} ns after PD rises")
         figures["entry_min_v"], figures["entry_max_v"] = extremes(time, waves["out"], entry, float(time[-1]))
     return figures
+
+
+def function_short(waves):
+    return function(waves, SHORT_PERIODS)
 
 
 def wake(waves):
@@ -554,8 +560,8 @@ def sensor_figures(waves):
 
 
 # make sim-sensor_sweep runs the deck by its file name
-BENCHES = {"offset": offset, "gain": gain, "function": function, "wake": wake, "testmode": testmode,
-           "offset_tm01": offset_tm01, "ramp": ramp, "ramp_slow": ramp_slow, "dip": dip,
+BENCHES = {"offset": offset, "gain": gain, "function": function, "function_short": function_short, "wake": wake,
+           "testmode": testmode, "offset_tm01": offset_tm01, "ramp": ramp, "ramp_slow": ramp_slow, "dip": dip,
            "sensor": sensor_figures, "sensor_sweep": sensor_figures, "offset_mux": offset}
 # The input mux's short offset deck has no controller, so no PD, READY or DVDD
 WAVE_COLUMNS = {"sensor": SENSOR_COLUMNS, "sensor_sweep": SENSOR_COLUMNS,

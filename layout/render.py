@@ -1,6 +1,8 @@
-"""Picture of drawn blocks for the docs: python3 render.py OUT.png BLOCK.gds [BLOCK.gds ...] (KLayout's Python).
+"""Picture of drawn blocks for the docs: python3 render.py [--wide] OUT.png BLOCK.gds [BLOCK.gds ...]
+(KLayout's Python).
 
-Several blocks are set side by side, left to right in the order given, 10 um apart."""
+Several blocks are set side by side, left to right in the order given, 10 um apart. With --wide
+the picture takes the layout's own proportions at 1100 pixels across."""
 import sys
 
 import klayout.db as db
@@ -13,7 +15,8 @@ COLOURS = {
 }
 GAP_UM = 10.0
 
-png, paths = sys.argv[1], sys.argv[2:]
+wide = sys.argv[1] == "--wide"
+png, paths = sys.argv[1 + wide], sys.argv[2 + wide:]
 layout = db.Layout()
 options = db.LoadLayoutOptions()
 options.cell_conflict_resolution = db.LoadLayoutOptions.CellConflictResolution.RenameCell
@@ -47,5 +50,9 @@ while not layer.at_end():
     layer.next()
 view.max_hier()
 view.zoom_fit()
-width = 900 if len(tops) == 1 else 1400
-view.save_image(png, width, 950 if len(tops) == 1 else 500)
+if wide:
+    box = layout.top_cell().dbbox()
+    view.save_image(png, 1100, round(1100 * box.height() / box.width()) + 20)
+else:
+    width = 900 if len(tops) == 1 else 1400
+    view.save_image(png, width, 950 if len(tops) == 1 else 500)

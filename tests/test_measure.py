@@ -211,6 +211,30 @@ def test_function_dead_circuit_fails():
         measure.function(step_run(4e-3, -4e-3, dead=True))
 
 
+def short_run(dead=False):
+    """As benches/function_short.sp drives it, with the loop's time constant at tt."""
+    return step_run(4e-3, -4e-3, ripple=0.03, step_at=230e-6, end=420e-6, tau=19e-6, dead=dead)
+
+
+def test_function_short_gain():
+    # the -4 mV level is read 8 time constants after the step, 0.001 dB short of final
+    assert measure.function_short(short_run())["gain_db"] == pytest.approx(40.0, abs=0.003)
+
+
+def test_function_short_reads_the_last_four_periods():
+    run = short_run()
+    end = run["time"][-1]
+    early = (run["time"] > end - 12 * PERIOD) & (run["time"] < end - 4 * PERIOD)
+    run["out"] = run["out"] + np.where(early, 0.01, 0.0)
+    assert measure.function_short(run)["gain_db"] == pytest.approx(40.0, abs=0.003)
+    assert abs(measure.function(run)["gain_db"] - 40.0) > 0.05
+
+
+def test_function_short_dead_circuit_fails():
+    with pytest.raises(measure.DeadCircuit):
+        measure.function_short(short_run(dead=True))
+
+
 # Wake
 
 def wake_run(tau=20e-6, delay=10e-6, ready_at=220e-6, ready_rising=True, dead=False, ripple=0.02, end=560e-6, kick=0.0,
