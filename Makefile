@@ -15,7 +15,7 @@ VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists sim test pytest signoff pending venv clean crossings mismatch offset-breakdown headroom layout macro plots ramp flow macro-schematic model-params model-records wake-plot
+.PHONY: all netlists sim test pytest signoff pending venv clean crossings mismatch offset-breakdown headroom layout macro plots ramp flow model-params model-records wake-plot
 all: netlists rtl layout sim
 
 netlists: $(NETLISTS)
@@ -212,8 +212,6 @@ flow:
 # The macro's schematic for LVS in one file: the leaf netlists, the amplifier, the routed
 # controller as kit cells and the top. The kit cells themselves come from the kit.
 KIT_CDL := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/cdl/sky130_fd_sc_hd.cdl
-
-macro-schematic: build/macro/groca.spice
 
 build/macro/groca.spice: $(NETLISTS) spice/groca_amp.spice build/macro/groca_ctrl.cdl spice/groca_macro.spice
 	cat $^ > $@

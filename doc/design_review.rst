@@ -364,7 +364,11 @@ ripple-reduction loop.
      - minor
      - Stage 2 about 13 000 um2, the macro about 80 000 um2, long units drawn as equal series
        segments.
-     - open: the macro's area figure in its configuration
+     - groca_macro's area figure, groca.area_um2 = 113 960 um2 (440.0 x 259.0 um), with no unit
+       longer than a side. The plan's estimate is missed: the blocks as drawn take 69 077 um2
+       with the controller (61 %), and the rings, channels and unequal columns the rest, since the
+       gain network (202 um) and the core over the controller (about 230 um) set the height of
+       every column (README, layout section)
 
 Three changes before drawing
 ----------------------------
@@ -514,7 +518,12 @@ slice and the offset's margin held. Four cases did not.
      - minor
      - Compact the core's outline when the macro is floorplanned, or give the floorplan a
        reason for it, and give each block's utilisation beside its area.
-     - open: the macro's area figure and the layout table in the README
+     - Kept, with the reason in the README's layout section: the three bias lines reach the
+       core's inner ports through its empty upper left from the channel above, and a narrower
+       core could take up to about 45 um off the macro's width only by redrawing a block whose
+       rows and matching hold. The utilisation of every block is in the README's area table
+       (``layout/floorplan.py``): the core 23 %, the bias 27 %, the input mux 10 %, the arrays
+       and stage 2 83 to 95 %
    * - DR-44
      - CLK stops while PD is low (gated by the SoC, or lost): with CLK stopped at 352 us in four
        mismatch samples at tt, the choppers freeze in one phase, OUT moves 51 to 198 mV from
@@ -573,3 +582,41 @@ drawn blocks and is covered as below.
        second run, of 6a03c8f, took 30 min 40 s, the third, of 44a2164, 26 min 15 s, and the
        fourth, of 1e32b6c, 22 min 45 s with the same figures.
      - ``.ci/run`` on a clean clone of 44a2164
+
+The macro
+---------
+
+Assembling the macro brought up two more cases. Each was found on the macro as drawn and is
+covered as below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 30 16
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-48
+     - The controller as routed passes the flow's own checks, but in the macro Magic's full rules
+       find 22 licon.8a errors in it, all in the kit's clkdlybuf4s15_1 cells that the flow had
+       chosen as port buffers and for hold repair. The flow never runs Magic, so nothing showed
+       the case until the controller was placed in a layout that signoff checks in both decks.
+     - minor
+     - The flow may not use the clkdlybuf4s cells (design note on the controller's delay cells),
+       and its own rows still hold (no violation, hold slack 0.139 ns in the flow run of the
+       final floorplan).
+     - groca_macro's DRC in both decks; the flow rows of groca.toml
+   * - DR-49
+     - With the controller as about 1 450 transistors, one function run on the macro costs about
+       40 ms a time point against 4 ms with the controller under d_cosim. A run of 475 us took
+       25 minutes on the flat macro at ngspice's default reltol, and on the schematic groca.toml's
+       reltol of 1e-4 made the same run 2.2 times as long, against CI's 30 minutes.
+     - minor
+     - The macro's own deck (``benches/function_short.sp``) keeps the release and the two 4 mV
+       levels, steps at 230 us, ends at 420 us and reads each level over four chopper periods,
+       with a maximum step of 100 ns and the default reltol, where the gain moves by about
+       0.015 dB against 1e-4 (design note on the macro's function run).
+     - ``.ci/run`` on a clean clone, with groca_macro's function run beside groca.toml's
+

@@ -181,10 +181,10 @@ route 0.4 [pt groca_feedback VSS] h [list [expr {$fx - 5.7}] $vss_top]
 # vbp and vcasn down the channel beside the core. That channel's metal4, from the core out:
 # out1, vcasn, VREF, vbp, PD, bias_ok, amp_hold, then the supplies of stage 2 and the core.
 
-set cx [px groca_core vbp]
-route 0.4 [pt groca_bias vbn] h [list 237.6 $t_vbn [expr {$cx - 13.6}] [py groca_core vbn] $cx]
-route 0.4 [pt groca_bias vcasp] h [list 236.0 $t_vcasp [expr {$cx - 15.6}] [py groca_core vcasp] $cx]
-route 0.4 [pt groca_bias vbp] h [list 226.2 $t_vbp [expr {$cx - 17.6}] [py groca_core vbp] $cx]
+set core_in [px groca_core vbp]
+route 0.4 [pt groca_bias vbn] h [list 237.6 $t_vbn [expr {$core_in - 13.6}] [py groca_core vbn] $core_in]
+route 0.4 [pt groca_bias vcasp] h [list 236.0 $t_vcasp [expr {$core_in - 15.6}] [py groca_core vcasp] $core_in]
+route 0.4 [pt groca_bias vbp] h [list 226.2 $t_vbp [expr {$core_in - 17.6}] [py groca_core vbp] $core_in]
 route 0.4 [list 226.2 [py groca_bias vbp]] v [list [py groca_stage2 vbp] [px groca_stage2 vbp]] m4
 route 0.4 [pt groca_bias vcasn] h [list 224.6 [py groca_core vcasn] [px groca_core vcasn]]
 

@@ -1,6 +1,6 @@
 # groca
 
-groca is a chopper-stabilized ECG amplifier, delivered as a hard macro on SKY130 to a wearable sensor SoC. It amplifies the signal electrode at INP by 40 dB about the reference electrode at VREF (0.9 V), with about 1 uVrms of input noise from 0.5 to 250 Hz, into a 2 pF sampling load. It wakes from power-down in under 250 us, so firmware can power it only around each sample burst, and a test mode lets the production tester read its offset and gain.
+groca is a chopper-stabilized ECG amplifier, delivered as a hard macro on SKY130 to a wearable sensor SoC. It amplifies the signal electrode at INP by 40 dB about the reference electrode at VREF (0.9 V), with about 1 uVrms of input noise from 0.5 to 250 Hz, into a 2 pF sampling load. It wakes from power-down in under 250 us, so firmware can power it only around each sample burst, and a test mode lets the production tester read its offset and gain. The macro measures 440.0 x 259.0 um, with INP and VREF on its left edge, OUT on its right, the supplies on top and the digital pins on its bottom edge (see the layout section).
 
 The amplifier is a non-inverting stage around a two-stage chopped op-amp. The first stage chops its input (CH1), its folding nodes (CH2) and its lower mirror (CH3) at 120 kHz, so the offset and flicker noise of the input pair, its top current sources and the lower mirror are moved out of the band. The PMOS cascodes stay unchopped and are sized for their share of the residual offset. A common-source stage with Miller compensation drives OUT, and two res_high_po unit arrays set the gain to exactly 1 + 99.
 
@@ -80,6 +80,25 @@ The datasheet (`doc/datasheet.md`) gives the pins, the electrical characteristic
 
 ## Layout
 
+groca is one hard macro of 440.0 x 259.0 um (113 960 um2), drawn by `layout/groca.tcl` and built by `make macro` into `build/macro/groca.gds` and `build/macro/groca.lef`. The script reads the six drawn blocks and the controller's GDS from the stock OpenROAD flow, places them, adds the controller's twelve interface cells in two rows of kit cells, and draws the rings and every wire between the blocks. Wires run in the channels between blocks, horizontal on metal 3 and vertical on metal 4, so any two cross freely. INP and VREF enter on the left edge into the input mux and the divider, the core and stage 2 follow with the bias above stage 2, and the gain network drives OUT on the right edge. The controller sits under the core inside a guard ring, with its digital pins on the bottom edge, and the chopper phase runs to the core on its own track between VSS shields. AVDD and VSS are rings, DVDD feeds only the controller and its interface cells, and VSS is the one net that taps the substrate. The whole macro passes DRC in both decks, LVS against the analog netlists with the controller's gate-level netlist (`write_cdl` from the flow's database) and the interface cells, and the LEF check, and `signoff/groca_macro.toml` holds the function row at typical on its flat extraction, where the controller is transistors too. The datasheet gives the pins with their coordinates and the keep-outs.
+
+![groca macro](doc/groca_layout.png)
+
+The macro as drawn, rendered by `make plots`: the divider and input mux on the left, the core with the controller's guard ring under it, stage 2 with the bias above it, and the gain network on the right.
+
+| Block | Outline (um) | Area (um2) | Devices (um2) | Utilisation |
+|---|---|---|---|---|
+| groca_inmux | 35.6 x 34.7 | 1,235 | 118 | 10% |
+| groca_divider | 83.5 x 132.5 | 11,061 | 9,198 | 83% |
+| groca_core | 108.6 x 162.9 | 17,688 | 3,997 | 23% |
+| groca_stage2 | 123.6 x 140.2 | 17,331 | 16,401 | 95% |
+| groca_feedback | 55.8 x 201.9 | 11,267 | 10,471 | 93% |
+| groca_bias | 91.1 x 74.5 | 6,786 | 1,851 | 27% |
+| groca_ctrl | 90.0 x 41.2 | 3,708 | 1,630 | 44% |
+| groca | 440.0 x 259.0 | 113,960 | 69,077 in blocks | 61% |
+
+The table comes from `$PYTHON_EXE layout/floorplan.py build/macro/groca.gds`: each block's outline as placed, the bounding boxes of the device and kit cells in it, and their share of the outline. The blocks fill 61 % of the macro, against the plan's estimate of about 80 000 um2 for the whole. The rest is the rings, the channels and the columns' unequal heights: the gain network is 202 um tall and the core with the controller under it about 230 um, while the input column and stage 2 with the bias are shorter. The core keeps its outline, whose upper left is empty above the drivers (DR-43): the three bias lines enter its inner ports through that space from the channel above it, and a narrower core could take up to about 45 um off the macro's width (about 11 600 um2), but only by redrawing the block whose noise row and matching all hold.
+
 Every analog block is drawn by its own Magic script in `layout/`, which places the kit's own device generators and draws the wires with the matching that the block needs, through a few drawing helpers that the scripts share (`layout/draw.tcl`). `make layout` draws all six into `build/layout/`. Each block has a configuration of its own (`signoff/BLOCK.toml`) that checks its DRC, LVS and extraction and holds its row on a short deck, while `signoff/groca.toml` simulates every whole-circuit bench with all six blocks extracted (capacitance only). Every block has zero DRC errors in the kit's KLayout deck and in Magic's full rules, and its LVS matches. The figures come from the CI run of 44a2164, and the rows are at tt, ss_cold and ff_hot on the extracted block.
 
 | Block | Size (um) | Area (um2) | LVS | Wiring (fF) | Matching as drawn | Row on the block alone |
@@ -112,7 +131,7 @@ make          # netlist the schematics, compile the controller, draw the blocks,
 make test     # pytest, signoff run on every configuration in signoff/, and the pending list
 ```
 
-Both commands set up what they need on a fresh machine (a Python venv under `build/` with numpy, pytest and matplotlib). `make sim-BENCH` runs any bench of `benches/` at tt on the schematics, for example `make sim-wake`, while `signoff sim signoff/groca.toml BENCH --corner tt` runs it as the sign-off does, with every block extracted. `make layout` draws the six blocks into `build/layout/` and `make plots` renders their pictures into `doc/`.
+Both commands set up what they need on a fresh machine (a Python venv under `build/` with numpy, pytest and matplotlib). `make sim-BENCH` runs any bench of `benches/` at tt on the schematics, for example `make sim-wake`, while `signoff sim signoff/groca.toml BENCH --corner tt` runs it as the sign-off does, with every block extracted. `make layout` draws the six blocks into `build/layout/`, `make macro` assembles the macro into `build/macro/` (its GDS, its LEF and the netlist that its LVS compares with, running the controller's flow first where needed), and `make plots` renders the pictures into `doc/`.
 
 The model bench (`benches/model.py`, run by signoff at each corner) simulates the loop, the chopped amplifier released from its hold and the noise estimate on the corner's netlists, writes the model's parameters, runs the model's wake-up in Icarus and the transistor wake-up of the whole macro, and prints the difference. `make model-params` keeps its parameter files in `model/params/` for SoC simulations. The controller has a self-checking testbench around the model and a reset test (`benches/logic.sh`), and `make flow` runs it through the stock OpenROAD flow for sky130hd and times the routed result at the slow and fast corners with a 5 % derate (`flow/run.sh`).
 
@@ -123,12 +142,12 @@ The records that are too long for CI are make targets that write their tables in
 | Folder | Contents |
 |---|---|
 | `xschem/` | leaf schematics, one block a file (`arrays.tcl` types out the two resistor arrays) |
-| `layout/` | one Magic script for each drawn block (`groca_bias.tcl`, `groca_core.tcl`, `groca_stage2.tcl`, `groca_feedback.tcl`, `groca_divider.tcl`, `groca_inmux.tcl`), the drawing helpers they share (`draw.tcl`: boxes, vias, tracks and stubs, device placement, rings, ports) and `render.py` for the pictures |
-| `spice/` | the levels above the leaves: `groca_amp`, `groca`, and the controller's co-simulation wrapper |
+| `layout/` | one Magic script for each drawn block (`groca_bias.tcl`, `groca_core.tcl`, `groca_stage2.tcl`, `groca_feedback.tcl`, `groca_divider.tcl`, `groca_inmux.tcl`), the macro's (`groca.tcl`), the drawing helpers they share (`draw.tcl`: boxes, vias, tracks and stubs, device placement, rings, ports), `render.py` for the pictures and `floorplan.py` for the macro's area and pin tables |
+| `spice/` | the levels above the leaves: `groca_amp`, `groca`, the controller's co-simulation wrapper, and `groca_macro`, the top that the macro's LVS compares with |
 | `rtl/` | the controller |
 | `model/` | the real-number model and its parameters at each corner (`params/`, written by `make model-params`) |
-| `flow/` | the controller's OpenROAD configuration, constraints and the script that runs the flow and times the result |
+| `flow/` | the controller's OpenROAD configuration, constraints, the script that runs the flow and times the result, and `write_cdl.tcl`, which writes its gate-level netlist for the macro's LVS |
 | `benches/` | ngspice decks, `measure.py`, which reads their waveforms, the model bench (`model.py` with its block decks), the controller's testbenches, the records' configuration and table writers |
-| `signoff/` | the sign-off configurations (`groca.toml` for the whole macro on transistors with every block extracted, one for each drawn block with its row on its own deck, and `groca_macro.toml` for the macro still to be assembled), the locked limits and the pending list |
+| `signoff/` | the sign-off configurations (`groca.toml` for the whole macro on transistors with every block extracted, one for each drawn block with its row on its own deck, and `groca_macro.toml` for the whole macro drawn and extracted flat), the locked limits and the pending list |
 | `tests/` | pytest of the measurement and record scripts, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `doc/` | datasheet, design review, design notes, the records and the plots |

@@ -125,6 +125,36 @@ Over the 30-sample mismatch record of commit b123801 the TM=01 reading agreed wi
 
 The tap ratio is set by equal units (29 in parallel over 31 in series), so the 1/900 holds over process and temperature, and its mismatch spreads the TM=10 gain by a sigma of 0.009 dB (30 samples at ss_cold with the divider drawn, on its own deck of settled operating points).
 
+## Hard macro
+
+groca is delivered as one GDS and one LEF, `groca.gds` and `groca.lef`, built by `make macro` from the layout scripts in `layout/`. The macro is 440.0 x 259.0 um (113 960 um2), with its origin at the lower left corner and every pin on metal at the boundary, AVDD, DVDD and VSS included.
+
+![groca layout](groca_layout.png)
+
+The signal runs left to right: INP and VREF enter on the left into the input mux (above) and the divider (below), then come the core, stage 2 with the bias above it, and the gain network, whose OUT leaves on the right. The controller and its interface cells sit under the core, behind a p+ guard ring tied to VSS, with the digital pins below them on the bottom edge. Rendered by `make plots` from `build/macro/groca.gds`.
+
+| Pin | Edge | Layer | x (um) | y (um) | Width (um) |
+|---|---|---|---|---|---|
+| DVDD | bottom | met4 | 121.50 | 0.00 | 0.80 |
+| CLK | bottom | met4 | 144.80 | 0.00 | 0.40 |
+| TM1 | bottom | met4 | 146.63 | 0.00 | 0.40 |
+| TM0 | bottom | met4 | 148.47 | 0.00 | 0.40 |
+| READY | bottom | met4 | 151.27 | 0.00 | 0.40 |
+| PD | bottom | met4 | 152.62 | 0.00 | 0.40 |
+| INP | left | met3 | 0.00 | 161.40 | 0.40 |
+| VREF | left | met3 | 0.00 | 185.08 | 0.40 |
+| OUT | right | met3 | 440.00 | 38.41 | 0.40 |
+| VSS | top | met4 | 60.00 | 259.00 | 0.80 |
+| AVDD | top | met4 | 64.00 | 259.00 | 0.80 |
+
+The coordinates are the middle of each pin's metal where it meets the edge, as `layout/floorplan.py` reads them from the GDS (the table is its output). Two rings run inside the boundary, VSS outside (2 to 4 um in) and AVDD inside it (6 to 8 um in), each 2 um wide on metal 4 up the sides and metal 3 along the top and bottom. Every analog block takes its supplies from these rings by straps on the same two layers. DVDD feeds only the controller and its two rows of interface cells, through its own strap from its pin, and never an analog block. VSS is the only net that taps the substrate, so the SoC must connect the macro's VSS to the ground of both supplies.
+
+Keep-outs for the integrator:
+
+- The LEF obstructs metal 1 to metal 5 over the whole macro, so no SoC wire crosses it. The SoC's own power grid must stop at the boundary and reach the supplies at their pins.
+- INP and VREF are high-impedance nodes of the input (INP sees the electrode's 10 kOhm). Keep switching SoC wires and cells at least 10 um from the left edge, and route INP and VREF to the pads on their own tracks, shielded by VSS.
+- The macro has no metal fill, and its metal density has not been checked (signoff runs the density rules only on cells marked as finished tiles). The SoC's fill must leave it out, since the arrays' matching was drawn without fill around them.
+
 ## Curves
 
 ![Gain over the input range, model](model_linearity.png)
