@@ -15,7 +15,7 @@ VENV := build/venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists sim test pytest signoff pending venv clean crossings mismatch offset-breakdown headroom layout macro plots ramp flow model-params model-records wake-plot
+.PHONY: all netlists sim test pytest signoff pending venv clean crossings mismatch offset-breakdown headroom layout macro plots ramp flow macro-mismatch model-params model-records wake-plot
 all: netlists rtl layout sim
 
 netlists: $(NETLISTS)
@@ -58,9 +58,10 @@ pytest: venv
 	python3 -m pytest -q tests
 
 # Every configuration side by side, each into its own log, printed in turn once all are done.
-# The whole-circuit configuration takes every core and the others one each: the drawn blocks are
-# done within its first three minutes, and the macro's one function run takes about 15 of them.
-SIGNOFF_JOBS ?= $(shell nproc)
+# The whole-circuit configuration takes every core but one and the others one each: the drawn
+# blocks are done within its first three minutes, and the macro's one function run keeps its own
+# core for about 25 minutes.
+SIGNOFF_JOBS ?= $(shell echo $$(( $$(nproc) > 1 ? $$(nproc) - 1 : 1 )))
 signoff: netlists rtl venv $(LAYOUTS) $(MACRO) build/macro/groca.spice
 	@rm -rf build/logs && mkdir -p build/logs
 	@pids=(); names=(); for config in $(CONFIGS); do name=$$(basename $$config .toml); \
@@ -204,6 +205,18 @@ ramp: netlists rtl venv $(LAYOUTS)
 	  --out $(RECORDS)/ramp > $(RECORDS)/ramp.log 2>&1; echo "$(RECORDS)/ramp: exit $$?"
 	python3 benches/ramp_table.py $(RECORDS)/ramp $(RECORDS_DOC)/ramp.md --benches "ramp ramp_slow dip" \
 	  --corners "$(RAMP_CORNERS)" --command "make ramp"
+
+# The macro's function deck over the fixed-seed mismatch samples at ss_cold, on the flat extraction
+# with the controller as transistors, from benches/macro_records.toml: about an hour on 8 cores
+MACRO_JOBS ?= $(shell nproc)
+macro-mismatch: netlists rtl venv $(LAYOUTS) $(MACRO) build/macro/groca.spice
+	@rm -rf $(RECORDS)/macro_mismatch && mkdir -p $(RECORDS)/macro_mismatch
+	signoff sim benches/macro_records.toml function --corner ss_cold --samples $(SAMPLES) -j $(MACRO_JOBS) \
+	  --out $(RECORDS)/macro_mismatch/function.ss_cold > $(RECORDS)/macro_mismatch/function.ss_cold.log 2>&1; \
+	  echo "function.ss_cold: exit $$?"
+	python3 benches/records.py mismatch $(RECORDS)/macro_mismatch $(RECORDS_DOC)/macro_mismatch.md --samples $(SAMPLES) \
+	  --order function.ss_cold --command "make macro-mismatch SAMPLES=$(SAMPLES)" --config benches/macro_records.toml \
+	  --note "The configuration includes signoff/groca_macro.toml: the whole macro extracted flat from its layout, the controller as transistors, and the short function deck (benches/function_short.sp), here at ss_cold."
 
 # Controller through the stock OpenROAD flow, in build/flow
 flow:

@@ -18,8 +18,8 @@ vtm1 tm1_ideal 0 0
 vtm0 tm0_ideal 0 0
 
 * A maximum step of 100 ns, where the other benches take 20 ns: the controller as transistors
-* costs about 40 ms a point, and on the flat macro at tt the gain moved by 0.007 dB against a
-* 20 ns run of the same stimulus (step at 180 us, end at 340 us)
+* costs about 40 ms a point. On a mismatch sample at ss_cold the gain read 39.985 dB this way,
+* with Gear integration as the macro's configuration sets it, against 39.987 dB at 20 ns.
 .tran 100n 420u
 .control
 * Only what measure.py reads is kept: every node of the controller would take gigabytes

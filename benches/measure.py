@@ -14,6 +14,8 @@ ALIVE_TOLERANCE = 0.023
 SETTLED_PERIODS = 12
 # function_short reads its settled levels over fewer periods, to end its run sooner
 SHORT_PERIODS = 4
+# CLK cycles from the release to READY
+READY_CYCLES = 48
 WAKE_FINAL_PERIODS = 10
 WAKE_BAND = 0.01
 COLUMNS = ("time", "out", "vref", "sig", "pd", "ready", "dvdd", "iavdd")
@@ -202,6 +204,16 @@ def function(waves, periods=SETTLED_PERIODS):
 
 
 def function_short(waves):
+    """The function figures on the macro, where the controller is transistors too. READY must rise
+    once, and no sooner than its count after PD falls, or the controller lost its state and the
+    run is not trusted."""
+    fall = power_down_fall(waves)
+    level = waves["ready"] - waves["dvdd"] / 2
+    rises = [t for t in crossings(waves["time"], level, 0.0, rising=True) if t > fall]
+    falls = [t for t in crossings(waves["time"], level, 0.0, rising=False) if t > fall]
+    if len(rises) != 1 or falls or rises[0] < fall + READY_CYCLES / CLOCK_HZ:
+        raise DeadCircuit(f"READY rose at {[round(t * 1e6, 2) for t in rises]} us and fell at "
+                          f"{[round(t * 1e6, 2) for t in falls]} us after PD fell at {fall * 1e6:.2f} us")
     return function(waves, SHORT_PERIODS)
 
 

@@ -324,7 +324,12 @@ def same_sample(folder, corner, sample, offset_uv):
     return same, seed, gap
 
 
-def mismatch(runs, samples, command, order=(), note=""):
+RECORDS_CONFIG = "benches/records.toml"
+SCOPE = ("The gain network and divider are judged at tt, and the residual offset, ripple and start-up time at tt, "
+         "ss_cold and ff_hot. ")
+
+
+def mismatch(runs, samples, command, order=(), note="", config=RECORDS_CONFIG):
     names = sorted(name.removesuffix(".log") for name in os.listdir(runs) if name.endswith(".log"))
     if not names:
         raise RecordsError(f"{runs}: no run logs")
@@ -373,10 +378,10 @@ def mismatch(runs, samples, command, order=(), note=""):
         "",
         "# Mismatch records",
         "",
-        "Each record runs the bench over the fixed-seed mismatch samples of `signoff sim benches/records.toml "
-        f"BENCH --corner CORNER --samples {samples}`, made by `{command}`. The gain network and divider are "
-        "judged at tt, and the residual offset, ripple and start-up time at tt, ss_cold and ff_hot. Met and "
-        "missed are the run's own verdict, which every sample must hold. Worst is the sample closest to its "
+        f"Each record runs the bench over the fixed-seed mismatch samples of `signoff sim {config} "
+        f"BENCH --corner CORNER --samples {samples}`, made by `{command}`. "
+        + (SCOPE if config == RECORDS_CONFIG else "")
+        + "Met and missed are the run's own verdict, which every sample must hold. Worst is the sample closest to its "
         f"limit, and sigma is the sample standard deviation. {netlist_sentence(netlists, 'The status names the netlist of each row')}",
         "",
     ]
@@ -727,6 +732,7 @@ def main(argv):
     parser.add_argument("--samples", type=int, default=30, help="mismatch, sensor: samples in each run")
     parser.add_argument("--order", dest="runs_order", default="", help="mismatch: the runs' folder names in the table's order")
     parser.add_argument("--note", default="", help="mismatch: a paragraph on how the runs were made, where it differs")
+    parser.add_argument("--config", default=RECORDS_CONFIG, help="mismatch: the configuration that the runs came from")
     arguments = parser.parse_args(argv[1:])
     try:
         if arguments.record == "crossings":
@@ -740,7 +746,7 @@ def main(argv):
             text = sensor(arguments.runs, arguments.corners.split(), arguments.samples, arguments.command)
         else:
             text = mismatch(arguments.runs, arguments.samples, arguments.command, arguments.runs_order.split(),
-                            arguments.note)
+                            arguments.note, arguments.config)
     except RecordsError as error:
         print(f"records.py: {error}", file=sys.stderr)
         return 1

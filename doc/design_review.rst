@@ -617,6 +617,8 @@ covered as below.
      - The macro's own deck (``benches/function_short.sp``) keeps the release and the two 4 mV
        levels, steps at 230 us, ends at 420 us and reads each level over four chopper periods,
        with a maximum step of 100 ns and the default reltol, where the gain moves by about
-       0.015 dB against 1e-4 (design note on the macro's function run).
+       0.015 dB against 1e-4, and Gear integration, since the trapezoidal rule at that reltol
+       flipped the controller's READY logic in mismatch samples (design notes on the macro's
+       function run and on READY flipped by the integration).
      - ``.ci/run`` on a clean clone, with groca_macro's function run beside groca.toml's
 

@@ -211,9 +211,12 @@ def test_function_dead_circuit_fails():
         measure.function(step_run(4e-3, -4e-3, dead=True))
 
 
-def short_run(dead=False):
+def short_run(dead=False, ready_at=226e-6):
     """As benches/function_short.sp drives it, with the loop's time constant at tt."""
-    return step_run(4e-3, -4e-3, ripple=0.03, step_at=230e-6, end=420e-6, tau=19e-6, dead=dead)
+    run = step_run(4e-3, -4e-3, ripple=0.03, step_at=230e-6, end=420e-6, tau=19e-6, dead=dead)
+    run["pd"] = np.where(run["time"] < 5e-6, 1.8, 0.0)
+    run["ready"] = np.where(run["time"] < ready_at, 0.0, 1.8)
+    return run
 
 
 def test_function_short_gain():
@@ -233,6 +236,20 @@ def test_function_short_reads_the_last_four_periods():
 def test_function_short_dead_circuit_fails():
     with pytest.raises(measure.DeadCircuit):
         measure.function_short(short_run(dead=True))
+
+
+def test_function_short_early_ready_fails():
+    # READY 100 us early: the controller lost its count, as the trapezoidal rule made it do
+    with pytest.raises(measure.DeadCircuit):
+        measure.function_short(short_run(ready_at=125e-6))
+
+
+def test_function_short_ready_glitch_fails():
+    run = short_run()
+    glitch = (run["time"] > 300e-6) & (run["time"] < 300.01e-6)
+    run["ready"] = np.where(glitch, 0.0, run["ready"])
+    with pytest.raises(measure.DeadCircuit):
+        measure.function_short(run)
 
 
 # Wake
