@@ -12,6 +12,6 @@ A first shortening, with the step at 180 us and the end at 340 us, read 39.980 d
 
 ## Fix
 
-The macro's own deck keeps the release and both levels: the step comes at 230 us, once OUT is within 0.05 mV of its +4 mV level, and the run ends at 420 us, with each level read over the last four chopper periods. Its maximum step is 100 ns, which cut the run by 45 % and moved the gain by 0.007 dB against a 20 ns run of the same stimulus, and it runs at the default reltol. The gain's 0.015 dB of jitter is under a tenth of the row's 0.2 dB margin.
+The macro's own deck keeps the release and both levels: the step comes at 230 us, once OUT is within 0.05 mV of its +4 mV level, and the run ends at 420 us, with each level read over the last four chopper periods. Its maximum step is 100 ns and it runs at the default reltol, whose 0.015 dB of jitter in the gain is under a tenth of the row's 0.2 dB margin.
 
-The trapezoidal rule at that reltol later proved to ring on the controller's edges in mismatch samples, so the configuration now integrates with Gear's method (see the note on READY flipped by the integration).
+The trapezoidal rule at that reltol and step then proved to corrupt the controller (see the note on READY flipped by the integration), so the configuration integrates with Gear's method. That costs time again: the run at tt takes about 25 minutes on a core of its own, and the whole-circuit configuration leaves it that core in CI.
