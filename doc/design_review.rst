@@ -304,8 +304,9 @@ The whole macro drawn
 
 The plan for drawing every block and the macro was reviewed in the same way before any of it was
 built. DR-33 is mended by the hold change below, and DR-30 and DR-31 by drawing the five blocks
-(commits e8ba968 to 44a2164 and their CI runs). The others stay open against the macro and the
-ripple-reduction loop.
+(commits e8ba968 to 44a2164 and their CI runs), and DR-34 and DR-43 by the macro (commits
+04ddb1b to 50580ec and the CI run of 50580ec). DR-32 stays open against the ripple-reduction loop
+and DR-44 against the clock-loss detector.
 
 .. list-table::
    :header-rows: 1
@@ -329,7 +330,9 @@ ripple-reduction loop.
      - ``.ci/run`` on a clean clone of 44a2164, 26 min 15 s on 8 cores: every row of groca.toml
        met at the three corners with all six blocks extracted, and each block's configuration
        holding its row on its own deck in 16 to 151 s at the three corners. The first run, of
-       e8ba968, took 42 min 38 s (see DR-47). Open for the macro: its own short deck
+       e8ba968, took 42 min 38 s (see DR-47). The macro's function run on its own short deck
+       (DR-49) took 1 330 s beside groca.toml's runs, in the CI run of 50580ec of 25 min 14 s
+       on a clean clone, which met every row of every configuration
    * - DR-31
      - The planted faults miller_plate_on_out and feedback_parallel_units patch the schematics
        only. Once stage 2 and the gain network are drawn, every bench simulates their extracted
@@ -620,5 +623,7 @@ covered as below.
        0.015 dB against 1e-4, and Gear integration, since the trapezoidal rule at that reltol
        flipped the controller's READY logic in mismatch samples (design notes on the macro's
        function run and on READY flipped by the integration).
-     - ``.ci/run`` on a clean clone, with groca_macro's function run beside groca.toml's
+     - ``.ci/run`` on a clean clone of 50580ec, with groca_macro's function run beside
+       groca.toml's: gain 39.988 dB at tt on the flat macro, 1 330 s, and the whole run
+       25 min 14 s on 8 cores
 

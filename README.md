@@ -32,43 +32,43 @@ In power-down every bias is clamped and the controller is held in reset. Stage 2
 
 ## Results
 
-Every figure below comes from the CI run of commit 44a2164: `.ci/run` on a clean clone with an empty HOME, which runs pytest and `signoff run` on every configuration in `signoff/`, side by side. It took 26 min 15 s on 8 cores, alone on the machine. The CI runs of 1e32b6c and b67a843, which only gather the layout scripts' shared helpers into one file (the same shapes drawn) and put the benches of groca.toml back in their earlier order, gave the same figures in every row in 22 min 45 s and 22 min 58 s. The verdict was SIGNOFF PASS for `groca` (30 of 30 rows, faults 1 of 1), for `groca_core` and for the five blocks drawn since (groca_bias, groca_stage2, groca_feedback, groca_divider and groca_inmux, each with its row on its own deck, see the layout section), and SIGNOFF OPEN for `groca_macro`, which is not assembled yet and whose rows stand in `signoff/pending`. In the groca run all six blocks are extracted from their layouts (capacitance only), as the run's netlists folder shows. Note that signoff's own table labels those rows "on the schematic". The last column gives the CI run of 185fe89, in which only the core was drawn and the other blocks were simulated from their schematics with estimated wire loads. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, resistors and MIM high) and ff_hot (ff, 1.98 V, 85 C, resistors and MIM low). Rows with 10 samples are the fixed-seed mismatch run at tt, given as the range or the worst sample, and startup_mismatch is the fixed-seed run of 30 samples at ss_cold. The noise figure is an estimate from .noise, since ngspice has no periodic noise analysis.
+Every figure below comes from the CI run of commit 50580ec: `.ci/run` on a clean clone with an empty HOME, which runs pytest and `signoff run` on every configuration in `signoff/`, side by side. It took 25 min 14 s on 8 cores, alone on the machine. The verdict was SIGNOFF PASS for `groca` (30 of 30 rows, faults 1 of 1), for `groca_core`, for the five blocks drawn since (groca_bias, groca_stage2, groca_feedback, groca_divider and groca_inmux, each with its row on its own deck, see the layout section), and for `groca_macro`, the whole macro drawn: zero DRC errors, an LVS match, the LEF check, and the function row at tt on its flat extraction with the controller as transistors, on its own short deck (column "Flat macro"; that run took 1 330 s of the 25 minutes). In the groca run all six blocks are extracted from their layouts (capacitance only), as the run's netlists folder shows. Note that signoff's own table labels those rows "on the schematic". Every row of groca.toml gave the same figure as in the CI run of 44a2164, before the macro was assembled, except the flow rows: the controller's flow now has the macro's pins and die and no clkdlybuf4s cells, and its setup slack is 2497.792 ns and its hold slack 0.139 ns (0.115 ns before). The last column gives the CI run of 185fe89, in which only the core was drawn and the other blocks were simulated from their schematics with estimated wire loads. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, resistors and MIM high) and ff_hot (ff, 1.98 V, 85 C, resistors and MIM low). Rows with 10 samples are the fixed-seed mismatch run at tt, given as the range or the worst sample, and startup_mismatch is the fixed-seed run of 30 samples at ss_cold. The noise figure is an estimate from .noise, since ngspice has no periodic noise analysis.
 
-| Row | Limit | tt | ss_cold | ff_hot | Core only drawn (185fe89): tt, ss_cold, ff_hot |
-|---|---|---|---|---|---|
-| noise: input noise, 0.5 to 250 Hz (estimate) | at most 1.0 uVrms | 0.539 | 0.572 | 0.545 | 0.533, 0.566, 0.539 |
-| noise_stretch | at most 0.6 uVrms (stretch) | 0.539 | 0.572 | 0.545 | 0.533, 0.566, 0.539 |
-| offset: residual input offset, 10 samples | within +/-100 uV | -22.6 to -1.7 |  |  | -29.1 to -5.2 |
-| ripple: chopper ripple at OUT | at most 80 mVpp | 3.9 | 6.0 | 3.4 | 4.6, 6.4, 4.0 |
-| ripple_mismatch, 10 samples | at most 80 mVpp | 39.9 |  |  | 28.7 |
-| ripple_stretch, 10 samples | at most 30 mVpp (stretch) | 39.9 |  |  | 28.7 |
-| gain: external 1 mV step | 39.8 to 40.2 dB | 39.991 | 39.989 | 39.986 | 39.991, 39.990, 39.984 |
-| gain_testmode: TM=10 step | 39.8 to 40.2 dB | 39.993 | 39.995 | 39.987 | 39.992, 39.995, 39.985 |
-| wake: PD falling to OUT within 1 % | at most 250 us | 116.4 | 150.3 | 87.2 | 105.7, 138.6, 81.8 |
-| model_wake: model against transistors | at most 20 % | 0.17 | 0.28 | 0.08 | 0.18, 0.12, 0.44 |
-| ready: READY after PD falling | at most 250 us | 225.8 | 234.2 | 217.5 | 221.7, 230.0, 217.5 |
-| ready_after_settle: READY after OUT settled | at least 0 us | 109.4 | 83.8 | 130.3 | 115.9, 91.4, 135.7 |
-| supply_current: AVDD, running | at most 60 uA at tt | 34.0 |  |  | 35.1 |
-| powerdown_current: AVDD, PD high | at most 0.5 uA | 0.0002 | 0.0002 | 0.0008 | 0.0002, 0.0002, 0.0009 |
-| function_tt: gain over +/-4 mV, controller acting | 39.8 to 40.2 dB at tt | 39.991 |  |  | 39.991 |
-| function: the same at every corner | 39.8 to 40.2 dB | 39.991 | 39.989 | 39.985 | 39.991, 39.990, 39.984 |
-| range_high: OUT highest, +4 mV | at most 1.4 V | 1.299 | 1.299 | 1.298 | 1.299, 1.299, 1.297 |
-| range_low: OUT lowest, -4 mV | at least 0.4 V | 0.496 | 0.494 | 0.495 | 0.495, 0.493, 0.494 |
-| stability: phase margin, either chopper phase | at least 60 deg | 89.3 | 89.3 | 89.3 | 89.1, 89.1, 89.0 |
-| startup: bias within 5 % after PD falling or a 10 us supply ramp | at most 25 us | 14.6 | 17.5 | 12.7 | 14.3, 17.0, 12.5 |
-| startup_mismatch: the same over 30 samples, bias_ok rising in every part (own row) | at most 25 us |  | 16.8 to 18.0 |  | 16.5 to 17.8 |
-| logic_bench: failed checks of the controller bench around the model | 0 | 0 |  |  | 0 |
-| logic_reset: unknown outputs after reset | 0 | 0 |  |  | 0 |
-| flow_route: violations of the routed controller | 0 | 0 |  |  | 0 |
-| flow_setup: worst setup slack, slow and fast, 5 % derate | at least 0 ns | 2497.765 |  |  | 2497.765 |
-| flow_hold: worst hold slack, slow and fast, 5 % derate | at least 0 ns | 0.115 |  |  | 0.115 |
-| ready_tm_change: READY falling after a TM change (own row) | at most 100 ns | 1.4 | 1.8 | 1.3 | 1.4, 1.8, 1.3 |
-| wake_out_high: OUT highest through the wake (own row) | at most 1.4 V | 0.999 | 1.000 | 0.998 | 0.999, 0.999, 0.997 |
-| wake_out_low: OUT lowest through the wake (own row) | at least 0.4 V | 0.895 | 0.894 | 0.894 | 0.895, 0.893, 0.894 |
-| hold_deviation: OUT from VREF while held, PD falling to release (own row) | at most 10 mV | 1.59 | 5.40 | 1.31 | 1.59, 5.53, 1.35 |
-| entry_out_high: OUT highest after PD rises at -4 mV (own row) | at most 1.4 V | 0.900 | 0.900 | 0.900 | 0.900, 0.900, 0.900 |
-| entry_out_low: OUT lowest after PD rises at -4 mV (own row) | at least 0.4 V | 0.499 | 0.498 | 0.497 | 0.499, 0.499, 0.498 |
-| noise of groca_core.toml, core alone extracted | at most 1.0 uVrms | 0.533 | 0.566 | 0.539 | 0.533, 0.566, 0.539 |
+| Row | Limit | tt | ss_cold | ff_hot | Flat macro (groca_macro): tt | Core only drawn (185fe89): tt, ss_cold, ff_hot |
+|---|---|---|---|---|---|---|
+| noise: input noise, 0.5 to 250 Hz (estimate) | at most 1.0 uVrms | 0.539 | 0.572 | 0.545 | | 0.533, 0.566, 0.539 |
+| noise_stretch | at most 0.6 uVrms (stretch) | 0.539 | 0.572 | 0.545 | | 0.533, 0.566, 0.539 |
+| offset: residual input offset, 10 samples | within +/-100 uV | -22.6 to -1.7 |  |  | | -29.1 to -5.2 |
+| ripple: chopper ripple at OUT | at most 80 mVpp | 3.9 | 6.0 | 3.4 | | 4.6, 6.4, 4.0 |
+| ripple_mismatch, 10 samples | at most 80 mVpp | 39.9 |  |  | | 28.7 |
+| ripple_stretch, 10 samples | at most 30 mVpp (stretch) | 39.9 |  |  | | 28.7 |
+| gain: external 1 mV step | 39.8 to 40.2 dB | 39.991 | 39.989 | 39.986 | | 39.991, 39.990, 39.984 |
+| gain_testmode: TM=10 step | 39.8 to 40.2 dB | 39.993 | 39.995 | 39.987 | | 39.992, 39.995, 39.985 |
+| wake: PD falling to OUT within 1 % | at most 250 us | 116.4 | 150.3 | 87.2 | | 105.7, 138.6, 81.8 |
+| model_wake: model against transistors | at most 20 % | 0.17 | 0.28 | 0.08 | | 0.18, 0.12, 0.44 |
+| ready: READY after PD falling | at most 250 us | 225.8 | 234.2 | 217.5 | | 221.7, 230.0, 217.5 |
+| ready_after_settle: READY after OUT settled | at least 0 us | 109.4 | 83.8 | 130.3 | | 115.9, 91.4, 135.7 |
+| supply_current: AVDD, running | at most 60 uA at tt | 34.0 |  |  | | 35.1 |
+| powerdown_current: AVDD, PD high | at most 0.5 uA | 0.0002 | 0.0002 | 0.0008 | | 0.0002, 0.0002, 0.0009 |
+| function_tt: gain over +/-4 mV, controller acting | 39.8 to 40.2 dB at tt | 39.991 |  |  | 39.988 | 39.991 |
+| function: the same at every corner | 39.8 to 40.2 dB | 39.991 | 39.989 | 39.985 | | 39.991, 39.990, 39.984 |
+| range_high: OUT highest, +4 mV | at most 1.4 V | 1.299 | 1.299 | 1.298 | | 1.299, 1.299, 1.297 |
+| range_low: OUT lowest, -4 mV | at least 0.4 V | 0.496 | 0.494 | 0.495 | | 0.495, 0.493, 0.494 |
+| stability: phase margin, either chopper phase | at least 60 deg | 89.3 | 89.3 | 89.3 | | 89.1, 89.1, 89.0 |
+| startup: bias within 5 % after PD falling or a 10 us supply ramp | at most 25 us | 14.6 | 17.5 | 12.7 | | 14.3, 17.0, 12.5 |
+| startup_mismatch: the same over 30 samples, bias_ok rising in every part (own row) | at most 25 us |  | 16.8 to 18.0 |  | | 16.5 to 17.8 |
+| logic_bench: failed checks of the controller bench around the model | 0 | 0 |  |  | | 0 |
+| logic_reset: unknown outputs after reset | 0 | 0 |  |  | | 0 |
+| flow_route: violations of the routed controller | 0 | 0 |  |  | | 0 |
+| flow_setup: worst setup slack, slow and fast, 5 % derate | at least 0 ns | 2497.792 |  |  | | 2497.765 |
+| flow_hold: worst hold slack, slow and fast, 5 % derate | at least 0 ns | 0.139 |  |  | | 0.115 |
+| ready_tm_change: READY falling after a TM change (own row) | at most 100 ns | 1.4 | 1.8 | 1.3 | | 1.4, 1.8, 1.3 |
+| wake_out_high: OUT highest through the wake (own row) | at most 1.4 V | 0.999 | 1.000 | 0.998 | | 0.999, 0.999, 0.997 |
+| wake_out_low: OUT lowest through the wake (own row) | at least 0.4 V | 0.895 | 0.894 | 0.894 | | 0.895, 0.893, 0.894 |
+| hold_deviation: OUT from VREF while held, PD falling to release (own row) | at most 10 mV | 1.59 | 5.40 | 1.31 | | 1.59, 5.53, 1.35 |
+| entry_out_high: OUT highest after PD rises at -4 mV (own row) | at most 1.4 V | 0.900 | 0.900 | 0.900 | | 0.900, 0.900, 0.900 |
+| entry_out_low: OUT lowest after PD rises at -4 mV (own row) | at least 0.4 V | 0.499 | 0.498 | 0.497 | | 0.499, 0.499, 0.498 |
+| noise of groca_core.toml, core alone extracted | at most 1.0 uVrms | 0.533 | 0.566 | 0.539 | | 0.533, 0.566, 0.539 |
 
 The rows of the logic bench, the reset test and the flow run at one corner, since no transistor corner bears on them, and the flow times the controller at its own slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners. The supply current row is held at tt only, as the specification sets it; the offset bench printed 34.0 uA at tt, 25.8 uA at ss_cold and 46.3 uA at ff_hot. The nominal offset was -10.9, -8.3 and -24.0 uV. The model's wake-up agrees with the transistors' within 0.28 %. Against the run with only the core drawn, the wake-up is 5 to 12 us slower and the supply current 1 uA lower, because the drawn bias runs 3.3 % lower in current and the extracted Cc reads about 4 % high (see the layout section). The noise stretch goal is met at the three corners. The ripple stretch goal of 30 mVpp is missed by one of the 10 samples of this run (39.9 mVpp) and in the mismatch records, and stands in `signoff/pending`; the extracted blocks have other device instances than their schematics, so the same seeds give other draws than in the earlier run. The three planted faults of the drawn blocks are caught on the extracted blocks: the lower mirror drawn at the wrong length by groca_core's LVS, the Miller plate on OUT by groca_stage2's phase margin (-112 to -101 deg), and eight parallel units in the gain network by groca_feedback's gain (38.979 to 38.985 dB).
 
