@@ -22,13 +22,14 @@ vtm0 tm0_ideal 0 0
 * with Gear integration as the macro's configuration sets it, against 39.987 dB at 20 ns.
 .tran 100n 420u
 .control
-* Only what measure.py reads is kept: every node of the controller would take gigabytes
-save v(out) v(vref) v(inp_ideal) v(vref_ideal) v(pd) v(ready) v(dvdd) vavdd#branch
+* Only what measure.py reads is kept: every node of the controller would take gigabytes. The
+* chopper phase shows whether the controller kept its state through the run.
+save v(out) v(vref) v(inp_ideal) v(vref_ideal) v(pd) v(ready) v(dvdd) vavdd#branch v(xdut.chop)
 run
 let sig = v(inp_ideal) - v(vref_ideal)
 let iavdd = -i(vavdd)
 set wr_singlescale
 set wr_vecnames
-wrdata waves.txt v(out) v(vref) sig v(pd) v(ready) v(dvdd) iavdd
+wrdata waves.txt v(out) v(vref) sig v(pd) v(ready) v(dvdd) iavdd v(xdut.chop)
 .endc
 .end

@@ -16,6 +16,8 @@ SETTLED_PERIODS = 12
 SHORT_PERIODS = 4
 # CLK cycles from the release to READY
 READY_CYCLES = 48
+# how far the chopper phase's edges may stray from one CLK period on the macro
+CHOP_TOLERANCE = 0.01
 WAKE_FINAL_PERIODS = 10
 WAKE_BAND = 0.01
 COLUMNS = ("time", "out", "vref", "sig", "pd", "ready", "dvdd", "iavdd")
@@ -214,7 +216,29 @@ def function_short(waves):
     if len(rises) != 1 or falls or rises[0] < fall + READY_CYCLES / CLOCK_HZ:
         raise DeadCircuit(f"READY rose at {[round(t * 1e6, 2) for t in rises]} us and fell at "
                           f"{[round(t * 1e6, 2) for t in falls]} us after PD fell at {fall * 1e6:.2f} us")
+    chop_in_step(waves, fall)
     return function(waves, SHORT_PERIODS)
+
+
+def chop_in_step(waves, fall):
+    """The chopper phase must switch on every CLK period from its first edge after PD falls to the
+    end of the run. An edge out of step means that the controller's flops lost their state, which
+    can leave READY high and move the gain by tenths of a dB, still inside its limits."""
+    if "xdut.chop" not in waves:
+        raise BadWaves("no column xdut.chop: the macro's deck writes the chopper phase")
+    level = waves["xdut.chop"] - waves["dvdd"] / 2
+    edges = sorted(t for rising in (True, False) for t in crossings(waves["time"], level, 0.0, rising=rising)
+                   if t > fall)
+    if len(edges) < 2:
+        raise DeadCircuit("the chopper phase never switched after PD fell")
+    period = 1.0 / CLOCK_HZ
+    apart = [(first, second - first) for first, second in zip(edges, edges[1:])
+             if abs(second - first - period) > CHOP_TOLERANCE * period]
+    if apart:
+        raise DeadCircuit("the chopper phase left its CLK period at "
+                          f"{[round(first * 1e6, 2) for first, _ in apart[:5]]} us")
+    if waves["time"][-1] - edges[-1] > (1.0 + CHOP_TOLERANCE) * period:
+        raise DeadCircuit(f"the chopper phase stopped at {edges[-1] * 1e6:.2f} us")
 
 
 def wake(waves):

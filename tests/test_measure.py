@@ -216,6 +216,9 @@ def short_run(dead=False, ready_at=226e-6):
     run = step_run(4e-3, -4e-3, ripple=0.03, step_at=230e-6, end=420e-6, tau=19e-6, dead=dead)
     run["pd"] = np.where(run["time"] < 5e-6, 1.8, 0.0)
     run["ready"] = np.where(run["time"] < ready_at, 0.0, 1.8)
+    # the chopper phase switches on every CLK period from two cycles after release on
+    cycles = np.floor((run["time"] - 41.67e-6) * measure.CLOCK_HZ)
+    run["xdut.chop"] = np.where(cycles >= 0, 1.8 * (cycles % 2), 0.0)
     return run
 
 
@@ -249,6 +252,31 @@ def test_function_short_ready_glitch_fails():
     glitch = (run["time"] > 300e-6) & (run["time"] < 300.01e-6)
     run["ready"] = np.where(glitch, 0.0, run["ready"])
     with pytest.raises(measure.DeadCircuit):
+        measure.function_short(run)
+
+
+def test_function_short_chop_glitch_fails():
+    # a 4 ns runt on the chopper phase, as the flat controller's flops gave at ss_cold
+    run = short_run()
+    edge = 41.67e-6 + 56.5 / measure.CLOCK_HZ
+    glitch = (run["time"] > edge) & (run["time"] < edge + 4e-9)
+    run["xdut.chop"] = np.where(glitch, 1.8 - run["xdut.chop"], run["xdut.chop"])
+    with pytest.raises(measure.DeadCircuit, match="chopper phase"):
+        measure.function_short(run)
+
+
+def test_function_short_chop_stopped_fails():
+    run = short_run()
+    run["xdut.chop"] = np.where(run["time"] > 300e-6, run["xdut.chop"][np.searchsorted(run["time"], 300e-6)],
+                                run["xdut.chop"])
+    with pytest.raises(measure.DeadCircuit):
+        measure.function_short(run)
+
+
+def test_function_short_without_chop_fails():
+    run = short_run()
+    del run["xdut.chop"]
+    with pytest.raises(measure.BadWaves):
         measure.function_short(run)
 
 
