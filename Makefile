@@ -207,7 +207,7 @@ ramp: netlists rtl venv $(LAYOUTS)
 	  --corners "$(RAMP_CORNERS)" --command "make ramp"
 
 # The macro's function deck over the fixed-seed mismatch samples at ss_cold, on the flat extraction
-# with the controller as transistors, from benches/macro_records.toml: about an hour on 8 cores
+# with the controller as transistors, from benches/macro_records.toml: about 100 minutes on 8 cores
 MACRO_JOBS ?= $(shell nproc)
 macro-mismatch: netlists rtl venv $(LAYOUTS) $(MACRO) build/macro/groca.spice
 	@rm -rf $(RECORDS)/macro_mismatch && mkdir -p $(RECORDS)/macro_mismatch

@@ -332,7 +332,7 @@ and DR-44 against the clock-loss detector.
        holding its row on its own deck in 16 to 151 s at the three corners. The first run, of
        e8ba968, took 42 min 38 s (see DR-47). The macro's function run on its own short deck
        (DR-49) took 1 330 s beside groca.toml's runs, in the CI run of 50580ec of 25 min 14 s
-       on a clean clone, which met every row of every configuration
+       on a clean clone, and 1 535 s in that of 2493f14 (27 min 24 s); its row is open (DR-50)
    * - DR-31
      - The planted faults miller_plate_on_out and feedback_parallel_units patch the schematics
        only. Once stage 2 and the gain network are drawn, every bench simulates their extracted
@@ -589,8 +589,8 @@ drawn blocks and is covered as below.
 The macro
 ---------
 
-Assembling the macro brought up two more cases. Each was found on the macro as drawn and is
-covered as below.
+Assembling the macro brought up three more cases. Each was found on the macro as drawn and is
+covered as below, or stays open where it says so.
 
 .. list-table::
    :header-rows: 1
@@ -624,6 +624,22 @@ covered as below.
        flipped the controller's READY logic in mismatch samples (design notes on the macro's
        function run and on READY flipped by the integration).
      - ``.ci/run`` on a clean clone of 50580ec, with groca_macro's function run beside
-       groca.toml's: gain 39.988 dB at tt on the flat macro, 1 330 s, and the whole run
-       25 min 14 s on 8 cores
+       groca.toml's: 1 330 s, and the whole run 25 min 14 s on 8 cores; its gain of
+       39.988 dB is not trusted (DR-50)
+   * - DR-50
+     - At a 100 ns maximum step ngspice takes a first step of 0.8 ns instead of 0.2 ns at some
+       CLK edges (18 of 192 in a run), and within that step the flat controller's flops can
+       flip. Over 30 samples at ss_cold (``make macro-mismatch`` on 50580ec) 3 samples lost
+       READY and 11 read gains 0.025 to 0.11 dB off, still inside the limit, with Gear
+       integration. In the CI run at tt the chopper phase left its CLK period at four edges,
+       and the gain still read 39.988 dB.
+     - serious
+     - The short deck writes the chopper phase, and its measurement fails a run whose phase
+       leaves its CLK period (2493f14). A 20 ns maximum step, reltol 1e-4 or trtol 1 kept every
+       first step at 0.2 ns and the same samples clean, at twice the time points (design note
+       on the controller's flops flipped by a long first step). Open: a deck that keeps those
+       steps short within CI's 30 minutes, and the record over 30 samples, both in
+       ``signoff/pending``.
+     - open: groca_macro's function run in CI fails on the phase's check, and its row stands
+       in ``signoff/pending``
 

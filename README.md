@@ -32,7 +32,7 @@ In power-down every bias is clamped and the controller is held in reset. Stage 2
 
 ## Results
 
-Every figure below comes from the CI run of commit 50580ec: `.ci/run` on a clean clone with an empty HOME, which runs pytest and `signoff run` on every configuration in `signoff/`, side by side. It took 25 min 14 s on 8 cores, alone on the machine. The verdict was SIGNOFF PASS for `groca` (30 of 30 rows, faults 1 of 1), for `groca_core`, for the five blocks drawn since (groca_bias, groca_stage2, groca_feedback, groca_divider and groca_inmux, each with its row on its own deck, see the layout section), and for `groca_macro`, the whole macro drawn: zero DRC errors, an LVS match, the LEF check, and the function row at tt on its flat extraction with the controller as transistors, on its own short deck (column "Flat macro"; that run took 1 330 s of the 25 minutes). In the groca run all six blocks are extracted from their layouts (capacitance only), as the run's netlists folder shows. Note that signoff's own table labels those rows "on the schematic". Every row of groca.toml gave the same figure as in the CI run of 44a2164, before the macro was assembled, except the flow rows: the controller's flow now has the macro's pins and die and no clkdlybuf4s cells, and its setup slack is 2497.792 ns and its hold slack 0.139 ns (0.115 ns before). The last column gives the CI run of 185fe89, in which only the core was drawn and the other blocks were simulated from their schematics with estimated wire loads. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, resistors and MIM high) and ff_hot (ff, 1.98 V, 85 C, resistors and MIM low). Rows with 10 samples are the fixed-seed mismatch run at tt, given as the range or the worst sample, and startup_mismatch is the fixed-seed run of 30 samples at ss_cold. The noise figure is an estimate from .noise, since ngspice has no periodic noise analysis.
+Every figure below comes from the CI run of commit 50580ec: `.ci/run` on a clean clone with an empty HOME, which runs pytest and `signoff run` on every configuration in `signoff/`, side by side. It took 25 min 14 s on 8 cores, alone on the machine. The verdict was SIGNOFF PASS for `groca` (30 of 30 rows, faults 1 of 1), for `groca_core` and for the five blocks drawn since (groca_bias, groca_stage2, groca_feedback, groca_divider and groca_inmux, each with its row on its own deck, see the layout section). `groca_macro`, the whole macro drawn, passed its DRC, LVS, LEF check and extraction, and its function row at tt on the flat extraction with the controller as transistors read 39.988 dB (column "Flat macro"). That figure is not trusted. The CI run of 2493f14 (27 min 24 s, the same figures in every other row) also checks that the chopper phase switches on every CLK period, and it found that the flat controller had lost its state at four CLK edges of that run. The run had still read a gain inside the limit (DR-50). So groca_macro's function row stands in `signoff/pending` again, and the CI run of 3db0941 (29 min 27 s, exit 0, with light runs of the model beside it) gives groca_macro SIGNOFF OPEN. In the groca run all six blocks are extracted from their layouts (capacitance only), as the run's netlists folder shows. Note that signoff's own table labels those rows "on the schematic". Every row of groca.toml gave the same figure as in the CI run of 44a2164, before the macro was assembled, except the flow rows: the controller's flow now has the macro's pins and die and no clkdlybuf4s cells, and its setup slack is 2497.792 ns and its hold slack 0.139 ns (0.115 ns before). The last column gives the CI run of 185fe89, in which only the core was drawn and the other blocks were simulated from their schematics with estimated wire loads. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, resistors and MIM high) and ff_hot (ff, 1.98 V, 85 C, resistors and MIM low). Rows with 10 samples are the fixed-seed mismatch run at tt, given as the range or the worst sample, and startup_mismatch is the fixed-seed run of 30 samples at ss_cold. The noise figure is an estimate from .noise, since ngspice has no periodic noise analysis.
 
 | Row | Limit | tt | ss_cold | ff_hot | Flat macro (groca_macro): tt | Core only drawn (185fe89): tt, ss_cold, ff_hot |
 |---|---|---|---|---|---|---|
@@ -50,7 +50,7 @@ Every figure below comes from the CI run of commit 50580ec: `.ci/run` on a clean
 | ready_after_settle: READY after OUT settled | at least 0 us | 109.4 | 83.8 | 130.3 | | 115.9, 91.4, 135.7 |
 | supply_current: AVDD, running | at most 60 uA at tt | 34.0 |  |  | | 35.1 |
 | powerdown_current: AVDD, PD high | at most 0.5 uA | 0.0002 | 0.0002 | 0.0008 | | 0.0002, 0.0002, 0.0009 |
-| function_tt: gain over +/-4 mV, controller acting | 39.8 to 40.2 dB at tt | 39.991 |  |  | 39.988 | 39.991 |
+| function_tt: gain over +/-4 mV, controller acting | 39.8 to 40.2 dB at tt | 39.991 |  |  | 39.988, not trusted (DR-50) | 39.991 |
 | function: the same at every corner | 39.8 to 40.2 dB | 39.991 | 39.989 | 39.985 | | 39.991, 39.990, 39.984 |
 | range_high: OUT highest, +4 mV | at most 1.4 V | 1.299 | 1.299 | 1.298 | | 1.299, 1.299, 1.297 |
 | range_low: OUT lowest, -4 mV | at least 0.4 V | 0.496 | 0.494 | 0.495 | | 0.495, 0.493, 0.494 |
@@ -80,7 +80,7 @@ The datasheet (`doc/datasheet.md`) gives the pins, the electrical characteristic
 
 ## Layout
 
-groca is one hard macro of 440.0 x 259.0 um (113 960 um2), drawn by `layout/groca.tcl` and built by `make macro` into `build/macro/groca.gds` and `build/macro/groca.lef`. The script reads the six drawn blocks and the controller's GDS from the stock OpenROAD flow, places them, adds the controller's twelve interface cells in two rows of kit cells, and draws the rings and every wire between the blocks. Wires run in the channels between blocks, horizontal on metal 3 and vertical on metal 4, so any two cross freely. INP and VREF enter on the left edge into the input mux and the divider, the core and stage 2 follow with the bias above stage 2, and the gain network drives OUT on the right edge. The controller sits under the core inside a guard ring, with its digital pins on the bottom edge, and the chopper phase runs to the core on its own track between VSS shields. AVDD and VSS are rings, DVDD feeds only the controller and its interface cells, and VSS is the one net that taps the substrate. The whole macro passes DRC in both decks, LVS against the analog netlists with the controller's gate-level netlist (`write_cdl` from the flow's database) and the interface cells, and the LEF check, and `signoff/groca_macro.toml` holds the function row at typical on its flat extraction, where the controller is transistors too. The datasheet gives the pins with their coordinates and the keep-outs.
+groca is one hard macro of 440.0 x 259.0 um (113 960 um2), drawn by `layout/groca.tcl` and built by `make macro` into `build/macro/groca.gds` and `build/macro/groca.lef`. The script reads the six drawn blocks and the controller's GDS from the stock OpenROAD flow, places them, adds the controller's twelve interface cells in two rows of kit cells, and draws the rings and every wire between the blocks. Wires run in the channels between blocks, horizontal on metal 3 and vertical on metal 4, so any two cross freely. INP and VREF enter on the left edge into the input mux and the divider, the core and stage 2 follow with the bias above stage 2, and the gain network drives OUT on the right edge. The controller sits under the core inside a guard ring, with its digital pins on the bottom edge, and the chopper phase runs to the core on its own track between VSS shields. AVDD and VSS are rings, DVDD feeds only the controller and its interface cells, and VSS is the one net that taps the substrate. The whole macro passes DRC in both decks, LVS against the analog netlists with the controller's gate-level netlist (`write_cdl` from the flow's database) and the interface cells, and the LEF check, and `signoff/groca_macro.toml` runs the function row at typical on its flat extraction, where the controller is transistors too. That row is open. At the deck's 100 ns maximum step, ngspice takes a first step of 0.8 ns instead of 0.2 ns at some CLK edges, and within that step the flat controller's flops can flip. This happened at tt in CI, and in 14 of 30 samples at ss_cold (`make macro-mismatch` on 50580ec, `doc/macro_mismatch.md`: 3 samples lost READY, 11 read gains 0.025 to 0.11 dB off). The run now checks that the chopper phase switches on every CLK period, so such a run fails. Two of those samples were clean with a 20 ns step, reltol 1e-4 or trtol 1, at about twice the run time, which CI's 30 minutes do not hold; the row and the record stand in `signoff/pending` (DR-50). The datasheet gives the pins with their coordinates and the keep-outs.
 
 ![groca macro](doc/groca_layout.png)
 

@@ -39,14 +39,13 @@ The amplifier is a non-inverting stage of gain 100 around a two-stage op-amp. Th
 
 ## Electrical characteristics
 
-All figures in this section come from one CI run: `.ci/run` on a clean clone of commit 50580ec, which runs `signoff run signoff/groca.toml` and `signoff run signoff/groca_macro.toml` (verdict SIGNOFF PASS for both). In the groca run every block is simulated from its extracted layout (capacitance only), so the column "Source" says "extracted" for those rows; they equal the figures of the CI run of 44a2164, before the macro was assembled. The row "flat macro" is groca_macro's: the whole macro extracted flat from its GDS (capacitance only), the controller as transistors, on the macro's short deck (release, then +4 and -4 mV). The noise is an estimate from .noise, because ngspice has no periodic noise analysis. The mismatch rows are 10 fixed-seed samples at tt. The records over two draws of 30 in `doc/mismatch.md` (made by `make mismatch` and `make mismatch SEED=2`), the sensor's sweeps and the supply records were made before the other blocks were drawn, on the circuit of commit 8a7f824 with only the core extracted, and are quoted beside them with that source. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, resistors and MIM high) and ff_hot (ff, 1.98 V, 85 C, resistors and MIM low).
+All figures in this section come from one CI run: `.ci/run` on a clean clone of commit 50580ec, which runs `signoff run signoff/groca.toml` (verdict SIGNOFF PASS). In it every block is simulated from its extracted layout (capacitance only), so the column "Source" says "extracted" for those rows. They equal the figures of the CI run of 44a2164, before the macro was assembled, and those of 2493f14. The gain on the whole macro extracted flat, with the controller as transistors, is not given: in that run the controller lost its state at some CLK edges through the simulator's step length, and the row stands open (see the README and DR-50 in the design review). The noise is an estimate from .noise, because ngspice has no periodic noise analysis. The mismatch rows are 10 fixed-seed samples at tt. The records over two draws of 30 in `doc/mismatch.md` (made by `make mismatch` and `make mismatch SEED=2`), the sensor's sweeps and the supply records were made before the other blocks were drawn, on the circuit of commit 8a7f824 with only the core extracted, and are quoted beside them with that source. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, resistors and MIM high) and ff_hot (ff, 1.98 V, 85 C, resistors and MIM low).
 
 | Parameter | Condition | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|---|
 | Gain | external 1 mV step, settled | 40 +/- 0.2 dB | 39.991 | 39.989 | 39.986 | extracted |
 | Gain in TM=10 | tap step VREF/900 | 40 +/- 0.2 dB | 39.993 | 39.995 | 39.987 | extracted |
 | Gain over +/-4 mV | controller acting | 40 +/- 0.2 dB | 39.991 | 39.989 | 39.985 | extracted |
-| Gain over +/-4 mV, flat macro | controller acting, as transistors | 40 +/- 0.2 dB | 39.988 | | | flat macro extracted |
 | OUT at +4 mV, highest | ripple included | at most 1.4 V | 1.299 | 1.299 | 1.298 | extracted |
 | OUT at -4 mV, lowest | ripple included | at least 0.4 V | 0.496 | 0.494 | 0.495 | extracted |
 | Input noise, 0.5 to 250 Hz | estimate | at most 1 uVrms | 0.539 | 0.572 | 0.545 | extracted |
