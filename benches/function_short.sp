@@ -18,8 +18,9 @@ vtm1 tm1_ideal 0 0
 vtm0 tm0_ideal 0 0
 
 * A maximum step of 100 ns, where the other benches take 20 ns: the controller as transistors
-* costs about 40 ms a point. On a mismatch sample at ss_cold the gain read 39.985 dB this way,
-* with Gear integration as the macro's configuration sets it, against 39.987 dB at 20 ns.
+* costs about 40 ms a point. At this step ngspice takes a 0.8 ns first step at some CLK edges,
+* where the flops can flip, and did in this run at tt (DR-50); the chopper phase saved below makes
+* such a run fail. A 20 ns step keeps those steps at 0.2 ns at twice the run time, more than CI has.
 .tran 100n 420u
 .control
 * Only what measure.py reads is kept: every node of the controller would take gigabytes. The

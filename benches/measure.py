@@ -232,11 +232,9 @@ def chop_in_step(waves, fall):
     if len(edges) < 2:
         raise DeadCircuit("the chopper phase never switched after PD fell")
     period = 1.0 / CLOCK_HZ
-    apart = [(first, second - first) for first, second in zip(edges, edges[1:])
-             if abs(second - first - period) > CHOP_TOLERANCE * period]
+    apart = [first for first, second in zip(edges, edges[1:]) if abs(second - first - period) > CHOP_TOLERANCE * period]
     if apart:
-        raise DeadCircuit("the chopper phase left its CLK period at "
-                          f"{[round(first * 1e6, 2) for first, _ in apart[:5]]} us")
+        raise DeadCircuit(f"the chopper phase left its CLK period at {[round(t * 1e6, 2) for t in apart[:5]]} us")
     if waves["time"][-1] - edges[-1] > (1.0 + CHOP_TOLERANCE) * period:
         raise DeadCircuit(f"the chopper phase stopped at {edges[-1] * 1e6:.2f} us")
 

@@ -269,7 +269,7 @@ def test_function_short_chop_stopped_fails():
     run = short_run()
     run["xdut.chop"] = np.where(run["time"] > 300e-6, run["xdut.chop"][np.searchsorted(run["time"], 300e-6)],
                                 run["xdut.chop"])
-    with pytest.raises(measure.DeadCircuit):
+    with pytest.raises(measure.DeadCircuit, match="chopper phase stopped"):
         measure.function_short(run)
 
 
