@@ -383,9 +383,10 @@ group (``doc/offset_breakdown.md``), was given with the specification only to on
 had no part in it. DR-35 to DR-39 are its findings, hand calculations that the designs then
 answered. It checked and found sound that the sensor cannot stop the start-up (it only clears
 and blocks the timer), that READY can fall within 2 us of an AVDD dip because the controller's
-reset gates READY at once, that chatter on a slow ramp can only restart the timer, that a
-current-limited start-up still leaves the zero-current state, and that the larger cascodes cost
-under a degree of phase margin, since the loop crosses over near 7.5 kHz.
+reset gates READY at once (the drawn bias is slower, DR-51), that chatter on a slow ramp can
+only restart the timer, that a current-limited start-up still leaves the zero-current state, and
+that the larger cascodes cost under a degree of phase margin, since the loop crosses over near
+7.5 kHz.
 
 .. list-table::
    :header-rows: 1
@@ -435,13 +436,13 @@ under a degree of phase margin, since the loop crosses over near 7.5 kHz.
    * - DR-38
      - The breakdown was made on 8 schematic samples, while the wider draw (sigma 39 uV) was
        extracted. If the cascodes' 75 % share holds there, cutting their Vt spread by three still
-       leaves |mean| + 3 sigma at 71.7 uV, and if the extracted excess came from elsewhere the
+       leaves \|mean\| + 3 sigma at 71.7 uV, and if the extracted excess came from elsewhere the
        specification's 100 uV would be missed.
      - serious
      - The cascodes grow from W16 L4 to W96 L6 (nine times the area, about a third of the Vt
        spread) at W/L = 16, which gives the top sources 59 to 89 mV more Vsd and cuts their gds
        3.5 times at ss_cold. On eight samples at ss_cold (schematic) the sigma fell from 30.3 to
-       7.9 uV, and on eight samples of the second draw with the core extracted |mean| + 3 sigma
+       7.9 uV, and on eight samples of the second draw with the core extracted \|mean\| + 3 sigma
        is 40.7 uV against the 55 uV that the review asked for. The record over both draws of 30
        at every corner is the check.
      - ``make mismatch`` and ``make mismatch SEED=2`` in ``doc/mismatch.md``, core extracted
@@ -464,7 +465,7 @@ under a degree of phase margin, since the loop crosses over near 7.5 kHz.
        folding nodes 0.48 mV apart and moves the offset without mismatch from -7.8 to -16.8 uV
        at ss_cold, core extracted. It is left, since it stays inside the budget.
      - ``make mismatch`` and ``make mismatch SEED=2`` in ``doc/mismatch.md``, core extracted:
-       |mean| + 3 sigma over both draws of 30 is 36.6, 43.2 and 51.7 uV at tt, ss_cold and
+       \|mean\| + 3 sigma over both draws of 30 is 36.6, 43.2 and 51.7 uV at tt, ss_cold and
        ff_hot, against a budget of 70 uV
 
 The sensor over mismatch
@@ -501,7 +502,8 @@ slice and the offset's margin held. Four cases did not.
        1.605 V at tt, ss_cold and ff_hot, and the least trip lies 50, 32 and 96 mV above the
        greatest knee of the core's cascode branch (note on the sensor's mismatch). Mirror units
        of W2 L20 slowed READY's fall in the AVDD dip to 2.1 us at ss_cold (note on the sensor
-       after a dip); at W1.5 L15 it falls in 1.3, 1.5 and 1.1 us at tt, ss_cold and ff_hot.
+       after a dip); at W1.5 L15 the dip record of 8a7f824 gave 1.3, 1.5 and 1.1 us at tt,
+       ss_cold and ff_hot.
      - ``make sensor`` in ``doc/sensor.md``; own row startup_mismatch (start-up bench over 30
        samples at ss_cold) in CI; the start-up bench over both draws of 30 at every corner in
        ``doc/mismatch.md``; ``make ramp`` (the dip) in ``doc/ramp.md``
@@ -589,8 +591,8 @@ drawn blocks and is covered as below.
 The macro
 ---------
 
-Assembling the macro brought up three more cases. Each was found on the macro as drawn and is
-covered as below, or stays open where it says so.
+Assembling the macro brought up three more cases, found on the macro as drawn, and a review run
+on the drawn blocks a fourth (DR-51). Each is covered as below, or stays open where it says so.
 
 .. list-table::
    :header-rows: 1
@@ -642,4 +644,10 @@ covered as below, or stays open where it says so.
        ``signoff/pending``.
      - open: groca_macro's function run in CI fails on the phase's check, and its row stands
        in ``signoff/pending``
+   * - DR-51
+     - On the drawn bias READY falls over 2 us after AVDD starts falling at ss_cold; OUT moves
+       first.
+     - minor
+     - Documents only: the dip's times name 8a7f824's schematic bias.
+     - the dip in ``make ramp``, not yet made on the drawn design
 

@@ -4,7 +4,7 @@ groca is a chopper-stabilized ECG amplifier, delivered as a hard macro on SKY130
 
 The amplifier is a non-inverting stage around a two-stage chopped op-amp. The first stage chops its input (CH1), its folding nodes (CH2) and its lower mirror (CH3) at 120 kHz, so the offset and flicker noise of the input pair, its top current sources and the lower mirror are moved out of the band. The PMOS cascodes stay unchopped and are sized for their share of the residual offset. A common-source stage with Miller compensation drives OUT, and two res_high_po unit arrays set the gain to exactly 1 + 99.
 
-In power-down every bias is clamped and the controller is held in reset. Stage 2 is held at its operating point from then until the controller releases it, two CLK edges after the bias is good: a transmission gate ties OUT to VREF and out1 sits on a replica of the common-source device, so the Miller capacitor already holds its running voltage at release. OUT therefore never leaves its range at wake-up, and it only has to settle by the signal itself. The bias's ready signal waits for a replica headroom sensor, which shows the core's tightest branch in its operating region, so the controller releases the amplifier only once the supply can carry it, and holds it again (READY low) when AVDD dips. The sensor compares the replica, starved to two thirds of its current, with one unit through matched devices, so it releases below 1.62 V in every part with 4 sigma to spare.
+In power-down every bias is clamped and the controller is held in reset. Stage 2 is held at its operating point from then until the controller releases it, two CLK edges after the bias is good: a transmission gate ties OUT to VREF and out1 sits on a replica of the common-source device, so the Miller capacitor already holds its running voltage at release. OUT therefore never leaves its range at wake-up, and it only has to settle by the signal itself. The bias's ready signal waits for a replica headroom sensor, which shows the core's tightest branch in its operating region, so the controller releases the amplifier only once the supply can carry it, and holds it again (READY low) when AVDD dips. The sensor compares the replica, starved to two thirds of its current, with one unit through matched devices, so it releases below 1.62 V with 4 sigma to spare at tt, ss_cold and ff_hot. At slow and cold with low resistors it has less than 4 sigma (open, see `signoff/pending`).
 
 ```
              +--- groca_inmux ---+           +------------------ groca_amp ------------------+
@@ -74,7 +74,7 @@ The rows of the logic bench, the reset test and the flow run at one corner, sinc
 
 The records that are too long for CI are in `doc/`, each made by its make target with only the core extracted, before the other blocks were drawn; they are to be made again on the finished macro. Over two draws of 30 samples at each corner (`doc/mismatch.md`, `make mismatch` and `make mismatch SEED=2` on the circuit of commit 8a7f824) the residual offset has |mean| + 3 sigma of 34.7 uV at tt, 39.6 uV at ss_cold and 50.6 uV at ff_hot, against the design budget of 70 uV and the specification's 100 uV, and its worst samples are -29.1, -30.1 and -43.3 uV. The worst ripple there is 36.7, 31.9 and 46.2 mVpp. The start-up bench wakes in every one of the 60 samples at each corner, with bias_ok risen and the currents settled 14.0 to 14.8 us (tt), 16.5 to 17.8 us (ss_cold) and 12.3 to 12.8 us (ff_hot) after PD falls or the supply ramp. Most of the offset's mean is systematic and comes from the cascodes at L = 6 (see the design note on it). The gain, TM=10 gain and TM=01 records were not made again for this design. On commit b123801 (`doc/mismatch.md` of that commit) the gain spread with a sigma of 0.004 dB, the TM=10 gain with 0.008 dB, and the TM=01 reading differed from the normal-mode offset by 0.13 uV on average. The split of the residual offset by device group at ss_cold (`doc/offset_breakdown.md`, made before the larger cascodes) put three quarters of its variance on the unchopped cascodes.
 
-The supply records (`doc/ramp.md`, `make ramp` on the circuit of commit 8a7f824) show READY rising after OUT has settled on both ramps of AVDD and DVDD with PD low at every corner: 117, 91 and 127 us after it on a 1 ms ramp and 122, 98 and 108 us after it on a 10 ms ramp, at tt, ss_cold and ff_hot. After a dip of AVDD to 1.2 V for 20 us while running, READY falls 1.3, 1.5 and 1.1 us after AVDD leaves its level and rises again 91 to 136 us after OUT has settled. On the 10 ms ramp at ff_hot the margin rests on the headroom sensor's release (1.548 V in that run), since OUT still follows AVDD by about 0.9 mV between 1.59 and 1.98 V: a part whose sensor releases under about 1.527 V, 1.7 sigma low, would raise READY before OUT has settled. The ramps have not been run over mismatch, and that case stands in `signoff/pending`. The sensor itself (`doc/sensor.md`, `make sensor`, 30 samples at each corner) releases at 1.490 to 1.578 V and trips at 1.473 to 1.563 V, with a sigma of 12.5 to 13.7 mV; its mean release plus 4 sigma is 1.567, 1.556 and 1.605 V, below 1.62 V at every corner, and its least trip lies 32 to 96 mV above the knee of the core's cascode branch. `doc/bias_headroom.md` (`make headroom`) gives the Vds - Vdsat of every device that sets a bias node at the three corners. The crossings of the specification's ranges (`doc/crossings.md`) were made before these changes and were not made again. On the model at each corner's parameters (`make model-records`), the gain is linear over +/-4 mV by construction (`doc/model_linearity.md`) and a 2 s output spectrum gives an in-band noise within 0.6 % of the estimate the model was sized from (`doc/model_spectrum.md`). Those records, and the parameters in `model/params/`, are still those of the circuit of 185fe89, with only the core drawn. The model bench of each CI run writes the parameters of the circuit as drawn, and both are to be made again on the finished macro.
+The supply records (`doc/ramp.md`, `make ramp` on the circuit of commit 8a7f824) show READY rising after OUT has settled on both ramps of AVDD and DVDD with PD low at every corner: 117, 91 and 127 us after it on a 1 ms ramp and 122, 98 and 108 us after it on a 10 ms ramp, at tt, ss_cold and ff_hot. In that record's dip of AVDD to 1.2 V for 20 us while running, with the bias from its schematic, READY fell 1.3, 1.5 and 1.1 us after AVDD left its level at tt, ss_cold and ff_hot, and rose again 91 to 136 us after OUT had settled. The drawn bias is slower: in a review run of the same dip at ss_cold with every block extracted, READY fell more than 2 us after AVDD started to fall, and OUT had already moved before it fell (DR-51 in the design review). On the 10 ms ramp at ff_hot the margin rests on the headroom sensor's release (1.548 V in that run), since OUT still follows AVDD by about 0.9 mV between 1.59 and 1.98 V: a part whose sensor releases under about 1.527 V, 1.7 sigma low, would raise READY before OUT has settled. The ramps have not been run over mismatch, and that case stands in `signoff/pending`. The sensor itself (`doc/sensor.md`, `make sensor`, 30 samples at each corner) releases at 1.490 to 1.578 V and trips at 1.473 to 1.563 V, with a sigma of 12.5 to 13.7 mV; its mean release plus 4 sigma is 1.567, 1.556 and 1.605 V at tt, ss_cold and ff_hot, below 1.62 V at each of them, and its least trip lies 32 to 96 mV above the knee of the core's cascode branch. `doc/bias_headroom.md` (`make headroom`) gives the Vds - Vdsat of every device that sets a bias node at the three corners. The crossings of the specification's ranges (`doc/crossings.md`) were made before these changes and were not made again. On the model at each corner's parameters (`make model-records`), the gain is linear over +/-4 mV by construction (`doc/model_linearity.md`) and a 2 s output spectrum gives an in-band noise within 0.6 % of the estimate the model was sized from (`doc/model_spectrum.md`). Those records, and the parameters in `model/params/`, are still those of the circuit of 185fe89, with only the core drawn. The model bench of each CI run writes the parameters of the circuit as drawn, and both are to be made again on the finished macro.
 
 The datasheet (`doc/datasheet.md`) gives the pins, the electrical characteristics at each corner, the power-up sequence and READY's timing, the production tester's offset and gain procedures, the model's parameters and the main curves.
 

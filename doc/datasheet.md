@@ -76,7 +76,7 @@ The AVDD current at ss_cold and ff_hot is printed by the offset bench of the sam
 
 ## Power-up and power-down
 
-Apply VREF only once AVDD is up: with AVDD at 0 V and VREF at 0.9 V, VREF feeds AVDD through forward-biased junctions (92 to 633 uA, DR-26 in the design review). PD may be low or high while the supplies ramp. The bias's ready signal (bias_ok) waits for a replica headroom sensor, which shows the amplifier's tightest branch (the core's top source and cascode) in its operating region: it compares the replica, starved to two thirds of its current, with one bias unit through matched devices. Over 30 mismatch samples at each corner (slow sweeps of AVDD with PD low, `make sensor`, recorded in `doc/sensor.md`, schematic with the core extracted) it releases bias_ok's timer once AVDD has risen past its release and stops and clears it when AVDD falls past its trip, whose spreads the electrical table gives. The release has a sigma of 12.6 to 13.7 mV, and its mean plus 4 sigma is 1.567 V at tt, 1.556 V at ss_cold and 1.605 V at ff_hot, so every part releases below 1.62 V; the least trip lies 32 to 96 mV above the AVDD at which the core's cascode branch loses 5 % of its current. At the crossing ss_cold_rc_low (ss, -20 C, resistors low) the nominal part releases at 1.596 V, about 2 sigma under 1.62 V; that case is still open (the design note on the sensor's mismatch). The timer runs only while the sensor is satisfied. So on a supply ramp with PD low the controller releases the amplifier only once the supply can carry it, and READY rises after OUT has settled: on a 1 ms ramp 117, 91 and 127 us after it, and on a 10 ms ramp 122, 98 and 108 us after it, at tt, ss_cold and ff_hot (`make ramp`, recorded in `doc/ramp.md`, nominal circuit). On slow ramps at ff_hot that margin rests on the sensor's release, since OUT still follows AVDD by about 0.9 mV from 1.59 to 1.98 V: a part whose sensor releases under about 1.527 V (1.7 sigma under the mean at ff_hot) would raise READY on a 10 ms ramp before OUT has reached its final value within 1 mV, by at most the time AVDD takes to rise the difference. The ramps have not been run over mismatch. If AVDD dips below the sensor's level while running, bias_ok falls, the controller holds the amplifier, and READY falls within 2 us (1.3, 1.5 and 1.1 us after AVDD starts to fall in a dip to 1.2 V for 20 us, at tt, ss_cold and ff_hot). READY rises again only after a whole wake-up, 91 to 136 us after OUT has settled again. The sensor sweeps, the ramps and the dip were recorded before the bias, stage 2 and the other blocks were drawn (commit 8a7f824, only the core extracted); the drawn bias runs 3.3 % lower in current, and these records are to be made again on the finished macro.
+Apply VREF only once AVDD is up: with AVDD at 0 V and VREF at 0.9 V, VREF feeds AVDD through forward-biased junctions (92 to 633 uA, DR-26 in the design review). PD may be low or high while the supplies ramp. The bias's ready signal (bias_ok) waits for a replica headroom sensor, which shows the amplifier's tightest branch (the core's top source and cascode) in its operating region: it compares the replica, starved to two thirds of its current, with one bias unit through matched devices. Over 30 mismatch samples at each corner (slow sweeps of AVDD with PD low, `make sensor`, recorded in `doc/sensor.md`, schematic with the core extracted) it releases bias_ok's timer once AVDD has risen past its release and stops and clears it when AVDD falls past its trip, whose spreads the electrical table gives. The release has a sigma of 12.6 to 13.7 mV, and its mean plus 4 sigma is 1.567 V at tt, 1.556 V at ss_cold and 1.605 V at ff_hot, so at these three corners it releases below 1.62 V with 4 sigma to spare; the least trip lies 32 to 96 mV above the AVDD at which the core's cascode branch loses 5 % of its current. At the crossing ss_cold_rc_low (ss, -20 C, resistors low) the nominal part releases at 1.596 V, about 2 sigma under 1.62 V; that case is still open (the design note on the sensor's mismatch). The timer runs only while the sensor is satisfied. So on a supply ramp with PD low the controller releases the amplifier only once the supply can carry it, and READY rises after OUT has settled: on a 1 ms ramp 117, 91 and 127 us after it, and on a 10 ms ramp 122, 98 and 108 us after it, at tt, ss_cold and ff_hot (`make ramp`, recorded in `doc/ramp.md`, nominal circuit). On slow ramps at ff_hot that margin rests on the sensor's release, since OUT still follows AVDD by about 0.9 mV from 1.59 to 1.98 V: a part whose sensor releases under about 1.527 V (1.7 sigma under the mean at ff_hot) would raise READY on a 10 ms ramp before OUT has reached its final value within 1 mV, by at most the time AVDD takes to rise the difference. The ramps have not been run over mismatch. If AVDD dips below the sensor's level while running, bias_ok falls, the controller holds the amplifier and READY falls, but not at once. With the bias as drawn, READY falls more than 2 us after AVDD starts to fall at ss_cold, and OUT has already moved before it falls, so a sample taken early in a dip can be read with READY still high (a review run of a dip to 1.2 V for 20 us with every block extracted, DR-51 in the design review). No time for READY's fall is given for the drawn part. READY rises again only after a whole wake-up. In the dip record, with the bias from its schematic, READY fell 1.3, 1.5 and 1.1 us after AVDD started to fall at tt, ss_cold and ff_hot, and rose again 91 to 136 us after OUT had settled again. The sensor sweeps, the ramps and the dip were recorded before the bias, stage 2 and the other blocks were drawn (commit 8a7f824, only the core extracted); the drawn bias runs 3.3 % lower in current, and these records are to be made again on the finished macro.
 
 CLK must run whenever PD is low. The controller counts and chops on CLK, so if CLK stops while PD is low the choppers freeze in one phase, OUT moves by the unchopped offset (51 to 198 mV from VREF, 0.5 to 2 mV at the input, with CLK stopped at 352 us in four mismatch samples at tt, DR-44 in the design review) and READY stays high, since nothing detects the lost clock. Stop CLK only with PD high; after CLK starts again, take PD low as for a wake-up.
 

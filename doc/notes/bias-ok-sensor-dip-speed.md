@@ -13,3 +13,5 @@ In a fast dip the replica's top source loses its Vsd at once, and its current co
 The mirror's units are W1.5 L15, half the gate area. In the same scratch deck ok falls 2.07 us (W2 L20), 1.50 us (W1.5 L15) and 0.89 us (W1 L10) after AVDD leaves its level at ss_cold. W1 L10 spread the sensor's release to 15.4 mV (sigma over 30 samples at ff_hot, `make sensor`), which left only 8 mV between its mean plus 4 sigma and 1.62 V, and W1.5 L15 gives 13.7 mV and 15 mV to spare.
 
 In the dip record on the circuit of 8a7f824 (`make ramp`, `doc/ramp.md`, schematic with the core extracted) READY falls 1.3, 1.5 and 1.1 us after AVDD has left its level at tt, ss_cold and ff_hot, and rises again 116, 91 and 136 us after OUT has settled.
+
+With the bias drawn and extracted, READY falls more than 2 us after AVDD starts to fall at ss_cold again (DR-51 in the design review); the dip has not been recorded on the drawn design.
